@@ -56,11 +56,11 @@ dc vinp $&lo $&hi 1m
 meas dc coarse when v(OUT)=$&half cross=1
 let lo = coarse - 2m
 let hi = coarse + 2m
-save OUT xdut.outa xdut.xpreamp.g78
+save OUT xdut.outa xdut.g78
 dc vinp $&lo $&hi 20u
 meas dc fine when v(OUT)=$&half cross=1
 meas dc m5_vds find v(xdut.outa) when v(OUT)=$&half cross=1
-meas dc m6_vds find v(xdut.xpreamp.g78) when v(OUT)=$&half cross=1
+meas dc m6_vds find v(xdut.g78) when v(OUT)=$&half cross=1
 let trip_v = fine - vcm
 let trip_mv = 1000 * trip_v
 let edge = fine

@@ -1,7 +1,7 @@
 * --------------------------------------------------------------------------
 * preamp.spice    bulk-driven PMOS preamplifier
 * --------------------------------------------------------------------------
-.subckt preamp VDD VSS INP INN vg g1 g2 pbias pcasc outa
+.subckt preamp VDD VSS INP INN vg g1 g2 pbias pcasc outa g78
 
 * cascoded tail, 12 uA
 XMT1  tail  pbias VDD   VDD   sg13_lv_pmos w=24u  l=2u   ng=6  ; 6x the reference diode

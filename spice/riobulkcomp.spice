@@ -5,9 +5,9 @@
 * analog core with trim and test inputs
 .subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
 xbias       VDD VSS IBIAS pbias pcasc nbias vg bias
-xpreamp     VDD VSS INP INN vg g1 g2 pbias pcasc outa preamp
+xpreamp     VDD VSS INP INN vg g1 g2 pbias pcasc outa g78 preamp
 xtrimdac    VDD VSS pbias pcasc t0 t1 t2 t3 t4 t5 test_local g1 g2 trimdac
-xstage2     VDD VSS outa nbias out2 stage2
+xstage2     VDD VSS outa g78 out2 stage2
 xbuffer     VDD VSS out2 OUT buffer
 xtestswitch VDD VSS INP INN REF test_local testswitch
 

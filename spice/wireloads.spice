@@ -12,7 +12,7 @@
 cibias IBIAS VSS 15f    ; 100 um to the pin
 cpbias pbias VSS 30f    ; 200 um to the tail, DAC and copies
 cpcasc pcasc VSS 30f    ; 200 um, same routes as pbias
-cnbias nbias VSS 15f    ; 100 um to stage 2
+cnbias nbias VSS 8f     ; 50 um to the gate-bias sinks
 cvg    vg    VSS 8f     ; 50 um to the gate resistors
 .ends
 

@@ -15,7 +15,7 @@ tdelay   decision VSS      late     VSS      z0=50 td=25n
 rdelay   late     VSS      50
 bout     OUT      VSS      v = v(VDD, VSS) * (1 - v(late, VSS))
 
-* probe nodes, outa at 0.5 V
+* probe nodes, outa at 0.5 V and g78 at 0.2 V
 vouta    outa     VSS      0.5
-xpreamp  VSS      preamp_probe
+vg78     g78      VSS      0.2
 .ends

@@ -18,7 +18,7 @@ tlong    decision VSS      long     VSS      z0=50 td=40n
 rlong    long     VSS      50
 bout     OUT      VSS      v = v(VDD, VSS) * min(v(short, VSS), v(long, VSS))
 
-* probe nodes, outa at 0.5 V
+* probe nodes, outa at 0.5 V and g78 at 0.2 V
 vouta    outa     VSS      0.5
-xpreamp  VSS      preamp_probe
+vg78     g78      VSS      0.2
 .ends

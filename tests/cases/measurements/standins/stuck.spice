@@ -6,7 +6,7 @@
 rbias    IBIAS    VSS      100k
 bout     OUT      VSS      v = 0
 
-* probe nodes, outa at 0.5 V
+* probe nodes, outa at 0.5 V and g78 at 0.2 V
 vouta    outa     VSS      0.5
-xpreamp  VSS      preamp_probe
+vg78     g78      VSS      0.2
 .ends
