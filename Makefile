@@ -4,6 +4,7 @@
 
 CELLS    := bias preamp trimdac stage2 buffer testswitch
 BENCHES  := function delay commonmode supply inputs ripple trimrange search trim controllerreset
+LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL    := /bin/bash
@@ -11,15 +12,16 @@ PYTHON   ?= python3
 XSCHEM   ?= xschem
 IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
+MAGIC    ?= magic
 
 KIT_SYMBOLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr/,\
                  sg13_lv_nmos.sym sg13_lv_pmos.sym rppd.sym cap_cmim.sym)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics check test clean $(BENCHES)
+.PHONY: all schematics layout check test clean $(BENCHES)
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) build/trim_controller.vvp
+all: $(NETLISTS) build/trim_controller.vvp layout
 
 # ---------------------------------------------------------------------------
 # Schematics and netlists
@@ -36,6 +38,25 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/ddnwpsub.sym xschem/xsche
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory' \
 	    -o $(@D) $< || { status=$$?; rm -f $@; echo "xschem exited $$status on $<" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# Each drawn block is a Magic Tcl script that writes its GDS into the
+# folder it runs in. Magic exits 0 after most script errors, so the log is
+# searched as well and the GDS is deleted on any error.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	    || { echo "magic failed on $< (see $(@D)/$*.log)" >&2; exit 1; }
+	@if grep -E -i -q '^error|error while|invalid command' $(@D)/$*.log || [ ! -s $@ ]; then \
+	    rm -f $@; echo "magic did not write a clean $@ (see $(@D)/$*.log)" >&2; exit 1; fi
 
 # ---------------------------------------------------------------------------
 # Trim controller
