@@ -18,7 +18,7 @@ KIT_SYMBOLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr/,\
                  sg13_lv_nmos.sym sg13_lv_pmos.sym rppd.sym cap_cmim.sym)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics layout check test clean $(BENCHES)
+.PHONY: all schematics layout check test crossings clean $(BENCHES)
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) build/trim_controller.vvp layout
@@ -80,6 +80,18 @@ check: $(NETLISTS)
 
 $(BENCHES): all
 	$(SIGNOFF) sim signoff/riobulkcomp.toml $@ --corner typ
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+# The shortest bench of each block at the corners of crossings/crossings.toml,
+# run off CI. The figures go in the design notes, failures too.
+
+CROSSINGS        := ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_hot
+CROSSING_BENCHES := delay commonmode trimrange inputs ripple supply function
+
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 # ---------------------------------------------------------------------------
 # Sign-off

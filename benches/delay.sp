@@ -49,51 +49,68 @@ let half = vdd / 2
 * ---------------------------------------------------------------------------
 * Trip point by DC sweep, coarse then fine
 * ---------------------------------------------------------------------------
+* A sweep with no single rising edge leaves the trip at the common mode and
+* prints no trip, so the steps below still run and a part that never
+* decides gets a delay figure instead of a void run.
 save OUT
 let lo = vcm - 0.15
 let hi = vcm + 0.15
 dc vinp $&lo $&hi 1m
-meas dc coarse when v(OUT)=$&half cross=1
-let lo = coarse - 2m
-let hi = coarse + 2m
-save OUT xdut.outa xdut.g78
-dc vinp $&lo $&hi 20u
-meas dc fine when v(OUT)=$&half cross=1
-meas dc m5_vds find v(xdut.outa) when v(OUT)=$&half cross=1
-meas dc m6_vds find v(xdut.g78) when v(OUT)=$&half cross=1
-let trip_v = fine - vcm
-let trip_mv = 1000 * trip_v
-let edge = fine
-echo "trip_mv = $&trip_mv"
-let vds_step_mv = 1000 * (m5_vds - m6_vds)
-echo "m5_vds_v = $&m5_vds"
-echo "m5_m6_vds_mv = $&vds_step_mv"
+let high  = v(OUT) gt half
+let count = length(high)
+let edges = high[1, count - 1] - high[0, count - 2]
+let turns = floor(mean(abs(edges)) * (count - 1) + 0.5)
+let found = (turns eq 1) and (high[0] eq 0)
+echo "trip_found = $&found"
+set trip_v = 0
+set edge = "$&vcm"
 
-set trip_v = "$&trip_v"
-set edge = "$&edge"
+if found eq 1
+  meas dc coarse when v(OUT)=$&half cross=1
+  let lo = coarse - 2m
+  let hi = coarse + 2m
+  save OUT xdut.outa xdut.g78
+  dc vinp $&lo $&hi 20u
+  meas dc fine when v(OUT)=$&half cross=1
+  meas dc m5_vds find v(xdut.outa) when v(OUT)=$&half cross=1
+  meas dc m6_vds find v(xdut.g78) when v(OUT)=$&half cross=1
+  let trip_v = fine - vcm
+  let trip_mv = 1000 * trip_v
+  echo "trip_mv = $&trip_mv"
+  let vds_step_mv = 1000 * (m5_vds - m6_vds)
+  echo "m5_vds_v = $&m5_vds"
+  echo "m5_m6_vds_mv = $&vds_step_mv"
+  set trip_v = "$&trip_v"
+  set edge = "$&fine"
+end
 set half = "$&half"
-
-* pair at the trip
-alter vinp dc = $edge
-op
-let gmb_us = 1e6 * @n.xdut.xpreamp.xm1.nsg13_lv_pmos[gmb]
-let gm_us = 1e6 * @n.xdut.xpreamp.xm1.nsg13_lv_pmos[gm]
-let gmb_ratio = gmb_us / gm_us
-echo "gmb_us = $&gmb_us"
-echo "gm_us = $&gm_us"
-echo "gmb_over_gm = $&gmb_ratio"
 
 * ---------------------------------------------------------------------------
 * Steps from 100 mV to 10 mV beyond the trip
 * ---------------------------------------------------------------------------
+* An edge is measured only where OUT sat on the right side before its step
+* and crossed mid-rail after it. Otherwise the delay is printed as the whole
+* window after the step (3000 ns rising, 2000 ns falling), a lower bound.
 alterparam trip = $trip_v
 reset
 save OUT inps
 tran 0.2n 9u
-meas tran rise_s trig v(inps) val=$edge td=1.9u cross=1 targ v(OUT) val=$half td=1.9u rise=1
-meas tran fall_s trig v(inps) val=$edge td=6.9u cross=1 targ v(OUT) val=$half td=6.9u fall=1
-let rise_ns = 1e9 * rise_s
-let fall_ns = 1e9 * fall_s
+meas tran before_rise max v(OUT) from=1.5u to=1.99u
+meas tran after_rise  max v(OUT) from=2.001u to=5u
+meas tran before_fall min v(OUT) from=6.5u to=6.99u
+meas tran after_fall  min v(OUT) from=7.001u to=9u
+let rise_ns = 3000
+let fall_ns = 2000
+
+if (before_rise lt $half) and (after_rise gt $half)
+  meas tran rise_s trig v(inps) val=$edge td=1.9u cross=1 targ v(OUT) val=$half td=1.9u rise=1
+  let rise_ns = 1e9 * rise_s
+end
+if (before_fall gt $half) and (after_fall lt $half)
+  meas tran fall_s trig v(inps) val=$edge td=6.9u cross=1 targ v(OUT) val=$half td=6.9u fall=1
+  let fall_ns = 1e9 * fall_s
+end
+
 let delay_ns = max(rise_ns, fall_ns)
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"

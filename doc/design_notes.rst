@@ -135,6 +135,50 @@ reports a 1 LSB shift (code 33 at REF, 32 apart), because the nominal part
 trims close to a code boundary. This meets the project's row, which
 allows 1 LSB.
 
+3.5 Offset after trim over process
+----------------------------------
+
+The trim bench first ran at typ alone. Run at slow_cold and fast_hot with
+10 mismatch samples each, the worst trimmed offset was 4.24 mV at
+fast_hot, where the trimmed trip at 105 C sat 1.4 mV to 4.2 mV above its
+value at 27 C. A DC sweep deck on the nominal fast models (plain ngspice,
+not kept) separated the two parts of the trip. The input at which outa
+equals g78, where both mirrors see equal drain voltages, stayed within
+-1.17 mV to -0.89 mV over -40 C to 105 C and 1.0 V to 1.32 V. The trip
+of stage 2 did not, because stage 2 tripped with outa 13 mV to 37 mV
+above g78, and that step grew with temperature. The gain from the input
+to outa is only 5 to 9, so the step reached the input as 0.7 mV to
+4.7 mV. The current of M10, set by nbias, did not track M9 at the mirror
+balance.
+
+Stage 2 now biases its load from a replica of M9 whose gate is g78 (M9R
+into the diode M10R), so M10 carries the current that M9 carries at
+outa = g78 and the stage trips at the mirror balance. M10 and M10R are
+4u/4u, so the VDS step from the replica's diode voltage to the buffer's
+trip moves little current. In the same sweep deck, the trip at code 32
+then moved 0.65 mV (ff), 0.58 mV (ss) and 0.53 mV (tt) over the whole
+supply and temperature range, against 4.0 mV, 3.3 mV and 3.3 mV before.
+The replica adds about 3 uA to the supply current.
+
+.. table:: Offset after trim at the process corners, 10 samples each.
+
+   ==  ==========================================  ==========  ==========
+   #   Circuit                                     slow_cold   fast_hot
+   ==  ==========================================  ==========  ==========
+   0   stage 2 load from nbias                     not kept    4.24 mV
+   1   stage 2 load from the M9 replica            1.51 mV     1.72 mV
+   ==  ==========================================  ==========  ==========
+
+Row 1 is from ``signoff sim signoff/riobulkcomp.toml trim --corner
+fast_hot,slow_cold --samples 10``. Row 0 is from a run of 10 samples at
+each corner before the change, whose worst was at fast_hot and whose
+slow_cold figure was not kept. The same command with 2 samples at
+fast_hot, rerun before the change, gave 4.24 mV again. The delay bench at the four corners gave a
+worst delay of 21.7 ns (slow_hot) after the change, against 20.4 ns
+(fast_hot) before, with outa - g78 at the trip between -4.9 mV
+(slow_cold) and -14.4 mV (fast_hot). The project row trim_offset_process
+holds this case with 30 samples at slow_cold and fast_hot.
+
 4. Simulation
 =============
 

@@ -17,10 +17,6 @@ STANDINS = CASES / "standins"
 
 NUMBER = r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 
-# The stand-ins have no kit device, so the deck's gm and gmb probe of the
-# input pair fails in ngspice. Only errors from that probe are let through.
-PAIR_PROBE = re.compile(r"nsg13_lv_pmos|gmb_us|gm_us|gmb_ratio")
-
 # ---------------------------------------------------------------------------
 # Deck runs
 # ---------------------------------------------------------------------------
@@ -94,14 +90,14 @@ class DelayDeckTest(DeckTestCase):
 
     def test_trip_and_stage_probes(self):
         log = self.run_delay("rise25_fall40.spice")
-        self.assertNoErrors(log, PAIR_PROBE)
+        self.assertNoErrors(log)
         self.assertAlmostEqual(self.figure(log, "trip_mv"), 3.0, delta=0.1)
         self.assertAlmostEqual(self.figure(log, "m5_vds_v"), 0.5, delta=1e-6)
         self.assertAlmostEqual(self.figure(log, "m5_m6_vds_mv"), 300.0, delta=1e-3)
 
     def test_slow_fall_sets_delay(self):
         log = self.run_delay("rise25_fall40.spice")
-        self.assertNoErrors(log, PAIR_PROBE)
+        self.assertNoErrors(log)
         rise = self.figure(log, "rise_ns")
         fall = self.figure(log, "fall_ns")
         self.assertAlmostEqual(rise, 25.0, delta=0.5)
@@ -110,21 +106,28 @@ class DelayDeckTest(DeckTestCase):
 
     def test_slow_rise_sets_delay(self):
         log = self.run_delay("rise40_fall25.spice")
-        self.assertNoErrors(log, PAIR_PROBE)
+        self.assertNoErrors(log)
         rise = self.figure(log, "rise_ns")
         fall = self.figure(log, "fall_ns")
         self.assertAlmostEqual(rise, 40.0, delta=0.5)
         self.assertAlmostEqual(fall, 25.0, delta=0.5)
         self.assertEqual(self.figure(log, "delay_ns"), rise)
 
-    def test_stuck_output_gives_no_delay(self):
+    def test_stuck_output_gets_the_whole_window(self):
         log = self.run_delay("stuck.spice")
+        self.assertNoErrors(log)
         self.assertNoFigure(log, "trip_mv")
-        self.assertNoFigure(log, "delay_ns")
+        self.assertEqual(self.figure(log, "trip_found"), 0)
+        self.assertEqual(self.figure(log, "rise_ns"), 3000)
+        self.assertEqual(self.figure(log, "delay_ns"), 3000)
 
-    def test_inverted_output_gives_no_delay(self):
+    def test_inverted_output_gets_the_whole_window(self):
         log = self.run_delay("inverted.spice")
-        self.assertNoFigure(log, "delay_ns")
+        self.assertNoErrors(log)
+        self.assertEqual(self.figure(log, "trip_found"), 0)
+        self.assertEqual(self.figure(log, "rise_ns"), 3000)
+        self.assertEqual(self.figure(log, "fall_ns"), 2000)
+        self.assertEqual(self.figure(log, "delay_ns"), 3000)
 
 # ---------------------------------------------------------------------------
 # commonmode.sp
