@@ -219,3 +219,52 @@ lower-case exponent, but ngspice prints a value below 1e-4 as 5E-05, so a
 well-trimmed sample would have failed with eight trips. The same pattern
 accepted 4.57.987 as a number. The pattern now takes a single decimal
 point and either case of exponent, and both cases are kept as tests.
+
+5. Crossings
+============
+
+The crossings combine ends of the specification's ranges that the
+sign-off corners do not: fast and hot at the low supply, the skewed
+processes cold at the low supply, and the passives against the
+transistors. They are the corners of crossings/crossings.toml, which
+``make crossings`` runs with the delay, commonmode, trimrange, inputs,
+ripple, supply and function benches. The supply row is specified at typ
+alone, so its figures here are for information.
+
+.. table:: Crossing corners.
+
+   ============  =======  ======  =======  ===================
+   Corner        Process  VDD     Temp     Resistors and MIMs
+   ============  =======  ======  =======  ===================
+   ff_hot_low    ff       1.0 V   105 C    best case
+   sf_cold_low   sf       1.0 V   -40 C    typical
+   fs_cold_low   fs       1.0 V   -40 C    typical
+   ss_bcs_cold   ss       1.0 V   -40 C    best case
+   ss_bcs_hot    ss       1.0 V   105 C    best case
+   ff_wcs_hot    ff       1.32 V  105 C    worst case
+   ============  =======  ======  =======  ===================
+
+The first run was on the schematic with estimated wire loads, with
+the stage 2 replica of section 3.5 in place. Every decision of the
+function and commonmode benches was right at every crossing, and no block
+stopped working. The figures are given below.
+
+.. table:: Crossings on the schematic.
+
+   ============  ==========  ===========  ===========  ============  ===========
+   Corner        Delay (ns)  Range (mV)   Ripple (mV)  Supply (uA)   Input (nA)
+   ============  ==========  ===========  ===========  ============  ===========
+   ff_hot_low    19.1        60.3         498          52.5          2.33
+   sf_cold_low   17.3        73.0         500          47.8          0.003
+   fs_cold_low   16.3        68.0         500          47.4          0.004
+   ss_bcs_cold   21.0        58.3         500          45.9          0.003
+   ss_bcs_hot    25.4        51.2         500          48.6          1.82
+   ff_wcs_hot    16.9        72.5         634          56.8          2.29
+   ============  ==========  ===========  ===========  ============  ===========
+
+These figures are from ``signoff sim crossings/crossings.toml`` with the
+benches above at the six corners (the same command as ``make
+crossings``), run in two parts. The tightest case is ss_bcs_hot, with a
+trim range of 51.2 mV against the limit of 40 mV. The correction is the
+DAC current through the 7 kOhm gate resistors, so the low best-case
+resistance gives less correction for each unit.
