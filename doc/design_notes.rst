@@ -220,6 +220,28 @@ well-trimmed sample would have failed with eight trips. The same pattern
 accepted 4.57.987 as a number. The pattern now takes a single decimal
 point and either case of exponent, and both cases are kept as tests.
 
+4.5 Delay bench on a part that never decides
+--------------------------------------------
+
+With the INP well tied to VDD (the planted fault input_well_to_vdd), OUT
+stays high, the delay bench's first DC sweep found no trip, and the
+failed measure voided the run, so the row was left unmeasured rather
+than missed. The bench now counts the output edges of the sweep first.
+Without a single rising edge it prints trip_found = 0, keeps the trip at
+the common mode and still runs the steps. An edge whose output was on the
+wrong side before its step, or never crossed mid-rail after it, is given
+the whole window after the step (3000 ns rising, 2000 ns falling) as a
+lower bound. The fault now gives 3000 ns at typ.
+
+4.6 Device probes and the extracted core
+----------------------------------------
+
+The delay bench also printed gm and gmb of M1 through a device probe.
+An extracted netlist renumbers its devices, so that probe would void every
+delay run once the preamp is drawn. It was removed. The figures that it
+gave on the schematic (gmb/gm of 0.184 at typ and 0.178 to 0.201 over the
+corners) are kept in the review table.
+
 5. Crossings
 ============
 

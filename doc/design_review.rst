@@ -7,7 +7,8 @@ riobulkcomp design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and again later by a second reading of the
-plan. Each finding below is a failing case worked through by hand. The
+plan. A third reading of the landed design added T1 and T2, each worked
+through by simulation. Each finding below is a failing case. The
 table gives its severity, the fix in the design or the reason for none,
 and the bench that covers it. Figures are from the schematic unless a row
 says otherwise.
@@ -17,9 +18,10 @@ says otherwise.
    ====  ========  ===========================================  ==============================================  ===============================
    Id    Severity  Failing case                                 Fix                                             Covered by
    ====  ========  ===========================================  ==============================================  ===============================
-   R1    high      gmb/gm of the long PMOS is about 0.13, not   Budgets use the low ratio. Tail 12 uA, pair     delay bench prints gmb, gm and
-                   0.36, so delay, LSB and offset were all      80 um2 per device. Measured gmb/gm is 0.184     gmb/gm at the trip (rows delay,
-                   optimistic                                   at typ and 0.178 to 0.201 over the corners      trim_range, trim_offset)
+   R1    high      gmb/gm of the long PMOS is about 0.13, not   Budgets use the low ratio. Tail 12 uA, pair     rows delay, trim_range and
+                   0.36, so delay, LSB and offset were all      80 um2 per device. Measured gmb/gm is 0.184     trim_offset; gmb/gm came from a
+                   optimistic                                   at typ and 0.178 to 0.201 over the corners      device probe in the delay bench
+                                                                                                                on the schematic, since removed
    R2    high      outa rests at a rail, so the falling edge    NMOS diode clamp between outa and g78, about    row delay, both edges, every
                    swings 1.1 V at fast_hot                     0.28 V either side of the trip level            corner
    R3    high      Only M6 and M8 see VDD at the trip, so the   PMOS common-source stage 2 at M7's current      row trim_offset (trips at 1.0,
@@ -50,6 +52,16 @@ says otherwise.
    S3    medium    A clamp returned to VSS would discard M8's   The clamp returns to g78, so M6 absorbs M8's    supply bench, both output
                    excess current and raise the supply current  excess. The supply bench measures both output  states with 0.5 V between the
                    above 60 uA                                  states with 0.5 V between the inputs            inputs
+   T1    high      The trim was run at typ alone. At fast_hot   Stage 2's load is biased from a replica of M9   project row trim_offset_process
+                   the trimmed trip at 105 C sits 1.4 mV to     at g78, so stage 2 trips at the mirror          (30 samples at slow_cold and
+                   4.2 mV above its value at 27 C (4.24 mV      balance. Worst of 10 samples at each corner     fast_hot); delay bench prints
+                   worst of 10 samples), because stage 2 trips  1.72 mV (fast_hot)                              outa - g78 at the trip
+                   with outa 13 mV to 37 mV off g78 and the
+                   gain to outa is only 5 to 9
+   T2    medium    The sign-off corners do not cross process,   Crossing corners run off CI. Every block        make crossings
+                   passives and supply (ff at 1.0 V, sf and fs  works and every row holds at all six on the     (crossings/crossings.toml),
+                   cold, ss with best-case passives, ff with    schematic. The tightest is the trim range at    figures in the design notes
+                   worst-case ones at 1.32 V)                   ss_bcs_hot, 51.2 mV
    ====  ========  ===========================================  ==============================================  ===============================
 
 2. Status
