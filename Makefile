@@ -18,7 +18,7 @@ KIT_SYMBOLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr/,\
                  sg13_lv_nmos.sym sg13_lv_pmos.sym rppd.sym cap_cmim.sym)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics layout check test clean $(BENCHES)
+.PHONY: all schematics layout rules check test clean $(BENCHES)
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) build/trim_controller.vvp layout
@@ -57,6 +57,11 @@ build/layout/%.gds: layout/%.tcl
 	    || { echo "magic failed on $< (see $(@D)/$*.log)" >&2; exit 1; }
 	@if grep -E -i -q '^error|error while|invalid command' $(@D)/$*.log || [ ! -s $@ ]; then \
 	    rm -f $@; echo "magic did not write a clean $@ (see $(@D)/$*.log)" >&2; exit 1; fi
+
+# LU.b and wide-metal spacing, measured by the project's own script
+
+rules: layout
+	bash benches/rules.sh $(LAYOUTS:%=build/layout/%.gds)
 
 # ---------------------------------------------------------------------------
 # Trim controller
