@@ -131,9 +131,9 @@ def latchup_violations(layout, top):
 # ---------------------------------------------------------------------------
 # The wide part of a line is what survives an opening by half the width
 # threshold. Every gap under the space limit with a facing run of at least
-# the run threshold is found first, with shielding, and a gap is kept where
-# the part of either facing edge on a wide line is longer than the run.
-# Markers that touch or overlap, from one gap found at two levels, are
+# the run threshold is found first, and a gap is kept where the part of
+# either facing edge on a wide line is longer than the run.
+# Markers that touch or overlap, such as one gap found at two levels, are
 # merged, so each gap counts once.
 
 def wide_part(layout, metal, width):
