@@ -122,8 +122,9 @@ def latchup_violations(layout, top):
 
     reach = ties.minkowski_sum(tie_circle(to_dbu(layout, TIE_REACH)))
     far = (nplus - reach).merged()
-    return [f"N+ beyond {TIE_REACH:g} um of a substrate tie at {place(layout, polygon.bbox())}"
-            for polygon in far.each()]
+    found = [f"N+ beyond {TIE_REACH:g} um of a substrate tie at {place(layout, polygon.bbox())}"
+             for polygon in far.each()]
+    return found, nplus.count(), ties.count()
 
 
 # ---------------------------------------------------------------------------
@@ -187,7 +188,9 @@ def main(paths):
         layout, tops = read_layout(path)
         for top in tops:
             where = f"{os.path.basename(path)} {top.name}"
-            latchup += [f"{where}: {text}" for text in latchup_violations(layout, top)]
+            found, areas, ties = latchup_violations(layout, top)
+            print(f"rules: {where}: N+ areas {areas}, substrate ties {ties}", file=sys.stderr)
+            latchup += [f"{where}: {text}" for text in found]
             for name, layer, levels in WIDE_RULES:
                 wide_space += [f"{where}: {text}"
                                for text in wide_space_violations(layout, top, name, layer, levels)]

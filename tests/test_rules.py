@@ -44,13 +44,21 @@ WRITER = """
 import json, sys
 import klayout.db as db
 cases = json.load(sys.stdin)
-for path, boxes in cases.items():
+for path, case in cases.items():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("TOP")
-    for layer, datatype, x1, y1, x2, y2 in boxes:
+    holder = top
+    if case["placements"]:
+        holder = layout.create_cell("UNIT")
+        for x, y, angle in case["placements"]:
+            place = db.DCplxTrans(1.0, angle, False, x, y)
+            top.insert(db.DCellInstArray(holder.cell_index(), place))
+    for layer, datatype, x1, y1, x2, y2 in case["boxes"]:
         box = db.DBox(x1, y1, x2, y2)
-        top.shapes(layout.layer(layer, datatype)).insert(box)
+        holder.shapes(layout.layer(layer, datatype)).insert(box)
+    for layer, datatype, x1, y1, x2, y2 in case["top"]:
+        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
     layout.write(path)
 """
 
@@ -202,6 +210,15 @@ WIDE_CASES = [
 
 CASES = LATCHUP_CASES + WIDE_CASES
 
+# Name, boxes of a subcell, its placements (x, y, angle), boxes of the top
+# cell, expected counts. The subcell is placed rotated as well.
+HIERARCHY_CASES = [
+    ("hierarchy_wide_space", line_pair("Metal2", 0.40, 0.23, 2.0, True),
+     [(0, 0, 0), (50, 0, 90), (0, 50, 180)], [], 0, 3),
+    ("hierarchy_latchup",    nplus(0, 0, 1, 1),
+     [(10, 0, 0), (30, 0, 0), (0, 30, 90)], tie(0, 0, 1, 1), 2, 0),
+]
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -214,11 +231,18 @@ def python_exe():
     return path
 
 
-def write_layouts(folder, cases):
+def typed(boxes):
+    return [[*LAYERS[layer], x1, y1, x2, y2] for layer, x1, y1, x2, y2 in boxes]
+
+
+def write_layouts(folder, cases, hierarchy_cases=()):
     table = {}
     for name, boxes, *_ in cases:
-        table[str(folder / f"{name}.gds")] = [
-            [*LAYERS[layer], x1, y1, x2, y2] for layer, x1, y1, x2, y2 in boxes]
+        table[str(folder / f"{name}.gds")] = {"boxes": typed(boxes), "placements": [],
+                                              "top": []}
+    for name, boxes, placements, top_boxes, *_ in hierarchy_cases:
+        table[str(folder / f"{name}.gds")] = {"boxes": typed(boxes), "placements": placements,
+                                              "top": typed(top_boxes)}
     result = subprocess.run([python_exe(), "-c", WRITER], input=json.dumps(table),
                             capture_output=True, text=True, timeout=60)
     if result.returncode != 0:
@@ -248,7 +272,7 @@ class RuleCases(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         cls.path = pathlib.Path(cls.folder.name)
-        write_layouts(cls.path, CASES)
+        write_layouts(cls.path, CASES, HIERARCHY_CASES)
 
     @classmethod
     def tearDownClass(cls):
@@ -271,6 +295,11 @@ class RuleCases(unittest.TestCase):
                     found = figures(result)
                     self.assertEqual((found.get("lu_b_violations"), found.get("wide_space_violations")),
                                      (latchup, wide_space))
+
+    def test_hierarchy(self):
+        for name, _, _, _, latchup, wide_space in HIERARCHY_CASES:
+            with self.subTest(case=name):
+                self.assertEqual(self.counts(name), (latchup, wide_space))
 
     def test_files_add_up(self):
         self.assertEqual(self.counts("lu_no_tie", "m1_inside_wide_right", "tm2_inside_wide_left"),
