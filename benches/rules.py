@@ -122,9 +122,9 @@ def latchup_violations(layout, top):
 
     reach = ties.minkowski_sum(tie_circle(to_dbu(layout, TIE_REACH)))
     far = (nplus - reach).merged()
-    found = [f"N+ beyond {TIE_REACH:g} um of a substrate tie at {place(layout, polygon.bbox())}"
-             for polygon in far.each()]
-    return found, nplus.count(), ties.count()
+    shown = [f"N+ beyond {TIE_REACH:g} um of a substrate tie at {place(layout, polygon.bbox())}"
+             for _, polygon in zip(range(SHOWN), far.each())]
+    return far.count(), shown, nplus.count(), ties.count()
 
 
 # ---------------------------------------------------------------------------
@@ -166,15 +166,15 @@ def wide_space_violations(layout, top, name, layer, levels):
                 gaps.append((marker.bbox(), pair.distance(), space))
 
     markers.merge()
-    found = []
-    for polygon in markers.each():
+    shown = []
+    for _, polygon in zip(range(SHOWN), markers.each()):
         box = polygon.bbox()
         inside = [gap for gap in gaps if box.contains(gap[0].p1) and box.contains(gap[0].p2)]
         distance = min(gap[1] for gap in inside) * layout.dbu
         limit = max(gap[2] for gap in inside)
-        found.append(f"{name} space {distance:.3f} um beside a wide line, under "
+        shown.append(f"{name} space {distance:.3f} um beside a wide line, under "
                      f"{limit:g} um, at {place(layout, box)}")
-    return found
+    return markers.count(), shown
 
 
 # ---------------------------------------------------------------------------
@@ -182,27 +182,30 @@ def wide_space_violations(layout, top, name, layer, levels):
 # ---------------------------------------------------------------------------
 
 def main(paths):
-    latchup = []
-    wide_space = []
+    totals = {"LU.b": 0, "wide-metal space": 0}
+    shown = {"LU.b": [], "wide-metal space": []}
+
     for path in paths:
         layout, tops = read_layout(path)
         for top in tops:
             where = f"{os.path.basename(path)} {top.name}"
-            found, areas, ties = latchup_violations(layout, top)
+            count, places, areas, ties = latchup_violations(layout, top)
             print(f"rules: {where}: N+ areas {areas}, substrate ties {ties}", file=sys.stderr)
-            latchup += [f"{where}: {text}" for text in found]
+            totals["LU.b"] += count
+            shown["LU.b"] += [f"{where}: {text}" for text in places]
             for name, layer, levels in WIDE_RULES:
-                wide_space += [f"{where}: {text}"
-                               for text in wide_space_violations(layout, top, name, layer, levels)]
+                count, places = wide_space_violations(layout, top, name, layer, levels)
+                totals["wide-metal space"] += count
+                shown["wide-metal space"] += [f"{where}: {text}" for text in places]
 
-    for title, found in (("LU.b", latchup), ("wide-metal space", wide_space)):
-        for text in found[:SHOWN]:
+    for title, total in totals.items():
+        for text in shown[title][:SHOWN]:
             print(f"rules: {title}: {text}", file=sys.stderr)
-        if len(found) > SHOWN:
-            print(f"rules: {title}: {len(found) - SHOWN} more", file=sys.stderr)
+        if total > SHOWN:
+            print(f"rules: {title}: {total - SHOWN} more", file=sys.stderr)
 
-    print(f"lu_b_violations = {len(latchup)}")
-    print(f"wide_space_violations = {len(wide_space)}")
+    print(f"lu_b_violations = {totals['LU.b']}")
+    print(f"wide_space_violations = {totals['wide-metal space']}")
 
 
 if __name__ == "__main__":
