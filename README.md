@@ -80,3 +80,9 @@ Run the tests (the netlist checks and the whole sign-off):
 
 Each bench has its own target at the typical corner (`make delay`,
 `make trim` and so on).
+
+The project's own measurement of LU.b and of the wide-metal spacing rules
+runs on the drawn blocks with `make rules`. It needs the KLayout Python
+module, so it runs under `$PYTHON_EXE`, and it prints
+`lu_b_violations` and `wide_space_violations`. It is separate from the
+kit's DRC deck, which sign-off runs on its own.
