@@ -14,8 +14,6 @@ XM2   d2    g2    vs    INN   sg13_lv_pmos w=80u  l=1u   ng=8
 * trim at the gates, where gm/gmb holds over temperature
 XRG1  g1    vg    VSS         rppd w=1u   l=24u  b=0           ; 7 kOhm, 1 uA of DAC current each side
 XRG2  g2    vg    VSS         rppd w=1u   l=24u  b=0
-XD1   INP   VSS   ddnwpsub w=12u l=12u                        ; own well of M1 to substrate
-XD2   INN   VSS   ddnwpsub w=12u l=12u                        ; own well of M2 to substrate
 
 * NMOS loads and x2 mirrors
 XM3   d1    d1    VSS   VSS   sg13_lv_nmos w=4u   l=1u   ng=1  ; moderate inversion, small for the d1 pole

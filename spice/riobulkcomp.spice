@@ -11,6 +11,13 @@ xstage2     VDD VSS outa g78 out2 stage2
 xbuffer     VDD VSS out2 OUT buffer
 xtestswitch VDD VSS INP INN REF test_local testswitch
 
+* input wells to substrate, one diode for each drawn well of the preamp
+* (6.44 um by 11.61 um), because Magic does not extract the n-well junction
+xd1a        INP VSS ddnwpsub w=6.44u l=11.61u
+xd1b        INP VSS ddnwpsub w=6.44u l=11.61u
+xd2a        INN VSS ddnwpsub w=6.44u l=11.61u
+xd2b        INN VSS ddnwpsub w=6.44u l=11.61u
+
 * estimated wire loads
 xwbias       VSS IBIAS pbias pcasc nbias vg wireloads_bias
 xwpreamp     VSS INP INN outa              wireloads_preamp

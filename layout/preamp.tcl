@@ -1,0 +1,417 @@
+# ---------------------------------------------------------------------------
+# preamp.tcl    bulk-driven preamplifier layout
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+units microns
+load preamp
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+# Every MOS is drawn with its gate contacts on top only and without vias,
+# so the generator leaves 0.26 um Metal1 strips on each diffusion and one
+# 0.16 um pad on each gate. The offsets below follow from that.
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc hbus {layer yc x0 x1} {
+    rect $layer $x0 [expr {$yc - 0.15}] $x1 [expr {$yc + 0.15}]
+}
+
+proc strap {x y0 y1} {
+    rect m3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc mos {name type x y w l nf} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 guard 0 doports 0
+    if {$type eq "pmos"} {
+        set ax [expr {$x + 0.31}]
+        set ay [expr {$y + 0.31}]
+    } else {
+        set ax $x
+        set ay [expr {$y + 0.18}]
+    }
+    return [dict create ax $ax ay $ay w $w l $l nf $nf p [expr {$l + 0.38}]]
+}
+
+proc strip {device k} {
+    dict with device {}
+    return [expr {$ax + 0.15 + $k * $p}]
+}
+
+proc gate {device j} {
+    dict with device {}
+    return [expr {$ax + 0.15 + ($j + 0.5) * $p}]
+}
+
+proc pad_bottom {device} {
+    dict with device {}
+    return [expr {$ay + $w + 0.14}]
+}
+
+proc pad_half {device} {
+    return [expr {([dict get $device l] - 0.04) / 2.0}]
+}
+
+# Metal1 from the pad of finger j up to top
+proc gate_stub {device j top} {
+    set x [gate $device $j]
+    set half [pad_half $device]
+    rect m1 [expr {$x - $half}] [pad_bottom $device] [expr {$x + $half}] $top
+}
+
+# Metal1 over every pad of the device, 0.3 um tall
+proc gate_bar {device} {
+    set half [pad_half $device]
+    set x0 [expr {[gate $device 0] - $half}]
+    set x1 [expr {[gate $device [expr {[dict get $device nf] - 1}]] + $half}]
+    set y0 [pad_bottom $device]
+    rect m1 $x0 $y0 $x1 [expr {$y0 + 0.3}]
+    return [expr {$y0 + 0.15}]
+}
+
+# Diffusion strip k extended down to y
+proc strip_down {device k y} {
+    set x [strip $device $k]
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {[dict get $device ay] + 0.1}]
+}
+
+proc vias_on_strips {device ks yc} {
+    foreach k $ks {
+        via1 [strip $device $k] $yc
+    }
+}
+
+proc vias_on_gates {device js yc} {
+    foreach j $js {
+        via1 [gate $device $j] $yc
+    }
+}
+
+# N-well tie strip, Metal1 0.3 um tall
+proc ntap {x0 x1 yc} {
+    rect nsc $x0 [expr {$yc - 0.08}] $x1 [expr {$yc + 0.08}]
+    rect nsd [expr {$x0 - 0.07}] [expr {$yc - 0.15}] [expr {$x1 + 0.07}] [expr {$yc + 0.15}]
+    rect m1 [expr {$x0 - 0.05}] [expr {$yc - 0.15}] [expr {$x1 + 0.05}] [expr {$yc + 0.15}]
+}
+
+# P+ guard ring on the given centre line
+proc pring {x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    sg13g2::subconn_guard_draw
+}
+
+# Via1 on Metal1 at y, Via2 to Metal3 0.3 um above it
+proc stack {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.45}]
+    via2 $x [expr {$y + 0.3}]
+}
+
+proc port_label {name layer x y} {
+    box values $x $y $x $y
+    label $name center $layer
+}
+
+# ---------------------------------------------------------------------------
+# Input pair, D A B B A D
+# ---------------------------------------------------------------------------
+# Each half of M1 (A) and M2 (B) sits in its own n-well, which is the
+# input. The pair's active area starts at y = 0.
+
+set pair_w   10
+set pair_nf  4
+set well_gap 1.9
+set half_well [expr {$pair_nf * 1.38 + 0.30 + 0.62}]
+set dummy_well [expr {1.38 + 0.30 + 0.62}]
+
+set b2_left [expr {$well_gap / 2.0}]
+set a2_left [expr {$b2_left + $half_well + $well_gap}]
+set d2_left [expr {$a2_left + $half_well + $well_gap}]
+set b1_left [expr {-$b2_left - $half_well}]
+set a1_left [expr {-$a2_left - $half_well}]
+set d1_left [expr {-$d2_left - $dummy_well}]
+
+set a1 [mos pair_a1 pmos $a1_left -0.31 $pair_w 1 $pair_nf]
+set b1 [mos pair_b1 pmos $b1_left -0.31 $pair_w 1 $pair_nf]
+set b2 [mos pair_b2 pmos $b2_left -0.31 $pair_w 1 $pair_nf]
+set a2 [mos pair_a2 pmos $a2_left -0.31 $pair_w 1 $pair_nf]
+set dl [mos pair_dummy_left  pmos $d1_left -0.31 $pair_w 1 1]
+set dr [mos pair_dummy_right pmos $d2_left -0.31 $pair_w 1 1]
+
+# wells reach down over their ties
+set tap_y  -0.8
+set well_bottom -1.3
+set well_top [expr {$pair_w + 0.31}]
+foreach {left width} [list $d1_left $dummy_well $a1_left $half_well $b1_left $half_well \
+                           $b2_left $half_well $a2_left $half_well $d2_left $dummy_well] {
+    set right [expr {$left + $width}]
+    rect nwell $left $well_bottom $right $well_top
+    ntap [expr {$left + 0.41}] [expr {$right - 0.41}] $tap_y
+}
+
+# drains, sources
+set d1_y 2.0
+set vs_y 5.0
+set d2_y 8.0
+set bus_left  [expr {[strip $a1 0] - 0.3}]
+set bus_right [expr {[strip $a2 $pair_nf] + 0.3}]
+foreach y [list $d1_y $vs_y $d2_y] {
+    hbus m2 $y $bus_left $bus_right
+}
+foreach half [list $a1 $a2] {
+    vias_on_strips $half {0 2 4} $d1_y
+    vias_on_strips $half {1 3} $vs_y
+}
+foreach half [list $b1 $b2] {
+    vias_on_strips $half {0 2 4} $d2_y
+    vias_on_strips $half {1 3} $vs_y
+}
+
+# gates, g1 on the lower bus and g2 on the upper one
+set g1_y [expr {[pad_bottom $a1] + 0.15}]
+set g2_y [expr {$g1_y + 0.6}]
+foreach half [list $a1 $a2] {
+    gate_bar $half
+    vias_on_gates $half {0 1 2 3} $g1_y
+}
+foreach half [list $b1 $b2] {
+    set half_pad [pad_half $half]
+    rect m1 [expr {[gate $half 0] - $half_pad}] [pad_bottom $half] \
+            [expr {[gate $half 3] + $half_pad}] [expr {$g2_y + 0.15}]
+    vias_on_gates $half {0 1 2 3} $g2_y
+}
+
+# INP ties joined below the wells, INN ties joined across the centre gap
+set inp_y -1.75
+foreach half [list $a1 $a2] {
+    set x [expr {[strip $half 2]}]
+    rect m1 [expr {$x - 0.15}] [expr {$inp_y - 0.15}] [expr {$x + 0.15}] [expr {$tap_y + 0.15}]
+    via1 $x $inp_y
+}
+hbus m2 $inp_y [expr {[strip $a1 2] - 0.3}] [expr {[strip $a2 2] + 0.3}]
+rect m1 [expr {$b1_left + $half_well - 0.5}] [expr {$tap_y - 0.15}] \
+        [expr {$b2_left + 0.5}] [expr {$tap_y + 0.15}]
+
+# Dummies: strips, gate and well all on VDD. One Metal1 cap joins the
+# strips to the gate pad, so no via sits under the g1 and g2 buses.
+foreach dummy [list $dl $dr] {
+    set ay [dict get $dummy ay]
+    rect m1 [expr {[strip $dummy 0] - 0.13}] [expr {$ay + $pair_w - 0.5}] \
+            [expr {[strip $dummy 1] + 0.13}] [expr {[pad_bottom $dummy] + 0.16}]
+    strip_down $dummy 0 [expr {$tap_y - 0.15}]
+    strip_down $dummy 1 [expr {$tap_y - 0.15}]
+}
+
+set pair_ring_bottom -2.4
+set pair_ring_top    [expr {$g2_y + 0.8}]
+set pair_ring_x      [expr {$d2_left + $dummy_well + 0.9}]
+pring -$pair_ring_x $pair_ring_bottom $pair_ring_x $pair_ring_top
+
+# ---------------------------------------------------------------------------
+# NMOS loads, x2 mirrors and clamp
+# ---------------------------------------------------------------------------
+# M3 M4 share a source, M5 M6 M6 M5 share two, MK1 MK2 share outa.
+
+set n_ay -12.1
+set n_y  [expr {$n_ay - 0.18}]
+set loads  [mos loads  nmos -6.97 $n_y 4 1 2]
+set mirror [mos mirror nmos -2.91 $n_y 4 1 4]
+set clamp  [mos clamp  nmos  3.91 $n_y 8 0.5 2]
+
+set n_ring_bottom [expr {$n_ay - 0.6}]
+pring -7.6 $n_ring_bottom 6.6 $pair_ring_bottom
+
+strip_down $loads 1 $n_ring_bottom
+strip_down $mirror 1 $n_ring_bottom
+strip_down $mirror 3 $n_ring_bottom
+
+set nd1_y   [expr {$n_ay + 0.7}]
+set nd2_y   [expr {$n_ay + 1.5}]
+set nouta_y [expr {$n_ay + 2.3}]
+set ng78_y  [expr {$n_ay + 3.1}]
+hbus m2 $nd1_y   -7.0 -1.4
+hbus m2 $nd2_y   -4.4  2.3
+hbus m2 $nouta_y -3.0  5.2
+hbus m2 $ng78_y  -0.3  6.1
+vias_on_strips $loads  {0}   $nd1_y
+vias_on_strips $loads  {2}   $nd2_y
+vias_on_strips $mirror {0 4} $nouta_y
+vias_on_strips $clamp  {1}   $nouta_y
+vias_on_strips $mirror {2}   $ng78_y
+vias_on_strips $clamp  {0 2} $ng78_y
+
+# gates of M3 M5 on d1, of M4 M6 on d2
+set ngd1_y [expr {[pad_bottom $loads] + 0.15}]
+set ngd2_y [expr {$ngd1_y + 0.6}]
+gate_stub $loads 0 [expr {$ngd1_y + 0.15}]
+gate_stub $mirror 0 [expr {$ngd1_y + 0.15}]
+gate_stub $mirror 3 [expr {$ngd1_y + 0.15}]
+gate_stub $loads 1 [expr {$ngd2_y + 0.15}]
+gate_stub $mirror 1 [expr {$ngd2_y + 0.15}]
+gate_stub $mirror 2 [expr {$ngd2_y + 0.15}]
+vias_on_gates $loads {0} $ngd1_y
+vias_on_gates $mirror {0 3} $ngd1_y
+vias_on_gates $loads {1} $ngd2_y
+vias_on_gates $mirror {1 2} $ngd2_y
+hbus m2 $ngd1_y -6.7 2.6
+hbus m2 $ngd2_y -5.3 2.3
+
+# clamp gates, MK1 on outa and MK2 on g78
+set kouta_y [expr {[pad_bottom $clamp] + 0.15}]
+set kg78_y  [expr {$kouta_y + 0.6}]
+gate_stub $clamp 0 [expr {$kouta_y + 0.15}]
+gate_stub $clamp 1 [expr {$kg78_y + 0.15}]
+vias_on_gates $clamp {0} $kouta_y
+vias_on_gates $clamp {1} $kg78_y
+hbus m2 $kouta_y -1.3 4.8
+hbus m2 $kg78_y   0.7 5.7
+
+# ---------------------------------------------------------------------------
+# PMOS mirror M7 M8 M8 M7
+# ---------------------------------------------------------------------------
+
+set m_ay -17.9
+set pmirror [mos pmirror pmos -3.22 [expr {$m_ay - 0.31}] 4 1 4]
+set m_tap_y [expr {$m_ay - 0.8}]
+rect nwell -3.22 [expr {$m_ay - 1.3}] 3.22 [expr {$m_ay + 4.31}]
+ntap -2.81 2.81 $m_tap_y
+strip_down $pmirror 1 [expr {$m_tap_y - 0.15}]
+strip_down $pmirror 3 [expr {$m_tap_y - 0.15}]
+
+set pg78_y  [expr {$m_ay + 1.0}]
+set pouta_y [expr {$m_ay + 2.5}]
+hbus m2 $pg78_y  -3.0 3.0
+hbus m2 $pouta_y -1.3 0.3
+vias_on_strips $pmirror {0 4} $pg78_y
+vias_on_strips $pmirror {2}   $pouta_y
+set pgate_y [gate_bar $pmirror]
+vias_on_gates $pmirror {0 1 2 3} $pgate_y
+hbus m2 $pgate_y -2.7 2.7
+
+# ---------------------------------------------------------------------------
+# Cascoded tail
+# ---------------------------------------------------------------------------
+
+set t_ay 13.8
+set tail_source [mos tail_source pmos -18.68 [expr {$t_ay - 0.31}] 4 2 6]
+set tail_cascode [mos tail_cascode pmos -3.10 [expr {$t_ay - 0.31}] 4 0.5 6]
+set t_tap_y [expr {$t_ay - 0.8}]
+rect nwell -18.68 [expr {$t_ay - 1.3}] 3.10 [expr {$t_ay + 4.31}]
+ntap -18.27 2.69 $t_tap_y
+foreach k {0 2 4 6} {
+    strip_down $tail_source $k [expr {$t_tap_y - 0.15}]
+}
+
+set tail_y [expr {$t_ay + 1.2}]
+set tvs_y  [expr {$t_ay + 2.6}]
+hbus m2 $tail_y [expr {[strip $tail_source 1] - 0.3}] [expr {[strip $tail_cascode 6] + 0.3}]
+hbus m2 $tvs_y  [expr {[strip $tail_cascode 1] - 0.3}] [expr {[strip $tail_cascode 5] + 0.3}]
+vias_on_strips $tail_source  {1 3 5}   $tail_y
+vias_on_strips $tail_cascode {0 2 4 6} $tail_y
+vias_on_strips $tail_cascode {1 3 5}   $tvs_y
+set pbias_y [gate_bar $tail_source]
+set pcasc_y [gate_bar $tail_cascode]
+
+# ---------------------------------------------------------------------------
+# Gate resistors
+# ---------------------------------------------------------------------------
+# The top terminal of each sits on its gate bus, so XRG2 is 0.6 um higher.
+
+set rg1_x [expr {$pair_ring_x + 1.6}]
+set rg2_x [expr {$rg1_x + 1.8}]
+set rg1_bottom [expr {$g1_y - 12.28 - 12.61}]
+set rg2_bottom [expr {$g2_y - 12.28 - 12.61}]
+foreach {name x bottom} [list rg1 $rg1_x $rg1_bottom rg2 $rg2_x $rg2_bottom] {
+    box values [expr {$x - 0.7}] $bottom [expr {$x - 0.7}] $bottom
+    magic::gencell sg13g2::rppd $name w 1 l 24 bar 0 guard 0 doports 0
+}
+hbus m2 $g1_y $bus_left $rg1_x
+hbus m2 $g2_y $bus_left $rg2_x
+rect m2 [expr {$rg1_x - 0.43}] [expr {$rg1_bottom + 0.185}] \
+        [expr {$rg2_x + 0.43}] [expr {$rg2_bottom + 0.555}]
+
+# Magic writes rppd without EXTBlock, so it is given as a mask hint over
+# both resistors, 0.2 um beyond their salicide block. The hint is read in
+# microns.
+select top cell
+property MASKHINTS_EXTBLOCK [format "%.3f %.3f %.3f %.3f" \
+    [expr {$rg1_x - 0.9}] [expr {$rg1_bottom - 0.2}] \
+    [expr {$rg2_x + 0.9}] [expr {$rg2_bottom + 25.42}]]
+
+# ---------------------------------------------------------------------------
+# Straps between the rows
+# ---------------------------------------------------------------------------
+
+set vdd_x [gate $dr 0]
+
+strap 0.44 $vs_y $tvs_y
+via2 0.44 $vs_y
+via2 0.44 $tvs_y
+
+strap -1.7 $nd1_y $d1_y
+via2 -1.7 $nd1_y
+via2 -1.7 $ngd1_y
+via2 -1.7 $d1_y
+
+strap 1.7 $nd2_y $d2_y
+via2 1.7 $nd2_y
+via2 1.7 $ngd2_y
+via2 1.7 $d2_y
+
+strap -1.0 $pouta_y $kouta_y
+via2 -1.0 $pouta_y
+via2 -1.0 $nouta_y
+via2 -1.0 $kouta_y
+
+strap 1.0 $pg78_y $kg78_y
+via2 1.0 $pg78_y
+via2 1.0 $pgate_y
+via2 1.0 $ng78_y
+via2 1.0 $kg78_y
+
+# VDD down both sides, through the dummies' ties
+rect m1 [expr {-$vdd_x - 0.3}] [expr {$m_tap_y - 0.15}] -2.81 [expr {$m_tap_y + 0.15}]
+rect m1 [expr {-$vdd_x - 0.3}] [expr {$t_tap_y - 0.15}] [expr {$vdd_x + 0.3}] [expr {$t_tap_y + 0.15}]
+strap -$vdd_x $m_tap_y [expr {$t_tap_y + 0.45}]
+strap  $vdd_x $tap_y   [expr {$t_tap_y + 0.45}]
+foreach x [list -$vdd_x $vdd_x] {
+    stack $x $tap_y
+    stack $x $t_tap_y
+}
+stack -$vdd_x $m_tap_y
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+port_label VDD   m1 10.0 $t_tap_y
+port_label VSS   m1 [strip $loads 1] [expr {$n_ay - 0.3}]
+port_label INP   m2 0.0 $inp_y
+port_label INN   m1 0.0 $tap_y
+port_label vg    m2 [expr {($rg1_x + $rg2_x) / 2.0}] [expr {$rg2_bottom + 0.4}]
+port_label g1    m2 [expr {$pair_ring_x - 1.0}] $g1_y
+port_label g2    m2 [expr {$pair_ring_x - 1.0}] $g2_y
+port_label pbias m1 -11.0 $pbias_y
+port_label pcasc m1 0.0 $pcasc_y
+port_label outa  m3 -1.0 [expr {$n_ring_bottom - 1.2}]
+port_label g78   m3 1.0 [expr {$n_ring_bottom - 1.2}]
+
+select top cell
+gds write preamp.gds
+quit -noprompt
