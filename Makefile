@@ -9,6 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 XSCHEM   ?= xschem
 IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
@@ -18,7 +19,7 @@ KIT_SYMBOLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr/,\
                  sg13_lv_nmos.sym sg13_lv_pmos.sym rppd.sym cap_cmim.sym)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics layout check test clean $(BENCHES)
+.PHONY: all schematics layout plots check test clean $(BENCHES)
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) build/trim_controller.vvp layout
@@ -57,6 +58,15 @@ build/layout/%.gds: layout/%.tcl
 	    || { echo "magic failed on $< (see $(@D)/$*.log)" >&2; exit 1; }
 	@if grep -E -i -q '^error|error while|invalid command' $(@D)/$*.log || [ ! -s $@ ]; then \
 	    rm -f $@; echo "magic did not write a clean $@ (see $(@D)/$*.log)" >&2; exit 1; fi
+
+# ---------------------------------------------------------------------------
+# Plots
+# ---------------------------------------------------------------------------
+# The layout picture is committed, so only this target redraws it. It needs
+# the Python that holds the klayout module.
+
+plots: build/layout/preamp.gds
+	$(PYTHON_EXE) layout/render.py $< doc/preamp_layout.png
 
 # ---------------------------------------------------------------------------
 # Trim controller

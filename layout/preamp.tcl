@@ -132,7 +132,9 @@ proc port_label {name layer x y} {
 # Input pair, D A B B A D
 # ---------------------------------------------------------------------------
 # Each half of M1 (A) and M2 (B) sits in its own n-well, which is the
-# input. The pair's active area starts at y = 0.
+# input. The pair's active area starts at y = 0. Wells of different nets
+# are kept 1.9 um apart, because the deck asks 1.8 um (NW.b1) and derives
+# an nBuLay under every wide well, which this gap also clears.
 
 set pair_w   10
 set pair_nf  4
@@ -198,6 +200,10 @@ foreach half [list $b1 $b2] {
 }
 
 # INP ties joined below the wells, INN ties joined across the centre gap
+# Extracted, INP carries 11.5 fF and INN 9.7 fF. Magic counts the gate area
+# over each well as poly overlap (7.0 fF of the 8.2 fF from g1 to INP), on
+# top of the model's own gate capacitance. The INP bus under the wells adds
+# 1.6 fF to VSS, where INN's short Metal1 adds 0.5 fF.
 set inp_y -1.75
 foreach half [list $a1 $a2] {
     set x [expr {[strip $half 2]}]
@@ -374,6 +380,9 @@ via2 1.7 $nd2_y
 via2 1.7 $ngd2_y
 via2 1.7 $d2_y
 
+# Extracted, outa carries 7.6 fF and g78 11.7 fF, 3.6 fF of it between the
+# two. Of the 3.1 fF from g78 to VDD, 1.4 fF is the M7 M8 gate area over
+# their well.
 strap -1.0 $pouta_y $kouta_y
 via2 -1.0 $pouta_y
 via2 -1.0 $nouta_y
