@@ -7,8 +7,9 @@
 * Supply and bias
 * ---------------------------------------------------------------------------
 * A row's bench may hold drawn blocks only, so the bias mirror, the trim
-* currents at mid-scale and the stage 2 load are the kit devices of those
-* cells, copied here at their sizes.
+* current sources and the stage 2 load are copied here as kit devices at
+* the sizes of those cells. Their decoupling capacitors are left out of
+* this DC bench.
 
 vdd   VDD   0     {vdd}
 vss   VSS   0     0
@@ -33,7 +34,7 @@ xmf3  vg    vg    rtop  rtop  sg13_lv_pmos w=6.7u  l=1u   ng=1
 xmf4  vg    nbias VSS   VSS   sg13_lv_nmos w=1u    l=2u   ng=1
 xmf5  vg    nbias VSS   VSS   sg13_lv_nmos w=4u    l=2u   ng=1
 
-* 32 trim units into each gate resistor
+* 32 trim units into each gate resistor, about mid-scale
 xu1   u1    pbias VDD   VDD   sg13_lv_pmos w=16u   l=20u  ng=32
 xk1   g1    pcasc u1    VDD   sg13_lv_pmos w=16u   l=1u   ng=32
 xu2   u2    pbias VDD   VDD   sg13_lv_pmos w=16u   l=20u  ng=32

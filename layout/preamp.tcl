@@ -40,28 +40,28 @@ proc mos {name type x y w l nf} {
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 guard 0 doports 0
     if {$type eq "pmos"} {
-        set ax [expr {$x + 0.31}]
-        set ay [expr {$y + 0.31}]
+        set left [expr {$x + 0.31}]
+        set bottom [expr {$y + 0.31}]
     } else {
-        set ax $x
-        set ay [expr {$y + 0.18}]
+        set left $x
+        set bottom [expr {$y + 0.18}]
     }
-    return [dict create ax $ax ay $ay w $w l $l nf $nf p [expr {$l + 0.38}]]
+    return [dict create left $left bottom $bottom w $w l $l nf $nf pitch [expr {$l + 0.38}]]
 }
 
 proc strip {device k} {
     dict with device {}
-    return [expr {$ax + 0.15 + $k * $p}]
+    return [expr {$left + 0.15 + $k * $pitch}]
 }
 
 proc gate {device j} {
     dict with device {}
-    return [expr {$ax + 0.15 + ($j + 0.5) * $p}]
+    return [expr {$left + 0.15 + ($j + 0.5) * $pitch}]
 }
 
 proc pad_bottom {device} {
     dict with device {}
-    return [expr {$ay + $w + 0.14}]
+    return [expr {$bottom + $w + 0.14}]
 }
 
 proc pad_half {device} {
@@ -88,17 +88,17 @@ proc gate_bar {device} {
 # Diffusion strip k extended down to y
 proc strip_down {device k y} {
     set x [strip $device $k]
-    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {[dict get $device ay] + 0.1}]
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {[dict get $device bottom] + 0.1}]
 }
 
-proc vias_on_strips {device ks yc} {
-    foreach k $ks {
+proc vias_on_strips {device strips yc} {
+    foreach k $strips {
         via1 [strip $device $k] $yc
     }
 }
 
-proc vias_on_gates {device js yc} {
-    foreach j $js {
+proc vias_on_gates {device gates yc} {
+    foreach j $gates {
         via1 [gate $device $j] $yc
     }
 }
@@ -111,7 +111,7 @@ proc ntap {x0 x1 yc} {
 }
 
 # P+ guard ring on the given centre line
-proc pring {x0 y0 x1 y1} {
+proc guard_ring {x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     sg13g2::subconn_guard_draw
 }
@@ -153,8 +153,8 @@ set a1 [mos pair_a1 pmos $a1_left -0.31 $pair_w 1 $pair_nf]
 set b1 [mos pair_b1 pmos $b1_left -0.31 $pair_w 1 $pair_nf]
 set b2 [mos pair_b2 pmos $b2_left -0.31 $pair_w 1 $pair_nf]
 set a2 [mos pair_a2 pmos $a2_left -0.31 $pair_w 1 $pair_nf]
-set dl [mos pair_dummy_left  pmos $d1_left -0.31 $pair_w 1 1]
-set dr [mos pair_dummy_right pmos $d2_left -0.31 $pair_w 1 1]
+set dummy_left [mos pair_dummy_left  pmos $d1_left -0.31 $pair_w 1 1]
+set dummy_right [mos pair_dummy_right pmos $d2_left -0.31 $pair_w 1 1]
 
 # wells reach down over their ties
 set tap_y  -0.8
@@ -216,9 +216,9 @@ rect m1 [expr {$b1_left + $half_well - 0.5}] [expr {$tap_y - 0.15}] \
 
 # Dummies: strips, gate and well all on VDD. One Metal1 cap joins the
 # strips to the gate pad, so no via sits under the g1 and g2 buses.
-foreach dummy [list $dl $dr] {
-    set ay [dict get $dummy ay]
-    rect m1 [expr {[strip $dummy 0] - 0.13}] [expr {$ay + $pair_w - 0.5}] \
+foreach dummy [list $dummy_left $dummy_right] {
+    set bottom [dict get $dummy bottom]
+    rect m1 [expr {[strip $dummy 0] - 0.13}] [expr {$bottom + $pair_w - 0.5}] \
             [expr {[strip $dummy 1] + 0.13}] [expr {[pad_bottom $dummy] + 0.16}]
     strip_down $dummy 0 [expr {$tap_y - 0.15}]
     strip_down $dummy 1 [expr {$tap_y - 0.15}]
@@ -227,110 +227,110 @@ foreach dummy [list $dl $dr] {
 set pair_ring_bottom -2.4
 set pair_ring_top    [expr {$g2_y + 0.8}]
 set pair_ring_x      [expr {$d2_left + $dummy_well + 0.9}]
-pring -$pair_ring_x $pair_ring_bottom $pair_ring_x $pair_ring_top
+guard_ring -$pair_ring_x $pair_ring_bottom $pair_ring_x $pair_ring_top
 
 # ---------------------------------------------------------------------------
 # NMOS loads, x2 mirrors and clamp
 # ---------------------------------------------------------------------------
 # M3 M4 share a source, M5 M6 M6 M5 share two, MK1 MK2 share outa.
 
-set n_ay -12.1
-set n_y  [expr {$n_ay - 0.18}]
-set loads  [mos loads  nmos -6.97 $n_y 4 1 2]
-set mirror [mos mirror nmos -2.91 $n_y 4 1 4]
-set clamp  [mos clamp  nmos  3.91 $n_y 8 0.5 2]
+set nmos_bottom -12.1
+set nmos_origin  [expr {$nmos_bottom - 0.18}]
+set loads  [mos loads  nmos -6.97 $nmos_origin 4 1 2]
+set mirror [mos mirror nmos -2.91 $nmos_origin 4 1 4]
+set clamp  [mos clamp  nmos  3.91 $nmos_origin 8 0.5 2]
 
-set n_ring_bottom [expr {$n_ay - 0.6}]
-pring -7.6 $n_ring_bottom 6.6 $pair_ring_bottom
+set nmos_ring_bottom [expr {$nmos_bottom - 0.6}]
+guard_ring -7.6 $nmos_ring_bottom 6.6 $pair_ring_bottom
 
-strip_down $loads 1 $n_ring_bottom
-strip_down $mirror 1 $n_ring_bottom
-strip_down $mirror 3 $n_ring_bottom
+strip_down $loads 1 $nmos_ring_bottom
+strip_down $mirror 1 $nmos_ring_bottom
+strip_down $mirror 3 $nmos_ring_bottom
 
-set nd1_y   [expr {$n_ay + 0.7}]
-set nd2_y   [expr {$n_ay + 1.5}]
-set nouta_y [expr {$n_ay + 2.3}]
-set ng78_y  [expr {$n_ay + 3.1}]
-hbus m2 $nd1_y   -7.0 -1.4
-hbus m2 $nd2_y   -4.4  2.3
-hbus m2 $nouta_y -3.0  5.2
-hbus m2 $ng78_y  -0.3  6.1
-vias_on_strips $loads  {0}   $nd1_y
-vias_on_strips $loads  {2}   $nd2_y
-vias_on_strips $mirror {0 4} $nouta_y
-vias_on_strips $clamp  {1}   $nouta_y
-vias_on_strips $mirror {2}   $ng78_y
-vias_on_strips $clamp  {0 2} $ng78_y
+set nmos_d1_y   [expr {$nmos_bottom + 0.7}]
+set nmos_d2_y   [expr {$nmos_bottom + 1.5}]
+set nmos_outa_y [expr {$nmos_bottom + 2.3}]
+set nmos_g78_y  [expr {$nmos_bottom + 3.1}]
+hbus m2 $nmos_d1_y   -7.0 -1.4
+hbus m2 $nmos_d2_y   -4.4  2.3
+hbus m2 $nmos_outa_y -3.0  5.2
+hbus m2 $nmos_g78_y  -0.3  6.1
+vias_on_strips $loads  {0}   $nmos_d1_y
+vias_on_strips $loads  {2}   $nmos_d2_y
+vias_on_strips $mirror {0 4} $nmos_outa_y
+vias_on_strips $clamp  {1}   $nmos_outa_y
+vias_on_strips $mirror {2}   $nmos_g78_y
+vias_on_strips $clamp  {0 2} $nmos_g78_y
 
 # gates of M3 M5 on d1, of M4 M6 on d2
-set ngd1_y [expr {[pad_bottom $loads] + 0.15}]
-set ngd2_y [expr {$ngd1_y + 0.6}]
-gate_stub $loads 0 [expr {$ngd1_y + 0.15}]
-gate_stub $mirror 0 [expr {$ngd1_y + 0.15}]
-gate_stub $mirror 3 [expr {$ngd1_y + 0.15}]
-gate_stub $loads 1 [expr {$ngd2_y + 0.15}]
-gate_stub $mirror 1 [expr {$ngd2_y + 0.15}]
-gate_stub $mirror 2 [expr {$ngd2_y + 0.15}]
-vias_on_gates $loads {0} $ngd1_y
-vias_on_gates $mirror {0 3} $ngd1_y
-vias_on_gates $loads {1} $ngd2_y
-vias_on_gates $mirror {1 2} $ngd2_y
-hbus m2 $ngd1_y -6.7 2.6
-hbus m2 $ngd2_y -5.3 2.3
+set gate_d1_y [expr {[pad_bottom $loads] + 0.15}]
+set gate_d2_y [expr {$gate_d1_y + 0.6}]
+gate_stub $loads 0 [expr {$gate_d1_y + 0.15}]
+gate_stub $mirror 0 [expr {$gate_d1_y + 0.15}]
+gate_stub $mirror 3 [expr {$gate_d1_y + 0.15}]
+gate_stub $loads 1 [expr {$gate_d2_y + 0.15}]
+gate_stub $mirror 1 [expr {$gate_d2_y + 0.15}]
+gate_stub $mirror 2 [expr {$gate_d2_y + 0.15}]
+vias_on_gates $loads {0} $gate_d1_y
+vias_on_gates $mirror {0 3} $gate_d1_y
+vias_on_gates $loads {1} $gate_d2_y
+vias_on_gates $mirror {1 2} $gate_d2_y
+hbus m2 $gate_d1_y -6.7 2.6
+hbus m2 $gate_d2_y -5.3 2.3
 
 # clamp gates, MK1 on outa and MK2 on g78
-set kouta_y [expr {[pad_bottom $clamp] + 0.15}]
-set kg78_y  [expr {$kouta_y + 0.6}]
-gate_stub $clamp 0 [expr {$kouta_y + 0.15}]
-gate_stub $clamp 1 [expr {$kg78_y + 0.15}]
-vias_on_gates $clamp {0} $kouta_y
-vias_on_gates $clamp {1} $kg78_y
-hbus m2 $kouta_y -1.3 4.8
-hbus m2 $kg78_y   0.7 5.7
+set clamp_outa_y [expr {[pad_bottom $clamp] + 0.15}]
+set clamp_g78_y  [expr {$clamp_outa_y + 0.6}]
+gate_stub $clamp 0 [expr {$clamp_outa_y + 0.15}]
+gate_stub $clamp 1 [expr {$clamp_g78_y + 0.15}]
+vias_on_gates $clamp {0} $clamp_outa_y
+vias_on_gates $clamp {1} $clamp_g78_y
+hbus m2 $clamp_outa_y -1.3 4.8
+hbus m2 $clamp_g78_y   0.7 5.7
 
 # ---------------------------------------------------------------------------
 # PMOS mirror M7 M8 M8 M7
 # ---------------------------------------------------------------------------
 
-set m_ay -17.9
-set pmirror [mos pmirror pmos -3.22 [expr {$m_ay - 0.31}] 4 1 4]
-set m_tap_y [expr {$m_ay - 0.8}]
-rect nwell -3.22 [expr {$m_ay - 1.3}] 3.22 [expr {$m_ay + 4.31}]
-ntap -2.81 2.81 $m_tap_y
-strip_down $pmirror 1 [expr {$m_tap_y - 0.15}]
-strip_down $pmirror 3 [expr {$m_tap_y - 0.15}]
+set pmirror_bottom -17.9
+set pmirror [mos pmirror pmos -3.22 [expr {$pmirror_bottom - 0.31}] 4 1 4]
+set pmirror_tap_y [expr {$pmirror_bottom - 0.8}]
+rect nwell -3.22 [expr {$pmirror_bottom - 1.3}] 3.22 [expr {$pmirror_bottom + 4.31}]
+ntap -2.81 2.81 $pmirror_tap_y
+strip_down $pmirror 1 [expr {$pmirror_tap_y - 0.15}]
+strip_down $pmirror 3 [expr {$pmirror_tap_y - 0.15}]
 
-set pg78_y  [expr {$m_ay + 1.0}]
-set pouta_y [expr {$m_ay + 2.5}]
-hbus m2 $pg78_y  -3.0 3.0
-hbus m2 $pouta_y -1.3 0.3
-vias_on_strips $pmirror {0 4} $pg78_y
-vias_on_strips $pmirror {2}   $pouta_y
-set pgate_y [gate_bar $pmirror]
-vias_on_gates $pmirror {0 1 2 3} $pgate_y
-hbus m2 $pgate_y -2.7 2.7
+set pmirror_g78_y  [expr {$pmirror_bottom + 1.0}]
+set pmirror_outa_y [expr {$pmirror_bottom + 2.5}]
+hbus m2 $pmirror_g78_y  -3.0 3.0
+hbus m2 $pmirror_outa_y -1.3 0.3
+vias_on_strips $pmirror {0 4} $pmirror_g78_y
+vias_on_strips $pmirror {2}   $pmirror_outa_y
+set pmirror_gate_y [gate_bar $pmirror]
+vias_on_gates $pmirror {0 1 2 3} $pmirror_gate_y
+hbus m2 $pmirror_gate_y -2.7 2.7
 
 # ---------------------------------------------------------------------------
 # Cascoded tail
 # ---------------------------------------------------------------------------
 
-set t_ay 13.8
-set tail_source [mos tail_source pmos -18.68 [expr {$t_ay - 0.31}] 4 2 6]
-set tail_cascode [mos tail_cascode pmos -3.10 [expr {$t_ay - 0.31}] 4 0.5 6]
-set t_tap_y [expr {$t_ay - 0.8}]
-rect nwell -18.68 [expr {$t_ay - 1.3}] 3.10 [expr {$t_ay + 4.31}]
-ntap -18.27 2.69 $t_tap_y
+set tail_bottom 13.8
+set tail_source [mos tail_source pmos -18.68 [expr {$tail_bottom - 0.31}] 4 2 6]
+set tail_cascode [mos tail_cascode pmos -3.10 [expr {$tail_bottom - 0.31}] 4 0.5 6]
+set tail_tap_y [expr {$tail_bottom - 0.8}]
+rect nwell -18.68 [expr {$tail_bottom - 1.3}] 3.10 [expr {$tail_bottom + 4.31}]
+ntap -18.27 2.69 $tail_tap_y
 foreach k {0 2 4 6} {
-    strip_down $tail_source $k [expr {$t_tap_y - 0.15}]
+    strip_down $tail_source $k [expr {$tail_tap_y - 0.15}]
 }
 
-set tail_y [expr {$t_ay + 1.2}]
-set tvs_y  [expr {$t_ay + 2.6}]
-hbus m2 $tail_y [expr {[strip $tail_source 1] - 0.3}] [expr {[strip $tail_cascode 6] + 0.3}]
-hbus m2 $tvs_y  [expr {[strip $tail_cascode 1] - 0.3}] [expr {[strip $tail_cascode 5] + 0.3}]
-vias_on_strips $tail_source  {1 3 5}   $tail_y
-vias_on_strips $tail_cascode {0 2 4 6} $tail_y
-vias_on_strips $tail_cascode {1 3 5}   $tvs_y
+set tail_bus_y [expr {$tail_bottom + 1.2}]
+set tail_vs_y  [expr {$tail_bottom + 2.6}]
+hbus m2 $tail_bus_y [expr {[strip $tail_source 1] - 0.3}] [expr {[strip $tail_cascode 6] + 0.3}]
+hbus m2 $tail_vs_y  [expr {[strip $tail_cascode 1] - 0.3}] [expr {[strip $tail_cascode 5] + 0.3}]
+vias_on_strips $tail_source  {1 3 5}   $tail_bus_y
+vias_on_strips $tail_cascode {0 2 4 6} $tail_bus_y
+vias_on_strips $tail_cascode {1 3 5}   $tail_vs_y
 set pbias_y [gate_bar $tail_source]
 set pcasc_y [gate_bar $tail_cascode]
 
@@ -364,53 +364,53 @@ property MASKHINTS_EXTBLOCK [format "%.3f %.3f %.3f %.3f" \
 # Straps between the rows
 # ---------------------------------------------------------------------------
 
-set vdd_x [gate $dr 0]
+set vdd_x [gate $dummy_right 0]
 
-strap 0.44 $vs_y $tvs_y
+strap 0.44 $vs_y $tail_vs_y
 via2 0.44 $vs_y
-via2 0.44 $tvs_y
+via2 0.44 $tail_vs_y
 
-strap -1.7 $nd1_y $d1_y
-via2 -1.7 $nd1_y
-via2 -1.7 $ngd1_y
+strap -1.7 $nmos_d1_y $d1_y
+via2 -1.7 $nmos_d1_y
+via2 -1.7 $gate_d1_y
 via2 -1.7 $d1_y
 
-strap 1.7 $nd2_y $d2_y
-via2 1.7 $nd2_y
-via2 1.7 $ngd2_y
+strap 1.7 $nmos_d2_y $d2_y
+via2 1.7 $nmos_d2_y
+via2 1.7 $gate_d2_y
 via2 1.7 $d2_y
 
 # Extracted, outa carries 7.6 fF and g78 11.7 fF, 3.6 fF of it between the
 # two. Of the 3.1 fF from g78 to VDD, 1.4 fF is the M7 M8 gate area over
 # their well.
-strap -1.0 $pouta_y $kouta_y
-via2 -1.0 $pouta_y
-via2 -1.0 $nouta_y
-via2 -1.0 $kouta_y
+strap -1.0 $pmirror_outa_y $clamp_outa_y
+via2 -1.0 $pmirror_outa_y
+via2 -1.0 $nmos_outa_y
+via2 -1.0 $clamp_outa_y
 
-strap 1.0 $pg78_y $kg78_y
-via2 1.0 $pg78_y
-via2 1.0 $pgate_y
-via2 1.0 $ng78_y
-via2 1.0 $kg78_y
+strap 1.0 $pmirror_g78_y $clamp_g78_y
+via2 1.0 $pmirror_g78_y
+via2 1.0 $pmirror_gate_y
+via2 1.0 $nmos_g78_y
+via2 1.0 $clamp_g78_y
 
 # VDD down both sides, through the dummies' ties
-rect m1 [expr {-$vdd_x - 0.3}] [expr {$m_tap_y - 0.15}] -2.81 [expr {$m_tap_y + 0.15}]
-rect m1 [expr {-$vdd_x - 0.3}] [expr {$t_tap_y - 0.15}] [expr {$vdd_x + 0.3}] [expr {$t_tap_y + 0.15}]
-strap -$vdd_x $m_tap_y [expr {$t_tap_y + 0.45}]
-strap  $vdd_x $tap_y   [expr {$t_tap_y + 0.45}]
+rect m1 [expr {-$vdd_x - 0.3}] [expr {$pmirror_tap_y - 0.15}] -2.81 [expr {$pmirror_tap_y + 0.15}]
+rect m1 [expr {-$vdd_x - 0.3}] [expr {$tail_tap_y - 0.15}] [expr {$vdd_x + 0.3}] [expr {$tail_tap_y + 0.15}]
+strap -$vdd_x $pmirror_tap_y [expr {$tail_tap_y + 0.45}]
+strap  $vdd_x $tap_y   [expr {$tail_tap_y + 0.45}]
 foreach x [list -$vdd_x $vdd_x] {
     stack $x $tap_y
-    stack $x $t_tap_y
+    stack $x $tail_tap_y
 }
-stack -$vdd_x $m_tap_y
+stack -$vdd_x $pmirror_tap_y
 
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 
-port_label VDD   m1 10.0 $t_tap_y
-port_label VSS   m1 [strip $loads 1] [expr {$n_ay - 0.3}]
+port_label VDD   m1 10.0 $tail_tap_y
+port_label VSS   m1 [strip $loads 1] [expr {$nmos_bottom - 0.3}]
 port_label INP   m2 0.0 $inp_y
 port_label INN   m1 0.0 $tap_y
 port_label vg    m2 [expr {($rg1_x + $rg2_x) / 2.0}] [expr {$rg2_bottom + 0.4}]
@@ -418,8 +418,8 @@ port_label g1    m2 [expr {$pair_ring_x - 1.0}] $g1_y
 port_label g2    m2 [expr {$pair_ring_x - 1.0}] $g2_y
 port_label pbias m1 -11.0 $pbias_y
 port_label pcasc m1 0.0 $pcasc_y
-port_label outa  m3 -1.0 [expr {$n_ring_bottom - 1.2}]
-port_label g78   m3 1.0 [expr {$n_ring_bottom - 1.2}]
+port_label outa  m3 -1.0 [expr {$nmos_ring_bottom - 1.2}]
+port_label g78   m3 1.0 [expr {$nmos_ring_bottom - 1.2}]
 
 select top cell
 gds write preamp.gds
