@@ -34,7 +34,7 @@ xdac  VDD VSS pbias pcasc T0 T1 T2 T3 T4 T5 TEST g1 g2 trimdac
 
 .control
 set num_threads=1
-save vmeas#branch v(g1) v(g2) v(vg)
+save vmeas#branch v(g1)
 
 * ---------------------------------------------------------------------------
 * Operating point at every code

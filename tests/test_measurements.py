@@ -39,6 +39,14 @@ def bench_on_standin(bench, standin):
     return "\n".join(lines) + "\n"
 
 
+def cells_from_standin(bench, standin):
+    # The deck names its cells and includes nothing, as sign-off supplies them.
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    if any(line.lower().startswith(".include") for line in lines):
+        raise AssertionError(f"{bench} includes a file of its own")
+    return "\n".join([lines[0], f".include {standin}"] + lines[1:]) + "\n"
+
+
 def trim_on_standin(standin):
     # Same order as trim.sh: title, vdd from the header, cells, then the deck.
     header = ["* trim run on a stand-in", ".param vdd = 1.2",
@@ -198,6 +206,33 @@ class TrimDeckTest(DeckTestCase):
         self.assertEqual(status, 0, log)
         self.assertIn("trim: a trip point is missing, no offset", log)
         self.assertNoFigure(log, "offset_mv")
+
+# ---------------------------------------------------------------------------
+# trimdac.sp
+# ---------------------------------------------------------------------------
+
+
+class TrimdacDeckTest(DeckTestCase):
+
+    def run_trimdac(self, standin):
+        status, log = simulate(cells_from_standin("trimdac.sp", standin), standin)
+        self.assertEqual(status, 0, log)
+        self.assertNoErrors(log)
+        return log
+
+    def test_binary_steps(self):
+        log = self.run_trimdac("trimdac_binary.spice")
+        self.assertAlmostEqual(self.figure(log, "fullscale_ua"), 1.89, delta=1e-4)
+        self.assertAlmostEqual(self.figure(log, "lsb_na"), 30.0, delta=1e-3)
+        self.assertLess(self.figure(log, "step_error_lsb"), 1e-4)
+        self.assertAlmostEqual(self.figure(log, "g1_zero_v"), 0.13, delta=1e-6)
+        self.assertAlmostEqual(self.figure(log, "g1_full_v"), 0.13 + 1.89e-6 * 7e3, delta=1e-6)
+
+    def test_heavy_top_bit_sets_step_error(self):
+        log = self.run_trimdac("trimdac_heavy_msb.spice")
+        self.assertAlmostEqual(self.figure(log, "fullscale_ua"), 1.905, delta=1e-4)
+        self.assertAlmostEqual(self.figure(log, "lsb_na"), 1905 / 63, delta=1e-3)
+        self.assertAlmostEqual(self.figure(log, "step_error_lsb"), 1.5 * 63 / 63.5 - 1, delta=1e-4)
 
 # ---------------------------------------------------------------------------
 # Command benches on a fake ngspice
