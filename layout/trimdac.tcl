@@ -42,14 +42,17 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
 }
 
-proc device {type args} {
+# Device cells are renamed after the block, so that no generated name can
+# meet another block's cell of the same name at the top level.
+proc device {name type args} {
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type scratch {*}$args topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 guard 0 doports 0
     set def [instance list celldef scratch]
     select cell scratch
     delete
-    return $def
+    cellname rename $def trimdac_$name
+    return trimdac_$name
 }
 
 proc place {def x y} {
@@ -61,13 +64,13 @@ proc place {def x y} {
 # Devices
 # ---------------------------------------------------------------------------
 
-set unit       [device pmos w 0.5 l 20 nf 1]
-set switch     [device pmos w 0.5 l 0.13 nf 1]
-set wideswitch [device pmos w 1 l 0.13 nf 1]
-set invp       [device pmos w 0.6 l 0.13 nf 1]
-set invn       [device nmos w 0.3 l 0.13 nf 1]
+set unit       [device unit       pmos w 0.5 l 20   nf 1]
+set switch     [device switch     pmos w 0.5 l 0.13 nf 1]
+set wideswitch [device wideswitch pmos w 1   l 0.13 nf 1]
+set invp       [device invp       pmos w 0.6 l 0.13 nf 1]
+set invn       [device invn       nmos w 0.3 l 0.13 nf 1]
 foreach fingers {1 2 4 8 16} {
-    set cascode($fingers) [device pmos w 0.5 l 1 nf $fingers conn_gates 1]
+    set cascode($fingers) [device cascode$fingers pmos w 0.5 l 1 nf $fingers conn_gates 1]
 }
 
 # ---------------------------------------------------------------------------
