@@ -35,7 +35,7 @@ schematics:
 # xschem still writes a netlist when it exits 10 on an unconnected pin, so
 # the netlist is deleted on any non-zero exit. xschem also fails where HOME
 # does not exist yet, so $HOME/.xschem is made first.
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/ddnwpsub.sym xschem/xschemrc $(KIT_SYMBOLS)
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(KIT_SYMBOLS)
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory' \
 	    -o $(@D) $< || { status=$$?; rm -f $@; echo "xschem exited $$status on $<" >&2; exit 1; }
@@ -70,8 +70,10 @@ rules: layout
 # The layout picture is committed, so only this target redraws it. It needs
 # the Python that holds the klayout module.
 
-plots: build/layout/preamp.gds
-	$(PYTHON_EXE) layout/render.py $< doc/preamp_layout.png
+plots: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # ---------------------------------------------------------------------------
 # Trim controller

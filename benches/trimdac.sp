@@ -6,6 +6,10 @@
 * ---------------------------------------------------------------------------
 * Supply and bias
 * ---------------------------------------------------------------------------
+* The bias schematic is included as a bench fixture, not listed as a
+* cell, so the row judges the drawn DAC alone.
+.include cells/bias.spice
+
 vdd   VDD   0     {vdd}
 vss   VSS   0     0
 ibias IBIAS VSS   2u

@@ -210,6 +210,14 @@ each run with its conditional blocks emptied, and ngspice ignores the copy
 because the corner header has already defined it (a "redefinition ...
 ignored" warning). Every run therefore uses the kit's own model.
 
+Magic's extraction rules for the kit have no n-well to substrate device
+and no well capacitance. With the diodes in the preamp schematic, LVS of
+the drawn preamp failed, and the extracted netlist would have lost the
+junctions. The diodes now sit in the top level (spice/riobulkcomp.spice),
+one for each drawn input well (6.44 um by 11.61 um), so each input
+carries 149.5 um2 of well and 72.2 um of perimeter, against 144 um2 and
+48 um in the first schematic.
+
 4.4 Figure pattern of the trim bench
 ------------------------------------
 

@@ -20,11 +20,10 @@ xd2b        INN VSS ddnwpsub w=6.44u l=11.61u
 
 * estimated wire loads
 xwbias       VSS IBIAS pbias pcasc nbias vg wireloads_bias
-xwpreamp     VSS INP INN outa              wireloads_preamp
-xwtrimdac    VSS g1 g2                     wireloads_trimdac
 xwstage2     VSS out2                      wireloads_stage2
 xwbuffer     VSS OUT                       wireloads_buffer
 xwtestswitch VSS REF test_local            wireloads_testswitch
+xwroutes     VSS INP INN outa g1 g2        wireloads_routes
 
 * digital inputs through kit buffers
 xbt0  t0         TRIM0 VDD VSS sg13g2_buf_1

@@ -3,7 +3,8 @@
 * --------------------------------------------------------------------------
 * Each load is a route of the length given, at about 0.15 fF/um to the
 * substrate on Metal1 to Metal3. A net that crosses blocks is loaded once,
-* in the section of the block that drives it.
+* in the section of the block that drives it. The drawn blocks carry their
+* own extracted wiring, so only the routes that join them are here.
 
 * --------------------------------------------------------------------------
 * bias
@@ -14,23 +15,6 @@ cpbias pbias VSS 30f    ; 200 um to the tail, DAC and copies
 cpcasc pcasc VSS 30f    ; 200 um, same routes as pbias
 cnbias nbias VSS 8f     ; 50 um to the gate-bias sinks
 cvg    vg    VSS 8f     ; 50 um to the gate resistors
-.ends
-
-* --------------------------------------------------------------------------
-* preamp
-* --------------------------------------------------------------------------
-.subckt wireloads_preamp VSS INP INN outa
-cinp  INP  VSS 15f      ; 100 um from the pin to the well
-cinn  INN  VSS 15f
-couta outa VSS 5f       ; 30 um to stage 2
-.ends
-
-* --------------------------------------------------------------------------
-* trimdac
-* --------------------------------------------------------------------------
-.subckt wireloads_trimdac VSS g1 g2
-cg1   g1   VSS 8f       ; 50 um from the steering pairs to the gates
-cg2   g2   VSS 8f
 .ends
 
 * --------------------------------------------------------------------------
@@ -53,4 +37,15 @@ cout  OUT  VSS 8f       ; 50 um to the pin
 .subckt wireloads_testswitch VSS REF test_local
 cref  REF        VSS 15f    ; 100 um from the pin
 ctest test_local VSS 8f     ; 50 um to the switch and DAC
+.ends
+
+* --------------------------------------------------------------------------
+* routes to and between the drawn blocks
+* --------------------------------------------------------------------------
+.subckt wireloads_routes VSS INP INN outa g1 g2
+cinp  INP  VSS 15f      ; 100 um from the pin to the wells
+cinn  INN  VSS 15f
+couta outa VSS 5f       ; 30 um to stage 2
+cg1   g1   VSS 8f       ; 50 um from the DAC to the gate resistors
+cg2   g2   VSS 8f
 .ends

@@ -27,7 +27,6 @@ DEVICES = {
     "sg13_lv_pmos": {"symbol": "sg13g2_pr/sg13_lv_pmos.sym", "params": ["w", "l", "ng"], "optional": ["m"], "body": None},
     "rppd":         {"symbol": "sg13g2_pr/rppd.sym",         "params": ["w", "l", "b"],  "optional": ["m"], "body": "body"},
     "cap_cmim":     {"symbol": "sg13g2_pr/cap_cmim.sym",     "params": ["w", "l"],       "optional": ["m"], "body": None},
-    "ddnwpsub":     {"symbol": "ddnwpsub.sym",               "params": ["w", "l"],       "optional": [],    "body": None},
 }
 
 # Port directions that the connections alone do not tell. Every other port
@@ -38,9 +37,6 @@ DIRECTIONS = {
     "testswitch": {"INP": "inout", "INN": "inout", "REF": "inout"},
 }
 PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
-
-# ddnwpsub pins, cathode on top
-DIODE_PINS = [("NWell", 0, -30), ("bn", 0, 30)]
 
 # ---------------------------------------------------------------------------
 # Layout grid
@@ -176,10 +172,7 @@ def symbol_pins(symbol, library):
 def load_pins(library):
     pins = {}
     for model, device in DEVICES.items():
-        if device["symbol"] == "ddnwpsub.sym":
-            pins[model] = DIODE_PINS
-        else:
-            pins[model] = symbol_pins(device["symbol"], library)
+        pins[model] = symbol_pins(device["symbol"], library)
     return pins
 
 
@@ -378,38 +371,6 @@ def draw_cell_symbol(cell, ports, directions):
     return "\n".join(lines) + "\n"
 
 
-def draw_diode_symbol():
-    lines = header("for the well junctions of cells/preamp.spice")
-    lines += [
-        "K {type=primitive",
-        'format="@spiceprefix@name @pinlist @model w=@w l=@l"',
-        'template="name=D1',
-        "model=ddnwpsub",
-        "w=3u",
-        "l=3u",
-        "spiceprefix=X",
-        '"',
-        "}",
-        "V {}",
-        "S {}",
-        "E {}",
-        "L 4 0 -30 0 -5 {}",
-        "L 4 0 5 0 30 {}",
-        "L 4 -10 -5 10 -5 {}",
-        "P 4 4 -10 5 10 5 0 -5 -10 5 {fill=true}",
-    ]
-    for pin, x, y in DIODE_PINS:
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir=inout}}")
-    lines += [
-        text("@name", 15, -28.75, 0.2),
-        text("@model", 15, -11.25, 0.2),
-        text("w/l = @w / @l", 15, 6.25, 0.2, layer=13),
-        text("NWell", -5, -27.5, 0.15, layer=7, flip=1),
-        text("bn", -5, 18.75, 0.15, layer=7, flip=1),
-    ]
-    return "\n".join(lines) + "\n"
-
-
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -427,7 +388,7 @@ def main(argv=None):
 
     try:
         pins = load_pins(library)
-        outputs = {ROOT / "xschem" / "ddnwpsub.sym": draw_diode_symbol()}
+        outputs = {}
         for cell in args.cells:
             schematic, ports, directions = draw_schematic(cell, ROOT / "cells" / f"{cell}.spice",
                                                           library, pins)
