@@ -19,8 +19,8 @@ XI5P  T5b   T5    VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u ng=1
 XITN  TESTb TEST  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1
 XITP  TESTb TEST  VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* unit sources, 1/40 of the reference diode each
-XU0   u0    pbias VDD   VDD   sg13_lv_pmos w=0.5u  l=20u  ng=1  ; 25 nA unit, 10 um2 for 1.4 % sigma
+* unit sources, 1/80 of the reference diode in W/L
+XU0   u0    pbias VDD   VDD   sg13_lv_pmos w=0.5u  l=20u  ng=1  ; 32 nA unit at typ (long-channel threshold is lower), 10 um2 for 1.4 % sigma
 XU1   u1    pbias VDD   VDD   sg13_lv_pmos w=1u    l=20u  ng=2
 XU2   u2    pbias VDD   VDD   sg13_lv_pmos w=2u    l=20u  ng=4
 XU3   u3    pbias VDD   VDD   sg13_lv_pmos w=4u    l=20u  ng=8

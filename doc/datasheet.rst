@@ -41,31 +41,35 @@ The macro has the ports listed below.
 3. Characteristics
 ==================
 
-The figures below are from the schematic with estimated wire loads, in
-one run of ``signoff run signoff/riobulkcomp.toml``. The corners are typ
-(tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C), slow_hot (ss, 1.0 V,
-105 C) and fast_hot (ff, 1.32 V, 105 C).
+The figures below are from one run of ``signoff run
+signoff/riobulkcomp.toml``, with the preamplifier and the trim DAC
+extracted from their drawn layouts and the other blocks from their
+schematics, with estimated loads on the routes that join the blocks. The
+corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C),
+slow_hot (ss, 1.0 V, 105 C) and fast_hot (ff, 1.32 V, 105 C).
 
-.. table:: Characteristics by corner.
+.. table:: Characteristics by corner, extracted core.
 
    ==================================  ========  ==========  =========  =========  ==========
    Parameter                           typ       slow_cold   slow_hot   fast_hot   Limit
    ==================================  ========  ==========  =========  =========  ==========
-   Delay at 10 mV overdrive (ns)       19.1      17.8        19.6       20.4       60
-   Trip at code 32 (mV)                1.47      -1.15       1.43       4.40
-   Trip at code 0 (mV)                 71.4      73.5        67.4       68.9
-   Trip at code 63 (mV)                -64.2     -71.3       -60.4      -56.2
-   Trim range, each sign (mV)          65.7      70.2        61.8       60.6       40 min
+   Delay at 10 mV overdrive (ns)       21.3      19.8        24.4       22.7       60
+   Trip at code 32 (mV)                -2.43     -1.86       -2.18      -2.89
+   Trip at code 0 (mV)                 67.3      72.8        63.7       61.4
+   Trip at code 63 (mV)                -68.0     -72.0       -63.9      -63.2
+   Trim range, each sign (mV)          65.5      70.2        61.7       60.4       40 min
    Ripple margin (mV)                  575       500         500        634        0 min
-   Code found by the search            33        32          33         34
+   Code found by the search            31        31          31         30
    ==================================  ========  ==========  =========  =========  ==========
 
-The supply current at typ and code 32 is 47.9 uA with OUT high and
-47.7 uA with OUT low (limit 60 uA). The input current at fast_hot is at
-most 2.33 nA (limit 200 nA). Every decision at 10 mV overdrive was right
-at 1.0 V and a common mode of 0.3 V, 0.55 V and 0.8 V at every corner.
-Over 30 mismatch samples at typ, the offset after trim stays within
-3.39 mV from 1.0 V to 1.32 V and from -40 C to 105 C (limit 6 mV).
+The supply current at typ and code 32 is 51.4 uA (limit 60 uA). The
+input current at fast_hot is at most 2.34 nA (limit 200 nA). Every
+decision at 10 mV overdrive was right at 1.0 V and a common mode of
+0.3 V, 0.55 V and 0.8 V at every corner. Over 30 mismatch samples at
+typ, the offset after trim stays within 1.83 mV from 1.0 V to 1.32 V and
+from -40 C to 105 C (limit 6 mV). Over 30 samples at each of the slow and
+fast process corners, with the same supplies and temperatures, it stays
+within 2.43 mV.
 
 4. Trim procedure
 =================
@@ -85,4 +89,15 @@ centred within half an LSB (about 1 mV) once TEST falls.
 5. Area
 =======
 
-The core is not drawn yet, so no area is given.
+The drawn blocks have the areas below, from ``signoff run
+signoff/preamp.toml`` and ``signoff run signoff/trimdac.toml``. The bias,
+stage 2, buffer, test switch and controller are not drawn yet.
+
+.. table:: Area of the drawn blocks.
+
+   ==========  ==========  ======================================
+   Block       Area        Contents
+   ==========  ==========  ======================================
+   preamp      1728 um2    pair in four wells (ABBA), loads, clamp
+   trimdac     7966 um2    64 units in common centroid, 44 dummies
+   ==========  ==========  ======================================

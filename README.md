@@ -22,7 +22,7 @@ It runs from 1.0 V to 1.32 V and from -40 C to 105 C on a 2 uA reference.
                            \          /                        |
                             outa --[clamp to g78]             TEST
                               |
-                          [stage2] -- out2 -- [buffer] -- OUT
+                          [stage2, load from a replica at g78] -- out2 -- [buffer] -- OUT
 
  CLK RST_N TEST FUSE[5:0] --[trim_controller]-- TRIM[5:0], CODE[5:0], DONE
 ```
@@ -32,29 +32,56 @@ The leaf cells are xschem schematics in `xschem/`, typed out by
 level (`spice/riobulkcomp.spice`) and the controller view
 (`spice/trim_controller.spice`) are SPICE. The controller RTL is
 `rtl/trim_controller.sv`, run inside ngspice through d_cosim and Icarus.
+The preamplifier and the trim DAC are drawn by the Magic Tcl scripts in
+`layout/`, which place the kit's device generators and wire them by hand.
+
+| Block | Layout | Area | Picture |
+|---|---|---|---|
+| preamp | `layout/preamp.tcl` | 1727.5 um2 | `doc/preamp_layout.png` |
+| trimdac | `layout/trimdac.tcl` | 7965.6 um2 | `doc/trimdac_layout.png` |
+
+The areas are the preamp.area_um2 and trimdac.area_um2 figures of
+`signoff run signoff/preamp.toml` and `signoff run signoff/trimdac.toml`.
+Both blocks pass the kit's DRC deck and LVS in those runs, with SIGNOFF
+PASS. The pictures are made by `make plots` (`layout/render.py`).
 
 ## 2. Results
 
 The figures below come from one run of `signoff run signoff/riobulkcomp.toml`
-(the command that CI runs) on the xschem netlists of the leaf cells with
-estimated wire loads. No layout is drawn or extracted yet, so every figure
-is from the schematic. A figure is the worst over the corners, supplies,
+(the command that CI runs). In that run the preamp and the trim DAC are
+simulated from their extracted layouts, and the bias, stage 2, buffer and
+test switch from their xschem netlists, with estimated loads on the routes
+that join the blocks (`spice/wireloads.spice`). Sign-off calls such a
+mixed run "schematic". A figure is the worst over the corners, supplies,
 common modes and mismatch samples that its row names.
 
-| Row | Figure | Limit | Worst at | Status |
-|---|---|---|---|---|
-| function_typ | 0 errors | 0 | typ | met |
-| function | 0 errors | 0 | every corner | met |
-| delay | 20.4 ns | 60 ns (stretch 30 ns) | fast_hot | met, stretch met |
-| common_mode | 0 errors | 0 | 1.0 V, 0.3 to 0.8 V, every corner | met |
-| supply_current | 47.9 uA | 60 uA | typ, code 32 | met |
-| input_current | 2.33 nA | 200 nA | fast_hot, 1.0 V | met |
-| ripple | 500 mV margin | at least 0 | slow_hot | met |
-| trim_range | 60.6 mV | at least 40 mV | fast_hot | met |
-| trim_offset | 3.39 mV | 6 mV (stretch 4 mV) | typ, sample 23 of 30 | met, stretch met |
-| controller_reset | 0 unknown outputs | 0 | Icarus | met |
-| search_switch | 1 LSB | 1 LSB | typ | met (project row) |
-| model_delay, controller_bench, flow, rules | not built | | | pending |
+| Row | Figure | Limit | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typ | 0 errors | 0 | typ | extracted core | met |
+| function | 0 errors | 0 | every corner | extracted core | met |
+| delay | 24.4 ns | 60 ns (stretch 30 ns) | slow_hot | extracted core | met, stretch met |
+| common_mode | 0 errors | 0 | 1.0 V, 0.3 to 0.8 V, every corner | extracted core | met |
+| supply_current | 51.4 uA | 60 uA | typ, code 32 | extracted core | met |
+| input_current | 2.34 nA | 200 nA | fast_hot, 1.0 V | extracted core | met |
+| ripple | 500 mV margin | at least 0 | slow_hot | extracted core | met |
+| trim_range | 60.4 mV | at least 40 mV | fast_hot | extracted core | met |
+| trim_offset | 1.83 mV | 6 mV (stretch 4 mV) | typ, sample 8 of 30 | extracted core | met, stretch met |
+| trim_offset_process | 2.43 mV | 6 mV (stretch 4 mV) | fast_hot, sample 26 of 30 | extracted core | met, stretch met (project row) |
+| search_switch | 0 LSB | 1 LSB | typ | extracted core | met (project row) |
+| controller_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
+| latchup_ties | 0 | 0 | drawn GDS | layout | met |
+| wide_metal_space | 0 | 0 | drawn GDS | layout | met |
+| model_delay, controller_bench, flow rows | not built | | | | pending |
+
+"Extracted core" means the extracted preamp and trim DAC with the other
+blocks from their schematics, as above. The planted fault
+input_well_to_vdd (the INP well tied to VDD) was caught by the delay row
+in the same run, and input_wells_merged (the two input wells drawn as
+one) by LVS in the preamp run.
+
+The crossings of process, passives and supply that the sign-off corners
+leave out are run off CI by `make crossings`. Their figures, on the
+schematic and on the extracted core, are in `doc/design_notes.rst`.
 
 The open items, with their reasons, are listed in `signoff/pending`. The
 datasheet is `doc/datasheet.rst`, the review findings and their coverage
@@ -63,18 +90,21 @@ in `doc/design_notes.rst`.
 
 ## 3. Use
 
-The tools are the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice with
+The tools are the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic,
+Netgen, KLayout with its Python module under `$PYTHON_EXE`, ngspice with
 its XSPICE d_cosim and Icarus shim, Icarus Verilog, Python 3, GNU make and
 `signoff`. `signoff` is the project's sign-off and is needed to run the
 benches and the tests. The last line that it prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list.
 
-Build the netlists and the controller, then run the main bench at typical:
+Build the netlists, the layouts and the controller, then run the main
+bench at typical:
 
     make all function
 
-Run the tests (the netlist checks and the whole sign-off):
+Run the tests (the netlist checks, the measurement tests and the whole
+sign-off of every configuration in `signoff/`):
 
     make test
 
