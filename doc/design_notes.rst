@@ -298,3 +298,22 @@ crossings``), run in two parts. The tightest case is ss_bcs_hot, with a
 trim range of 51.2 mV against the limit of 40 mV. The correction is the
 DAC current through the 7 kOhm gate resistors, so the low best-case
 resistance gives less correction for each unit.
+
+The run was repeated with the preamp and the trim DAC extracted from
+their drawn layouts (``make crossings`` after the layout keys were added).
+Every decision was right again, and every row held. The delay grew by
+about 2 ns at each corner, from the layout's capacitance on the inputs,
+outa and g78.
+
+.. table:: Crossings on the extracted core.
+
+   ============  ==========  ===========  ===========  ============  ===========
+   Corner        Delay (ns)  Range (mV)   Ripple (mV)  Supply (uA)   Input (nA)
+   ============  ==========  ===========  ===========  ============  ===========
+   ff_hot_low    21.3        60.3         499          52.5          2.34
+   sf_cold_low   19.2        73.0         500          47.8          0.006
+   fs_cold_low   18.2        68.0         500          47.4          0.007
+   ss_bcs_cold   23.2        58.3         500          45.9          0.006
+   ss_bcs_hot    28.2        51.2         500          48.6          1.81
+   ff_wcs_hot    19.1        72.5         634          56.8          2.30
+   ============  ==========  ===========  ===========  ============  ===========
