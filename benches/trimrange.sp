@@ -1,4 +1,4 @@
-* trimrange.sp    trip points at three trim codes
+* trimrange.sp    trip points across the trim codes
 
 .include spice/riobulkcomp.spice
 .include spice/wireloads.spice
@@ -40,8 +40,8 @@ save v(VDD) v(inps) v(INP) v(INN) v(OUT)
 * --------------------------------------------------------------------------
 * A 1 mV sweep over +-150 mV brackets the trip, then a 0.1 mV sweep over the
 * bracket is interpolated at mid-rail. More than one edge, or none, is
-* reported and leaves that code without a trip, so no figure is printed.
-foreach code 0 32 63
+* reported and leaves that code without a trip, so no range is printed.
+foreach code 0 8 16 24 32 40 48 56 63
   alterparam code = $code
   reset
   set start = 0.40
@@ -76,6 +76,7 @@ foreach code 0 32 63
       let share = (half - v(OUT)[rise - 1]) / (v(OUT)[rise] - v(OUT)[rise - 1])
       let trip  = 1000 * (below + share * (above - below))
       set trip$code = "$&trip"
+      echo "trip{$code}_mv = $&trip"
     end
   end
 end
@@ -92,9 +93,6 @@ else
   let span_low  = abs(trip0 - trip32)
   let span_high = abs(trip63 - trip32)
   let range_mv  = (span_low + span_high - abs(span_low - span_high)) / 2
-  echo "trip0_mv = $&trip0"
-  echo "trip32_mv = $&trip32"
-  echo "trip63_mv = $&trip63"
   echo "range_mv = $&range_mv"
 end
 .endc

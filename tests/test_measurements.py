@@ -3,6 +3,7 @@
 # test_measurements.py    bench measurements against known answers
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
 import re
@@ -165,6 +166,42 @@ class CommonModeDeckTest(DeckTestCase):
     def test_stuck_low_output_is_wrong_twice(self):
         log = self.run_commonmode("stuck.spice")
         self.assertEqual(self.figure(log, "errors"), 2)
+
+# ---------------------------------------------------------------------------
+# source.sp and rippleod.sp
+# ---------------------------------------------------------------------------
+
+
+class SourceDeckTest(DeckTestCase):
+
+    def test_delay_follows_the_input_rc(self):
+        status, log = simulate(bench_on_standin("source.sp", "input_rc.spice"), "input_rc.spice")
+        self.assertEqual(status, 0, log)
+        self.assertNoErrors(log)
+        self.assertAlmostEqual(self.figure(log, "cin_ff"), 200.0, delta=2.0)
+
+        # the well crosses the trip RC ln(11) after the 110 mV step
+        for name, resistance in (("10k", 10e3), ("100k", 100e3), ("1meg", 1e6)):
+            expected = 1e9 * resistance * 200e-15 * math.log(11)
+            self.assertAlmostEqual(self.figure(log, f"delay_{name}_ns"), expected,
+                                   delta=0.01 * expected + 0.5, msg=name)
+
+
+class RippleOverdriveDeckTest(DeckTestCase):
+
+    def test_smallest_overdrive_that_holds(self):
+        status, log = simulate(bench_on_standin("rippleod.sp", "supply_shift.spice"),
+                               "supply_shift.spice")
+        self.assertEqual(status, 0, log)
+        self.assertNoErrors(log)
+        self.assertGreater(self.figure(log, "margin_1000uv_mv"), 0)
+        self.assertLess(self.figure(log, "margin_500uv_mv"), 0)
+        self.assertLess(self.figure(log, "margin_200uv_mv"), 0)
+        self.assertEqual(self.figure(log, "min_overdrive_mv"), 1.0)
+
+    def test_stuck_output_gives_no_figure(self):
+        status, log = simulate(bench_on_standin("rippleod.sp", "stuck.spice"), "stuck.spice")
+        self.assertNoFigure(log, "min_overdrive_mv")
 
 # ---------------------------------------------------------------------------
 # trim.sp
