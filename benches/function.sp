@@ -29,27 +29,42 @@ vtest TEST  0     pwl(0 0 4.1u 0 4.101u {vdd} 28.1u {vdd} 28.101u 0)
 * ---------------------------------------------------------------------------
 * Inputs through 10 kOhm, held at REF during the search
 * ---------------------------------------------------------------------------
-* decisions every 1 us from 30 us: +10 -10 +20 -20 +30 -30 +50 -50 mV
+* decisions every 1 us from 30 us: +10 -10 +20 -20 +30 -30 +50 -50 mV,
+* then +15 and +50 mV with code 16 burned
 vinp  inps  0     pwl(0 {vcm} 30u {vcm}
 + 30.001u {vcm+0.01}  31u {vcm+0.01}  31.001u {vcm-0.01}
 + 32u {vcm-0.01}      32.001u {vcm+0.02} 33u {vcm+0.02} 33.001u {vcm-0.02}
 + 34u {vcm-0.02}      34.001u {vcm+0.03} 35u {vcm+0.03} 35.001u {vcm-0.03}
-+ 36u {vcm-0.03}      36.001u {vcm+0.05} 37u {vcm+0.05} 37.001u {vcm-0.05})
++ 36u {vcm-0.03}      36.001u {vcm+0.05} 37u {vcm+0.05} 37.001u {vcm-0.05}
++ 38u {vcm-0.05}      38.001u {vcm+0.015} 39u {vcm+0.015} 39.001u {vcm+0.05})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   10k
 rinn  inns  INN   10k
 rref  refs  REF   10k
 
-* burned code taken straight from the search result
+* ---------------------------------------------------------------------------
+* Burned code
+* ---------------------------------------------------------------------------
+* The tester burns the search result until 38 us and code 16 after it. Code
+* 16 alone puts the trip near +32 mV, so +15 mV must read low and +50 mV
+* high, which checks each bit's weight through the fuse path.
+vburn burn  0     pwl(0 0 38u 0 38.001u 1)
+bf0   FUSE0 0     v = (1 - v(burn)) * v(CODE0)
+bf1   FUSE1 0     v = (1 - v(burn)) * v(CODE1)
+bf2   FUSE2 0     v = (1 - v(burn)) * v(CODE2)
+bf3   FUSE3 0     v = (1 - v(burn)) * v(CODE3)
+bf4   FUSE4 0     v = (1 - v(burn)) * v(CODE4) + v(burn) * v(VDD)
+bf5   FUSE5 0     v = (1 - v(burn)) * v(CODE5)
+
 xdut  VDD VSS INP INN REF IBIAS OUT CLK RST_N TEST
-+     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++     FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5
 +     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE riobulkcomp
 
 .control
 set num_threads = 1
 save OUT DONE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-tran 1n 38u
+tran 1n 40u
 let half = vdd / 2
 
 * ---------------------------------------------------------------------------
@@ -79,6 +94,9 @@ meas tran out7_v find v(OUT) at=36.9u
 meas tran out8_v find v(OUT) at=37.9u
 let wrong = (out1_v lt half) + (out2_v gt half) + (out3_v lt half) + (out4_v gt half)
 let wrong = wrong + (out5_v lt half) + (out6_v gt half) + (out7_v lt half) + (out8_v gt half)
+meas tran out9_v  find v(OUT) at=38.9u
+meas tran out10_v find v(OUT) at=39.9u
+let wrong = wrong + (out9_v gt half) + (out10_v lt half)
 let errors = wrong + (done lt 1)
 echo "code = $&code"
 echo "done = $&done"

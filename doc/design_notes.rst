@@ -250,6 +250,20 @@ delay run once the preamp is drawn. It was removed. The figures that it
 gave on the schematic (gmb/gm of 0.184 at typ and 0.178 to 0.201 over the
 corners) are kept in the review table.
 
+4.7 Function bench and the DAC's bit weights
+--------------------------------------------
+
+With the DAC's two top bits swapped at its inputs (the planted fault
+dac_top_bits_swapped), the function bench still gave 0 errors at typ.
+The search and the burned code pass through the same swapped wiring, and
+the nominal part needs a code near 31, which the swapped order still
+reaches (code 47 selects 31 units of correction). The bench now burns
+code 16 after the search decisions, which puts the trip near +32 mV, and
+checks that +15 mV reads low and +50 mV reads high. With the swap, code
+16 selects 32 units, the trip falls to about -2 mV, and the bench counts
+one error at typ (``signoff sim signoff/riobulkcomp.toml function
+--corner typ`` on a patched copy).
+
 5. Crossings
 ============
 
