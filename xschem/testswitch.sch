@@ -18,10 +18,10 @@ N -300 -300 80 -300 {}
 N -300 300 80 300 {}
 C {devices/iopin.sym} -300 -300 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 300 0 1 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 0 0 0 {name=p3 lab=TEST}
-C {devices/iopin.sym} -300 200 0 1 {name=p4 lab=REF}
-C {devices/iopin.sym} 1520 -220 0 0 {name=p5 lab=INP}
-C {devices/iopin.sym} 1520 -80 0 0 {name=p6 lab=INN}
+C {devices/iopin.sym} 1520 -220 0 0 {name=p3 lab=INP}
+C {devices/iopin.sym} 1520 -80 0 0 {name=p4 lab=INN}
+C {devices/iopin.sym} -300 200 0 1 {name=p5 lab=REF}
+C {devices/ipin.sym} -300 0 0 0 {name=p6 lab=TEST}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MIP w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MIN w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
