@@ -27,10 +27,12 @@ all: $(NETLISTS) build/trim_controller.vvp layout
 # ---------------------------------------------------------------------------
 # Schematics and netlists
 # ---------------------------------------------------------------------------
-# The schematics are committed, so only this target redraws them.
+# The leaf schematics are drawn by hand in xschem, except the trim DAC,
+# whose array xschem/trimdac.py types out. Its output is committed, so only
+# this target writes it again.
 
 schematics:
-	$(PYTHON) xschem/draw.py
+	$(PYTHON) xschem/trimdac.py
 
 # xschem still writes a netlist when it exits 10 on an unconnected pin, so
 # the netlist is deleted on any non-zero exit. xschem also fails where HOME
@@ -67,13 +69,19 @@ rules: layout
 # ---------------------------------------------------------------------------
 # Plots
 # ---------------------------------------------------------------------------
-# The layout picture is committed, so only this target redraws it. It needs
-# the Python that holds the klayout module.
+# The pictures are committed, so only this target redraws them. The layout
+# pictures need the Python that holds the klayout module, and the schematic
+# pictures need ImageMagick.
 
-plots: $(LAYOUTS:%=doc/%_layout.png)
+PICTURES := preamp stage2
+
+plots: $(LAYOUTS:%=doc/%_layout.png) $(PICTURES:%=doc/%_schematic.png)
 
 doc/%_layout.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+doc/%_schematic.png: xschem/%.sch xschem/picture.py xschem/xschemrc $(KIT_SYMBOLS)
+	$(PYTHON) xschem/picture.py $* $@
 
 # ---------------------------------------------------------------------------
 # Trim controller
@@ -88,7 +96,7 @@ build/trim_controller.vvp: rtl/trim_controller.sv
 # ---------------------------------------------------------------------------
 
 check: $(NETLISTS)
-	$(PYTHON) tests/check_netlists.py
+	$(PYTHON) xschem/trimdac.py --check
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # ---------------------------------------------------------------------------

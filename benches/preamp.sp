@@ -8,8 +8,8 @@
 * ---------------------------------------------------------------------------
 * The bias and stage 2 schematics are included as bench fixtures, not
 * listed as cells, so the row judges the drawn preamp alone.
-.include cells/bias.spice
-.include cells/stage2.spice
+.include build/xschem/bias.spice
+.include build/xschem/stage2.spice
 
 vdd   VDD   0     {vdd}
 vss   VSS   0     0

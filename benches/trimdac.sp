@@ -8,7 +8,7 @@
 * ---------------------------------------------------------------------------
 * The bias schematic is included as a bench fixture, not listed as a
 * cell, so the row judges the drawn DAC alone.
-.include cells/bias.spice
+.include build/xschem/bias.spice
 
 vdd   VDD   0     {vdd}
 vss   VSS   0     0

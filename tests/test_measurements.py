@@ -37,9 +37,10 @@ def bench_on_standin(bench, standin):
 
 def cells_from_standin(bench, standin):
     # The deck names its cells, as sign-off supplies them, and includes only
-    # schematic fixtures from cells/, which the stand-in replaces.
+    # schematic netlists from build/xschem/ as fixtures, which the stand-in
+    # replaces.
     lines = (ROOT / "benches" / bench).read_text().splitlines()
-    fixtures = [line for line in lines if line.lower().startswith(".include cells/")]
+    fixtures = [line for line in lines if line.lower().startswith(".include build/xschem/")]
     lines = [line for line in lines if line not in fixtures]
     if any(line.lower().startswith(".include") for line in lines):
         raise AssertionError(f"{bench} includes a file of its own")

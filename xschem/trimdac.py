@@ -3,6 +3,7 @@
 # trimdac.py    types out the trim DAC array schematic
 # ---------------------------------------------------------------------------
 
+import argparse
 import pathlib
 import sys
 
@@ -230,8 +231,20 @@ def draw():
     return "\n".join(sheet.lines) + "\n"
 
 
-def main():
-    OUTPUT.write_text(draw())
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Type out the trim DAC schematic.")
+    parser.add_argument("--check", action="store_true",
+                        help="compare the committed schematic with the script's output")
+    args = parser.parse_args(argv)
+
+    schematic = draw()
+    if args.check:
+        if not OUTPUT.is_file() or OUTPUT.read_text() != schematic:
+            print(f"{OUTPUT.name} differs from the output of trimdac.py; run make schematics")
+            return 1
+        print(f"{OUTPUT.name} matches trimdac.py")
+        return 0
+    OUTPUT.write_text(schematic)
     print(f"wrote {OUTPUT.name}")
     return 0
 

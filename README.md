@@ -27,8 +27,14 @@ It runs from 1.0 V to 1.32 V and from -40 C to 105 C on a 2 uA reference.
  CLK RST_N TEST FUSE[5:0] --[trim_controller]-- TRIM[5:0], CODE[5:0], DONE
 ```
 
-The leaf cells are xschem schematics in `xschem/`, typed out by
-`xschem/draw.py` from the hand-written subcircuits in `cells/`. The top
+The leaf cells are xschem schematics in `xschem/`, drawn by hand with
+wires between the device pins and the reason for each size written beside
+its device. The trim DAC is the exception, because its regular array is
+typed out by `xschem/trimdac.py` into `xschem/trimdac.sch` (`make
+schematics`). `make all` netlists every schematic with xschem into
+`build/xschem/`, and those netlists are what the benches simulate and LVS
+compares. Pictures of the preamp and stage 2 schematics are in
+`doc/preamp_schematic.png` and `doc/stage2_schematic.png`. The top
 level (`spice/riobulkcomp.spice`) and the controller view
 (`spice/trim_controller.spice`) are SPICE. The controller RTL is
 `rtl/trim_controller.sv`, run inside ngspice through d_cosim and Icarus.
@@ -43,7 +49,8 @@ The preamplifier and the trim DAC are drawn by the Magic Tcl scripts in
 The areas are the preamp.area_um2 and trimdac.area_um2 figures of
 `signoff run signoff/preamp.toml` and `signoff run signoff/trimdac.toml`.
 Both blocks pass the kit's DRC deck and LVS in those runs, with SIGNOFF
-PASS. The pictures are made by `make plots` (`layout/render.py`).
+PASS. The layout and schematic pictures are made by `make plots`
+(`layout/render.py` and `xschem/picture.py`).
 
 ## 2. Results
 
@@ -93,7 +100,8 @@ in `doc/design_notes.rst`.
 The tools are the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic,
 Netgen, KLayout with its Python module under `$PYTHON_EXE`, ngspice with
 its XSPICE d_cosim and Icarus shim, Icarus Verilog, Python 3, GNU make and
-`signoff`. `signoff` is the project's sign-off and is needed to run the
+`signoff`, and ImageMagick for the schematic pictures of `make plots`.
+`signoff` is the project's sign-off and is needed to run the
 benches and the tests. The last line that it prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list.
@@ -103,8 +111,9 @@ bench at typical:
 
     make all function
 
-Run the tests (the netlist checks, the measurement tests and the whole
-sign-off of every configuration in `signoff/`):
+Run the tests (the check that `xschem/trimdac.sch` matches its script,
+the measurement tests and the whole sign-off of every configuration in
+`signoff/`):
 
     make test
 
