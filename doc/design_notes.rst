@@ -105,7 +105,8 @@ The correction was then a fixed current divided by gmb, which falls as
 offset at 105 C. A low code drifted positive when hot and negative when
 cold. Shrinking the loads in section 1.3 doubled the untrimmed sigma, and
 the drift grew with it. From row 3 the DAC steers its current into two
-7 kOhm rppd resistors between vg and the pair's gates (g1 and g2). The
+rppd resistors (w=1u l=24u, 6.2 kOhm at typ) between vg and the pair's
+gates (g1 and g2). The
 correction is then a gate voltage, which reaches the input through gm/gmb,
 and that ratio holds over temperature. The sigma of the trimmed trip at
 105 C fell from 2.5 mV to 0.8 mV. The 2 uA that the DAC feeds into vg is
@@ -310,7 +311,7 @@ These figures are from ``signoff sim crossings/crossings.toml`` with the
 benches above at the six corners (the same command as ``make
 crossings``), run in two parts. The tightest case is ss_bcs_hot, with a
 trim range of 51.2 mV against the limit of 40 mV. The correction is the
-DAC current through the 7 kOhm gate resistors, so the low best-case
+DAC current through the 6.2 kOhm gate resistors, so the low best-case
 resistance gives less correction for each unit.
 
 The run was repeated with the preamp and the trim DAC extracted from

@@ -19,12 +19,12 @@ T {outa clamp to the mirror gate} 750 -180 0 0 0.3 0.3 {layer=4}
 T {6x the reference diode} 320 -395 0 0 0.25 0.25 {layer=8}
 T {weak inversion for gmb,
 80 um2 for offset} -330 -115 0 0 0.25 0.25 {layer=8}
-T {7 kOhm each, 1 uA of
+T {6.2 kOhm each at typ, 1 uA of
 DAC current per side} 30 20 0 0 0.25 0.25 {layer=8}
 T {moderate inversion, small
 for the d1 pole} -330 250 0 0 0.25 0.25 {layer=8}
-T {stage 2 copies this density,
-short for low gate load} 1070 -400 0 0 0.25 0.25 {layer=8}
+T {1 um long,
+short for low gate load on g78} 1070 -400 0 0 0.25 0.25 {layer=8}
 T {returns the excess of M8
 into M6, so IDD stays flat} 990 -100 0 0 0.25 0.25 {layer=8}
 T {NMOS clamps at 0.28 V,

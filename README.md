@@ -14,7 +14,7 @@ It runs from 1.0 V to 1.32 V and from -40 C to 105 C on a 2 uA reference.
 ```
  IBIAS --[bias]-- pbias, pcasc, nbias, vg
                                       |
-   TRIM[5:0] --[trimdac]--> g1, g2 --7k--7k-- vg
+   TRIM[5:0] --[trimdac]--> g1, g2 --6.2k--6.2k-- vg
                              |    |
    INP (well) ---------|M1 (g1)  M2 (g2)|--- INN (well)       REF
                         d1            d2                       |
