@@ -1,10 +1,7 @@
 #!/usr/bin/env bash
-# controllerreset.sh - Icarus reset test of rtl/trim_controller.sv.
-#
-# Run from the repository root. Writes into $SIGNOFF_DIR if set, else into
-# build/controllerreset/. Prints exactly one line, "unknown_outputs = N",
-# and exits non-zero when compilation or simulation fails or the line is
-# missing: a check that cannot run fails.
+# ---------------------------------------------------------------------------
+# controllerreset.sh    reset test of the trim controller RTL
+# ---------------------------------------------------------------------------
 
 set -u -o pipefail
 

@@ -1,13 +1,6 @@
-// controllerreset.sv - Icarus reset test of rtl/trim_controller.sv.
-//
-// Applies the asynchronous reset with the inputs in several states
-// (unknown comp_out and fuse before reset, test low and high, a search
-// in progress, a finished search, the clock stopped), releases it, and
-// counts every output bit (trim, code, done) that is X or Z while reset
-// is held, right after its release and after each of the following clocks.
-// Inputs are made known while reset is held: with test low trim follows
-// fuse by design, so an unknown fuse after reset is not a controller fault.
-// The last line printed is "unknown_outputs = N".
+// ---------------------------------------------------------------------------
+// controllerreset.sv    unknown outputs of the trim controller after reset
+// ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
@@ -76,7 +69,9 @@ module controllerreset;
     end
   endtask
 
-  // Assert reset, make the inputs known, check, release, check.
+  // Assert reset, make the inputs known, check, release, check. The inputs
+  // are made known while reset is held because with TEST low TRIM follows
+  // FUSE by design, so an unknown FUSE is not a controller fault.
   task automatic reset_and_check(input logic t, input logic c,
                                  input logic [5:0] f, input int n,
                                  input string where);

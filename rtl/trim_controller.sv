@@ -1,36 +1,6 @@
-// trim_controller.sv - offset-trim search controller of riobulkcomp.
-//
-// A 6-bit successive-approximation search for the comparator's trim code.
-//
-//   trim = test ? search register : fuse   (combinational, no clock)
-//
-// Clock-count convention
-// ----------------------
-// test and comp_out are asynchronous to clk; each goes through its own
-// 2-flop synchroniser (test_q1/test_q2, comp_q1/comp_q2).
-// Clock 1 is the first rising clk edge at which test_q1 samples test high
-// ("test's rise first seen"); clock n is the n-th such edge. Then:
-//   clock  3     the FSM sees test_q2 high and clears done (clocks 1..2
-//                are the synchroniser latency; the search register is
-//                already 0, as it is cleared on every edge while idle)
-//   clock  8     trial bit 5 set          (8-clock wait, synchroniser included)
-//   clock 14     bit 5 decided, bit 4 set (6 clocks per bit)
-//   clock 20, 26, 32, 38   bits 4, 3, 2, 1 decided, next bit set
-//   clock 44     bit 0 decided, code <= search register, done <= 1
-// 44 = 8 + 6 * 6. Clock 1 comes 0 to 1 clock period after test rises, so
-// done rises 43 to 44 clock periods (21.5 to 22 us at 2 MHz) after test
-// rises, plus the output delays.
-// A bit is decided from comp_q2, which holds comp_out as sampled two edges
-// earlier: comp_out has 4 clocks (2 us at 2 MHz) to settle after each
-// trial bit is set.
-// A bit is kept when the synchronised comparator output is low and
-// cleared when it is high.
-//
-// code and done hold after test falls; the next search start clears done.
-// If test falls before clock 44 the search is abandoned and done stays 0.
-// With test held high when reset is released, a search starts as if
-// test had just risen.
-// rst_n is an asynchronous, active-low reset that clears every flop.
+// ---------------------------------------------------------------------------
+// trim_controller.sv    offset-trim search by successive approximation
+// ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
@@ -45,39 +15,46 @@ module trim_controller (
     output logic       done
 );
 
-  // Clocks loaded into the wait counter: it counts down to 0, then the
-  // next edge acts, so a load of N gives N + 1 clocks to the action.
-  localparam logic [2:0] SettleLoad = 3'd4;  // clock 3 -> clock 8
+  // Clock 1 is the first edge at which test_q1 samples TEST high. Trial
+  // bit 5 is set at clock 8 and DONE rises at clock 44 (8 + 6 * 6). The
+  // wait counter acts on the edge after it reaches 0, so a load of N gives
+  // N + 1 clocks.
+  localparam logic [2:0] SettleLoad = 3'd4;  // clock 3 to clock 8
   localparam logic [2:0] TrialLoad  = 3'd5;  // 6 clocks per bit
 
   typedef enum logic [1:0] {
-    IDLE   = 2'd0,  // test low: wait for a rise
-    SETTLE = 2'd1,  // waiting before trial bit 5
-    TRIAL  = 2'd2,  // a trial bit is set, waiting to decide it
-    HOLD   = 2'd3   // search finished, wait for test to fall
+    IDLE   = 2'd0,
+    SETTLE = 2'd1,
+    TRIAL  = 2'd2,
+    HOLD   = 2'd3
   } state_t;
 
   state_t     state;
-  logic [2:0] count;       // clocks left in the current wait
-  logic [5:0] trial;       // one-hot: the bit under trial
+  logic [2:0] count;
+  logic [5:0] trial;       // one-hot
   logic       test_q1, test_q2;
   logic       comp_q1, comp_q2;
-  logic [5:0] search;      // search register
+  logic [5:0] search;
 
-  // Control signals decoded from the state, used by the register file.
-  logic       idle;        // no search running: clear the search register
-  logic       start;       // a search starts: clear done as well
-  logic       set_first;   // set trial bit 5
-  logic       decide;      // decide the bit under trial, set the next
-  logic [5:0] decided;     // search register with the trial bit decided
+  logic       idle;
+  logic       start;
+  logic       set_first;
+  logic       decide;
+  logic [5:0] decided;
 
+  // Control decode
   assign idle      = (state == IDLE);
   assign start     = idle && test_q2;
   assign set_first = (state == SETTLE) && test_q2 && (count == 3'd0);
   assign decide    = (state == TRIAL) && test_q2 && (count == 3'd0);
+
+  // A trial bit is kept while the comparator output is low. comp_q2 holds
+  // the output sampled 2 edges before, 4 clocks (2 us) after the bit was set.
   assign decided   = comp_q2 ? (search & ~trial) : search;
 
-  // State: synchronisers, sequencer, wait counter and trial pointer.
+  // Synchronisers and sequencer
+  // TEST is seen 2 edges late, so a search goes on to DONE unless TEST is
+  // already low at clock 42.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       test_q1 <= 1'b0;
@@ -133,7 +110,7 @@ module trim_controller (
     end
   end
 
-  // Register file: search register, code and done.
+  // Search register, code and done
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       search <= 6'd0;
@@ -155,6 +132,7 @@ module trim_controller (
     end
   end
 
+  // TRIM follows TEST at once, without the clock.
   assign trim = test ? search : fuse;
 
 endmodule
