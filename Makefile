@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CELLS    := bias preamp trimdac stage2 buffer testswitch
-BENCHES  := function delay commonmode supply inputs ripple trimrange search trim controllerreset flow
+BENCHES  := function delay commonmode supply inputs ripple trimrange search trim controllerreset controllerbench flow
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
