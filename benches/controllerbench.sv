@@ -8,7 +8,10 @@
 // Lane: controller, its model, and a reference search
 // ---------------------------------------------------------------------------
 
-module controllerlane #(parameter int INDEX = 0) (
+module controllerlane #(
+    parameter int  INDEX    = 0,
+    parameter real OFFSET_V = 0.0
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
@@ -18,6 +21,7 @@ module controllerlane #(parameter int INDEX = 0) (
     output logic       done,
     output logic       comp,
     output logic [5:0] expected,
+    output logic [5:0] static_code,
     output logic       marginal,
     output logic       ready
 );
@@ -28,7 +32,9 @@ module controllerlane #(parameter int INDEX = 0) (
 
   // The controller samples the comparator 4 clocks after it sets a trial
   // bit. The reference search reads the model at that time and again after
-  // a long wait, and decides on the second reading.
+  // a long wait, and decides on the second reading. A residual that is
+  // still undecided at the first reading, or that the model's static trip
+  // places on the other side, marks the lane as marginal.
   localparam real WindowNs = 2000.0;
   localparam real SettleNs = 25000.0;
 
@@ -48,9 +54,8 @@ module controllerlane #(parameter int INDEX = 0) (
       .done    (done)
   );
 
-  // The bench sets the model's PARAMS by defparam, because Icarus cannot
-  // pass a string parameter down through this module. The reference search
-  // drives the model until it is ready, then the controller does.
+  // The reference search drives the model until it is ready, then the
+  // controller does.
   assign model_test = ready ? test : 1'b1;
   assign model_trim = ready ? trim : reference_trim;
 
@@ -67,6 +72,7 @@ module controllerlane #(parameter int INDEX = 0) (
 
   // Reference search
   initial begin
+    model.offset_v = OFFSET_V;
     ready          = 1'b0;
     marginal       = 1'b0;
     expected       = 6'bxxxxxx;
@@ -88,10 +94,23 @@ module controllerlane #(parameter int INDEX = 0) (
       end
     end
 
+    // The same search on the model's static trip, with the test unit added
+    static_code = 6'd0;
+    for (int position = 5; position >= 0; position--) begin
+      static_code[position] = 1'b1;
+      if (model.trip_v(static_code, 1'b1, Vdd, Temp) < 0.0) begin
+        static_code[position] = 1'b0;
+      end
+    end
+
+    if (static_code !== reference_trim) begin
+      marginal = 1'b1;
+    end
     expected = reference_trim;
     ready    = 1'b1;
-    $display("lane %2d  %-24s  expected %2d  marginal %0d", INDEX, model.PARAMS, expected,
-             marginal);
+    $display("lane %2d  offset %8.2f mV  expected %2d  static %2d  marginal %0d  trip %6.3f mV",
+             INDEX, 1.0e3 * OFFSET_V, expected, static_code, marginal,
+             1.0e3 * model.trip_v(expected, 1'b1, Vdd, Temp));
   end
 
 endmodule
@@ -103,12 +122,12 @@ endmodule
 module controllerbench;
 
   localparam real HalfPeriod = 250.0;  // 2 MHz clock
-  localparam int  Lanes      = 15;
+  localparam int  Lanes      = 17;
   localparam int  Watched    = 60;     // clocks watched after a search starts
   localparam int  FirstTrial = 8;
   localparam int  BitClocks  = 6;
   localparam int  DoneClock  = 44;
-  localparam int  Beyond     = 2;      // lanes beyond the trim range at each end
+  localparam int  Beyond     = 3;      // lanes beyond the trim range at each end
 
   logic       clk;
   logic       clk_on;
@@ -121,6 +140,7 @@ module controllerbench;
   logic       done_of     [Lanes];
   logic       comp_of     [Lanes];
   logic [5:0] expected_of [Lanes];
+  logic [5:0] static_of   [Lanes];
   logic       marginal_of [Lanes];
   logic       ready_of    [Lanes];
 
@@ -138,37 +158,44 @@ module controllerbench;
   // Lanes, in order of rising offset
   // ---------------------------------------------------------------------------
 
+  function automatic real lane_offset(input int lane);
+    case (lane)
+      0:       return -150.0e-3;
+      1:       return  -80.0e-3;
+      2:       return  -68.0e-3;
+      3:       return  -65.8e-3;
+      4:       return  -60.0e-3;
+      5:       return  -30.0e-3;
+      6:       return  -10.0e-3;
+      7:       return   -2.0e-3;
+      8:       return    0.0;
+      9:       return    3.0e-3;
+      10:      return   12.0e-3;
+      11:      return   35.0e-3;
+      12:      return   60.0e-3;
+      13:      return   68.4e-3;
+      14:      return   71.0e-3;
+      15:      return   80.0e-3;
+      default: return  150.0e-3;
+    endcase
+  endfunction
+
   for (genvar i = 0; i < Lanes; i++) begin : lane
-    controllerlane #(.INDEX(i)) unit (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .test    (test),
-        .fuse    (fuse),
-        .trim    (trim_of[i]),
-        .code    (code_of[i]),
-        .done    (done_of[i]),
-        .comp    (comp_of[i]),
-        .expected(expected_of[i]),
-        .marginal(marginal_of[i]),
-        .ready   (ready_of[i])
+    controllerlane #(.INDEX(i), .OFFSET_V(lane_offset(i))) unit (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .test       (test),
+        .fuse       (fuse),
+        .trim       (trim_of[i]),
+        .code       (code_of[i]),
+        .done       (done_of[i]),
+        .comp       (comp_of[i]),
+        .expected   (expected_of[i]),
+        .static_code(static_of[i]),
+        .marginal   (marginal_of[i]),
+        .ready      (ready_of[i])
     );
   end
-
-  defparam lane[0].unit.model.PARAMS  = "offset_mv=-150";
-  defparam lane[1].unit.model.PARAMS  = "offset_mv=-80";
-  defparam lane[2].unit.model.PARAMS  = "offset_mv=-66";
-  defparam lane[3].unit.model.PARAMS  = "offset_mv=-60";
-  defparam lane[4].unit.model.PARAMS  = "offset_mv=-30";
-  defparam lane[5].unit.model.PARAMS  = "offset_mv=-10";
-  defparam lane[6].unit.model.PARAMS  = "offset_mv=-2";
-  defparam lane[7].unit.model.PARAMS  = "offset_mv=0";
-  defparam lane[8].unit.model.PARAMS  = "offset_mv=3";
-  defparam lane[9].unit.model.PARAMS  = "offset_mv=12";
-  defparam lane[10].unit.model.PARAMS = "offset_mv=35";
-  defparam lane[11].unit.model.PARAMS = "offset_mv=60";
-  defparam lane[12].unit.model.PARAMS = "offset_mv=66";
-  defparam lane[13].unit.model.PARAMS = "offset_mv=80";
-  defparam lane[14].unit.model.PARAMS = "offset_mv=150";
 
   initial clk = 1'b0;
   always #(HalfPeriod) clk = clk_on ? ~clk : 1'b0;
@@ -407,6 +434,11 @@ module controllerbench;
   task automatic check_references();
     for (int lane = 0; lane < Lanes; lane++) begin
       check(known6(expected_of[lane]), lane, "reference search gave no code");
+      check(expected_of[lane] === static_of[lane]
+            || expected_of[lane] - static_of[lane] == 1
+            || static_of[lane] - expected_of[lane] == 1,
+            lane, $sformatf("reference code %0d, static trip gives %0d",
+                            expected_of[lane], static_of[lane]));
       if (lane > 0) begin
         check(expected_of[lane] >= expected_of[lane - 1], lane,
               $sformatf("expected code %0d below lane %0d's %0d at a lower offset",
