@@ -22,8 +22,8 @@ for file in flow/config.mk flow/constraint.sdc rtl/trim_controller.sv benches/fl
   [ -f "$root/$file" ] || fail "missing $file"
 done
 
-# The flow has its own copy of every stage, so an old run is removed first
-# to avoid reading its reports.
+# ORFS skips a stage whose results are newer than its inputs, so an old
+# run is removed first to avoid reading its reports.
 cores="$(nproc)"
 [ "$cores" -gt 4 ] && cores=4
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"

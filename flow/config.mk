@@ -45,8 +45,8 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
-# Decap cells are left out of the fill because they fail the kit's rules
-# once placed after routing.
+# Decap cells are kept out of the fill, which is placed after routing,
+# because they are clean only when placed before detailed routing.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ---------------------------------------------------------------------------
