@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CELLS    := bias preamp trimdac stage2 buffer testswitch
-BENCHES  := function delay commonmode supply inputs ripple trimrange search trim controllerreset
+BENCHES  := function delay commonmode supply inputs ripple trimrange search trim model controllerreset
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

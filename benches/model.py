@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py    model parameters from block runs, and delay comparison
+# ---------------------------------------------------------------------------
+
+import math
+import pathlib
+import re
+import sys
+
+NUMBER = r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
+OVERDRIVES = (2, 5, 10, 20, 50)
+SOURCE_OHM = 10.0e3
+GRID_VDD = ("1.0", "1.2", "1.32")
+GRID_TEMP = ("-40", "27", "105")
+GRID_NAMES = {"1.0": "1v0", "1.2": "1v2", "1.32": "1v32",
+              "-40": "m40c", "27": "27c", "105": "105c"}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def figures(path):
+    """Every 'name = number' line of a log, each name once."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing log {path}")
+    found = {}
+    pattern = re.compile(rf"^([A-Za-z0-9_.\-]+) = ({NUMBER})$")
+    for line in path.read_text(errors="replace").splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            if match.group(1) in found:
+                raise BenchError(f"{match.group(1)} printed twice in {path}")
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def need(values, name, path):
+    if name not in values:
+        raise BenchError(f"no {name} in {path}")
+    return values[name]
+
+
+def columns(path, count):
+    """Rows of a wrdata file with count vectors: x then each value."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing data {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise BenchError(f"{path} line {number} has {len(fields)} fields, not {2 * count}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path} line {number} does not parse") from None
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds fewer than two rows")
+    return rows
+
+
+def interpolate(xs, ys, x):
+    if xs[0] > xs[-1]:
+        xs, ys = xs[::-1], ys[::-1]
+    if x <= xs[0]:
+        return ys[0]
+    for k in range(1, len(xs)):
+        if x <= xs[k]:
+            share = (x - xs[k - 1]) / (xs[k] - xs[k - 1]) if xs[k] != xs[k - 1] else 0.0
+            return ys[k - 1] + share * (ys[k] - ys[k - 1])
+    return ys[-1]
+
+
+def slope(xs, ys):
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0.0:
+        raise BenchError("no spread for a slope")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
+def crossing(times, values, level, start):
+    """First time after start at which values cross level."""
+    for k in range(1, len(times)):
+        if times[k] <= start:
+            continue
+        a, b = values[k - 1] - level, values[k] - level
+        if a == 0.0 or a * b < 0.0:
+            return times[k - 1] + (times[k] - times[k - 1]) * a / (a - b)
+    raise BenchError(f"no crossing of {level:g} after {start:g} s")
+
+
+# ---------------------------------------------------------------------------
+# Preamp dynamics
+# ---------------------------------------------------------------------------
+
+def lead_lag(inputs, step, zero, pole, lag):
+    lead, drive, out = inputs[0], inputs[0], []
+    for value in inputs:
+        rate = (value - lead) / pole
+        target = lead + zero * rate
+        lead += rate * step
+        drive += (target - drive) * step / lag
+        out.append(drive)
+    return out
+
+
+def simplex(cost, start, scales, rounds=400):
+    points = [list(start)]
+    for k, scale in enumerate(scales):
+        point = list(start)
+        point[k] += scale
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(rounds):
+        order = sorted(range(len(points)), key=lambda k: values[k])
+        points = [points[k] for k in order]
+        values = [values[k] for k in order]
+        centre = [sum(p[i] for p in points[:-1]) / (len(points) - 1) for i in range(len(start))]
+        worst = points[-1]
+        reflected = [2 * c - w for c, w in zip(centre, worst)]
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = [3 * c - 2 * w for c, w in zip(centre, worst)]
+            expanded_value = cost(expanded)
+            if expanded_value < value:
+                points[-1], values[-1] = expanded, expanded_value
+            else:
+                points[-1], values[-1] = reflected, value
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = [0.5 * (c + w) for c, w in zip(centre, worst)]
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                best = points[0]
+                points = [best] + [[0.5 * (b + p) for b, p in zip(best, point)]
+                                   for point in points[1:]]
+                values = [values[0]] + [cost(point) for point in points[1:]]
+    best = min(range(len(points)), key=lambda k: values[k])
+    return points[best], values[best]
+
+
+def fit_preamp_dynamics(rows):
+    """Zero, pole and lag that carry the well step into the outa current."""
+    times = [row[0] for row in rows]
+    current = [row[1] for row in rows]
+    well = [row[2] for row in rows]
+    step = 0.1e-9
+    edges = []
+    for start in (100e-9, 300e-9):
+        before = interpolate(times, current, start - 1e-9)
+        after = interpolate(times, current, start + 195e-9)
+        well_before = interpolate(times, well, start - 1e-9)
+        well_after = interpolate(times, well, start + 195e-9)
+        if abs(after - before) < 1e-9 or abs(well_after - well_before) < 1e-3:
+            raise BenchError("the preamp step moved no current")
+        samples = [start - 2e-9 + k * step for k in range(int(62e-9 / step))]
+        drive = [(interpolate(times, well, t) - well_before) / (well_after - well_before)
+                 for t in samples]
+        response = [(interpolate(times, current, t) - before) / (after - before) for t in samples]
+        edges.append((drive, response))
+
+    def cost(point):
+        if min(point) < 0.05e-9 or max(point) > 100e-9:
+            return 1e9
+        total = 0.0
+        for drive, response in edges:
+            model = lead_lag(drive, step, *point)
+            total += sum((m - r) ** 2 for m, r in zip(model, response))
+        return total
+
+    best, _ = simplex(cost, [8e-9, 3e-9, 3e-9], [2e-9, 1e-9, 1e-9])
+    return best
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+def parameters(folder, corner_vdd, corner_temp):
+    folder = pathlib.Path(folder)
+    params = {}
+    report = {}
+
+    # trips
+    trips = figures(folder / "model_trips.log")
+
+    def trip(label):
+        return need(trips, f"trip_{label}", folder / "model_trips.log")
+
+    params["trip_mid_v"] = trip("bit5")
+    for bit in range(6):
+        params[f"weight_bit{bit}_v"] = trip(f"bit{bit}") - trip("code0")
+    params["weight_test_v"] = trip("test") - trip("bit5")
+    reference_mid = trip("c32_1.2_27")
+    reference_span = trip("c0_1.2_27") - reference_mid
+    if abs(reference_span) < 1e-3:
+        raise BenchError("the trim code does not move the trip")
+    for supply in GRID_VDD:
+        for celsius in GRID_TEMP:
+            name = f"{GRID_NAMES[supply]}_{GRID_NAMES[celsius]}"
+            middle = trip(f"c32_{supply}_{celsius}")
+            params[f"trip_shift_{name}_v"] = middle - reference_mid
+            params[f"weight_scale_{name}"] = (trip(f"c0_{supply}_{celsius}") - middle) / reference_span
+    corner = [(supply, celsius) for supply in GRID_VDD for celsius in GRID_TEMP
+              if abs(float(supply) - corner_vdd) < 1e-6 and abs(float(celsius) - corner_temp) < 1e-6]
+    if len(corner) != 1:
+        raise BenchError(f"the corner ({corner_vdd} V, {corner_temp} C) is not on the grid")
+    corner_trip = trip(f"c32_{corner[0][0]}_{corner[0][1]}")
+    report["model_trip_mv"] = 1e3 * corner_trip
+
+    # preamp
+    preamp = figures(folder / "model_preamp.log")
+    gain = columns(folder / "model_gain.txt", 2)
+    params["preamp_gain_s"] = slope([row[2] for row in gain], [row[1] for row in gain])
+    if params["preamp_gain_s"] <= 0.0:
+        raise BenchError("the preamp gain is not positive")
+    steer = columns(folder / "model_steer.txt", 2)
+    params["preamp_source_limit_a"] = max(row[1] for row in steer)
+    params["preamp_sink_limit_a"] = -min(row[1] for row in steer)
+    centre = [row for row in steer if abs(row[0]) <= 2.5e-6]
+    gate_gain = slope([row[2] for row in centre], [row[1] for row in centre])
+    params["pair_gm_over_gmb"] = abs(gate_gain) / params["preamp_gain_s"]
+    tau = need(preamp, "well_tau_ns", folder / "model_preamp.log") * 1e-9
+    params["source_resistance_ohm"] = SOURCE_OHM
+    params["well_capacitance_f"] = tau / SOURCE_OHM
+    zero, pole, lag = fit_preamp_dynamics(columns(folder / "model_step_current.txt", 2))
+    params["preamp_zero_s"] = zero
+    params["preamp_pole_s"] = pole
+    params["preamp_lag_s"] = lag
+
+    # outa table, at the trip input
+    outa = columns(folder / "model_outa_table.txt", 1)
+    if len(outa) != 29:
+        raise BenchError(f"the outa table has {len(outa)} points, not 29")
+    params["outa_table_first_v"] = outa[0][0]
+    params["outa_table_step_v"] = (outa[-1][0] - outa[0][0]) / (len(outa) - 1)
+    params["outa_table_points"] = len(outa)
+    for k, row in enumerate(outa):
+        params[f"outa_current_a_{k}"] = row[1]
+
+    # capacitances
+    params["outa_capacitance_f"] = need(figures(folder / "model_outa.log"), "outa_ff",
+                                        folder / "model_outa.log") * 1e-15
+    stage2 = figures(folder / "model_stage2.log")
+    params["miller_capacitance_f"] = need(stage2, "miller_ff", folder / "model_stage2.log") * 1e-15
+
+    # stage 2 table, u inner and out2 outer
+    grid = columns(folder / "model_stage2_table.txt", 1)
+    if len(grid) != 29 * 25:
+        raise BenchError(f"the stage 2 table has {len(grid)} points, not {29 * 25}")
+    params["stage2_table_first_v"] = grid[0][0]
+    params["stage2_table_step_v"] = (grid[28][0] - grid[0][0]) / 28
+    params["stage2_table_points"] = 29
+    params["stage2_out_first_v"] = 0.0
+    params["stage2_out_step_v"] = corner_vdd / 24
+    params["stage2_out_points"] = 25
+    for level in range(25):
+        for k in range(29):
+            params[f"stage2_current_a_{level}_{k}"] = grid[level * 29 + k][1]
+
+    def stage2_current(swing, out2):
+        a = (swing - params["stage2_table_first_v"]) / params["stage2_table_step_v"]
+        b = out2 / params["stage2_out_step_v"]
+        a = min(max(a, 0.0), 27.999)
+        b = min(max(b, 0.0), 23.999)
+        i, j = int(a), int(b)
+        a, b = a - i, b - j
+        value = lambda jj, ii: params[f"stage2_current_a_{jj}_{ii}"]
+        return (value(j, i) * (1 - a) * (1 - b) + value(j, i + 1) * a * (1 - b)
+                + value(j + 1, i) * (1 - a) * b + value(j + 1, i + 1) * a * b)
+
+    # out2 charge and buffer delay, outa stepped
+    drive = columns(folder / "model_drive.txt", 3)
+    times = [row[0] for row in drive]
+    out2 = [row[1] for row in drive]
+    output = [row[2] for row in drive]
+    swing = [row[3] for row in drive]
+    half = corner_vdd / 2
+    capacitances, buffer = [], []
+    for start, first in ((100.1e-9, 0.75), (200.1e-9, 0.25)):
+        begin = crossing(times, out2, first * corner_vdd, start)
+        middle = crossing(times, out2, half, start)
+        charge = 0.0
+        for k in range(1, len(times)):
+            if begin <= times[k] <= middle:
+                step = times[k] - max(times[k - 1], begin)
+                charge += stage2_current(swing[k], out2[k]) * step
+        capacitances.append(charge / (half - first * corner_vdd))
+        buffer.append(crossing(times, output, half, start) - middle)
+    if min(capacitances) <= 0.0:
+        raise BenchError("out2 charge has the wrong sign")
+    params["out2_capacitance_f"] = sum(capacitances) / 2
+    params["buffer_delay_s"] = max(sum(buffer) / 2, 0.0)
+
+    # supply edge
+    supply = columns(folder / "model_supply.txt", 1)
+    times = [row[0] for row in supply]
+    swing = [row[1] for row in supply]
+    final = interpolate(times, swing, times[-1])
+    after = [(t, u) for t, u in zip(times, swing) if t >= 100e-9]
+    peak_time, peak = max(after, key=lambda item: abs(item[1] - final))
+    outa_slope = slope([row[0] for row in outa[12:17]], [row[1] for row in outa[12:17]])
+    gain_to_outa = params["preamp_gain_s"] / -outa_slope
+    params["ripple_step_v_per_v"] = -(peak - final) / (gain_to_outa * 0.05)
+    decay = None
+    for t, u in after:
+        if t > peak_time and abs(u - final) <= abs(peak - final) / math.e:
+            decay = t - peak_time
+            break
+    if decay is None or decay <= 0.0:
+        raise BenchError("the supply edge does not decay")
+    params["ripple_decay_s"] = decay
+    report["preamp_gain_to_outa"] = gain_to_outa
+
+    # mirror devices at the tail current
+    tail = (params["preamp_source_limit_a"] + params["preamp_sink_limit_a"]) / 4
+    for kind, name in (("nmos", "nmos_mirror_gm_s"), ("pmos", "pmos_mirror_gm_s")):
+        rows = columns(folder / f"model_{kind}.txt", 1)
+        currents = [row[0] for row in rows]
+        volts = [row[1] for row in rows]
+        k = min(range(1, len(rows) - 1), key=lambda index: abs(currents[index] - tail))
+        params[name] = abs((currents[k + 1] - currents[k - 1]) / (volts[k + 1] - volts[k - 1]))
+    report["tail_ua"] = tail * 1e6
+
+    params["time_step_s"] = 0.05e-9
+    return params, report, corner_trip
+
+
+def write_parameters(params, path):
+    lines = [f"{name} {value:.9g}" for name, value in params.items()]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+def compare(transistor_log, model_log):
+    transistors = figures(transistor_log)
+    model = figures(model_log)
+    lines, worst, where = [], None, None
+    for overdrive in OVERDRIVES:
+        for edge in ("rise", "fall"):
+            name = f"{edge}_{overdrive}mv_ns"
+            reference = need(transistors, f"tran_{name}", transistor_log)
+            value = need(model, f"model_{name}", model_log)
+            if reference <= 0.0:
+                raise BenchError(f"tran_{name} is not positive")
+            error = 100.0 * abs(value - reference) / reference
+            lines.append(f"tran_{name} = {reference:.4g}")
+            lines.append(f"model_{name} = {value:.4g}")
+            if worst is None or error > worst:
+                worst, where = error, (overdrive, edge)
+    lines.append(f"delay_error_worst_overdrive_mv = {where[0]}")
+    lines.append(f"delay_error_worst_rising = {1 if where[1] == 'rise' else 0}")
+    lines.append(f"delay_error_pct = {worst:.4g}")
+    return lines
+
+
+def main(arguments):
+    try:
+        if len(arguments) == 5 and arguments[0] == "params":
+            params, report, corner_trip = parameters(arguments[1], float(arguments[3]),
+                                                     float(arguments[4]))
+            write_parameters(params, arguments[2])
+            for name, value in report.items():
+                print(f"{name} = {value:.6g}")
+            print(f"model_preamp_gain_us = {params['preamp_gain_s'] * 1e6:.6g}")
+            print(f"model_well_ff = {params['well_capacitance_f'] * 1e15:.6g}")
+            print(f"model_outa_ff = {params['outa_capacitance_f'] * 1e15:.6g}")
+            print(f"model_out2_ff = {params['out2_capacitance_f'] * 1e15:.6g}")
+            print(f"model_miller_ff = {params['miller_capacitance_f'] * 1e15:.6g}")
+            print(f"model_gm_over_gmb = {params['pair_gm_over_gmb']:.6g}")
+            print(f"model_zero_ns = {params['preamp_zero_s'] * 1e9:.6g}")
+            print(f"model_pole_ns = {params['preamp_pole_s'] * 1e9:.6g}")
+            print(f"model_lag_ns = {params['preamp_lag_s'] * 1e9:.6g}")
+            print(f"model_buffer_ns = {params['buffer_delay_s'] * 1e9:.6g}")
+            print(f"model_ripple_mv_per_v = {params['ripple_step_v_per_v'] * 1e3:.6g}")
+            for bit in range(6):
+                print(f"model_weight_bit{bit}_mv = {params[f'weight_bit{bit}_v'] * 1e3:.6g}")
+            print(f"model_weight_test_mv = {params['weight_test_v'] * 1e3:.6g}")
+        elif len(arguments) == 3 and arguments[0] == "compare":
+            print("\n".join(compare(arguments[1], arguments[2])))
+        else:
+            raise BenchError("usage: model.py params FOLDER FILE VDD TEMP | compare TRAN MODEL")
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

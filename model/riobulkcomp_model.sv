@@ -1,0 +1,530 @@
+// ---------------------------------------------------------------------------
+// riobulkcomp_model.sv    real-number model of the comparator
+// ---------------------------------------------------------------------------
+// The parameters are read at time 0 from the "name value" file named by the
+// plusarg +model_params=PATH, or else by PARAMS. With neither, the typical
+// values below are used. A file must hold every parameter, and an unknown
+// name or a line that does not parse stops the simulation.
+//
+// The offset of the part (offset_v) may be written by a testbench at any
+// time, for example model.offset_v = 1.5e-3, and trip_v() may be called to
+// read the trimmed trip at another supply and temperature.
+
+`timescale 1ns / 1ps
+
+module riobulkcomp_model #(parameter string PARAMS = "") (
+  input  real        inp,    // V, source of the INP well, through source_resistance_ohm
+  input  real        inn,    // V, source of the INN well, through source_resistance_ohm
+  input  real        ref_v,  // V, test reference
+  input  real        vdd,    // V
+  input  real        temp,   // C
+  input  logic       test,   // 1 closes the test switch (inputs taken as ref_v) and adds the test unit
+  input  logic [5:0] trim,   // trim code from the controller
+  output logic       out     // comparator output
+);
+
+  // -------------------------------------------------------------------------
+  // Parameters
+  // -------------------------------------------------------------------------
+
+  localparam int TableSize = 64;
+
+  // input
+  real source_resistance_ohm  = 10.0e3;
+  real well_capacitance_f     = 268.0e-15;
+
+  // preamp
+  real preamp_gain_s          = 56.6e-6;
+  real preamp_source_limit_a  = 24.0e-6;
+  real preamp_sink_limit_a    = 24.0e-6;
+  real preamp_zero_s          = 7.95e-9;
+  real preamp_pole_s          = 3.28e-9;
+  real preamp_lag_s           = 3.28e-9;
+  real outa_capacitance_f     = 75.5e-15;
+  real miller_capacitance_f   = 8.5e-15;
+
+  // outa current against outa - g78, input at the trip
+  real outa_table_first_v     = -0.35;
+  real outa_table_step_v      = 0.025;
+  int  outa_table_points      = 29;
+  real outa_current_a [TableSize];
+
+  // stage 2 current into out2 against outa - g78 and out2
+  real stage2_table_first_v   = -0.35;
+  real stage2_table_step_v    = 0.025;
+  int  stage2_table_points    = 29;
+  real stage2_out_first_v     = 0.0;
+  real stage2_out_step_v      = 0.05;
+  int  stage2_out_points      = 25;
+  real stage2_current_a [TableSize][TableSize];
+  real out2_capacitance_f     = 12.9e-15;
+  real buffer_delay_s         = 0.25e-9;
+
+  // trip at code 32, test low, 27 C and 1.2 V, and the trim weights
+  real trip_mid_v             = -2.43e-3;
+  real weight_v [6];
+  real weight_test_v          = 1.1e-3;
+
+  // trip shift at code 32 and weight scale over supply and temperature
+  real grid_vdd [3];
+  real grid_temp [3];
+  real trip_shift_v [3][3];
+  real weight_scale [3][3];
+
+  // supply edge, input referred
+  real ripple_step_v_per_v    = 0.0;
+  real ripple_decay_s         = 10.0e-9;
+
+  // mismatch referral
+  real pair_gm_over_gmb       = 5.43;
+  real nmos_mirror_gm_s       = 120.0e-6;
+  real pmos_mirror_gm_s       = 110.0e-6;
+
+  // integration
+  real time_step_s            = 0.05e-9;
+
+  // part offset, drawn by a testbench
+  real offset_v               = 0.0;
+
+  // -------------------------------------------------------------------------
+  // Device areas and mismatch coefficients
+  // -------------------------------------------------------------------------
+
+  localparam real PmosMismatchVum = 2.2e-3;
+  localparam real NmosMismatchVum = 3.9e-3;
+  localparam real PairAreaUm2     = 80.0;   // M1, M2
+  localparam real LoadAreaUm2     = 4.0;    // M3, M4
+  localparam real NmosMirrorUm2   = 8.0;    // M5, M6
+  localparam real PmosMirrorUm2   = 8.0;    // M7, M8
+
+  // Input-referred sigma of the untrimmed offset. The pair's threshold
+  // difference reaches the input through gm/gmb. The loads and mirrors
+  // change the current into outa by gm times their threshold difference,
+  // which reaches the input divided by the preamp transconductance.
+  function real offset_sigma_v();
+    real pair, load, mirror_n, mirror_p, current;
+    pair     = PmosMismatchVum / $sqrt(PairAreaUm2);
+    load     = NmosMismatchVum / $sqrt(LoadAreaUm2);
+    mirror_n = NmosMismatchVum / $sqrt(NmosMirrorUm2);
+    mirror_p = PmosMismatchVum / $sqrt(PmosMirrorUm2);
+    current  = nmos_mirror_gm_s ** 2 * 2.0 * (load ** 2 + mirror_n ** 2)
+             + pmos_mirror_gm_s ** 2 * 2.0 * mirror_p ** 2;
+    return $sqrt((pair_gm_over_gmb * pair) ** 2 * 2.0 + current / preamp_gain_s ** 2);
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // Trip point
+  // -------------------------------------------------------------------------
+
+  // bilinear in supply and temperature, of the shift (0) or the scale (1)
+  function real grid_lookup(input bit scale, input real supply, input real celsius);
+    int  i, j;
+    real a, b;
+    real corner [2][2];
+    i = (supply < grid_vdd[1]) ? 0 : 1;
+    j = (celsius < grid_temp[1]) ? 0 : 1;
+    a = (supply - grid_vdd[i]) / (grid_vdd[i + 1] - grid_vdd[i]);
+    b = (celsius - grid_temp[j]) / (grid_temp[j + 1] - grid_temp[j]);
+    for (int x = 0; x < 2; x++) begin
+      for (int y = 0; y < 2; y++) begin
+        corner[x][y] = scale ? weight_scale[i + x][j + y] : trip_shift_v[i + x][j + y];
+      end
+    end
+    return corner[0][0] * (1.0 - a) * (1.0 - b) + corner[1][0] * a * (1.0 - b)
+         + corner[0][1] * (1.0 - a) * b + corner[1][1] * a * b;
+  endfunction
+
+  // input-referred trip (INP - INN) at a code, test level, supply and temperature
+  function real trip_v(input logic [5:0] code, input logic unit,
+                                 input real supply, input real celsius);
+    real correction;
+    correction = unit ? weight_test_v : 0.0;
+    for (int k = 0; k < 6; k++) begin
+      if (code[k]) correction += weight_v[k];
+    end
+    correction -= weight_v[5];
+    return offset_v + trip_mid_v + grid_lookup(1'b0, supply, celsius)
+         + grid_lookup(1'b1, supply, celsius) * correction;
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // Tables
+  // -------------------------------------------------------------------------
+
+  function real outa_current(input real swing);
+    real position, share;
+    int  k;
+    position = (swing - outa_table_first_v) / outa_table_step_v;
+    if (position <= 0.0) return outa_current_a[0];
+    if (position >= outa_table_points - 1) return outa_current_a[outa_table_points - 1];
+    k     = $rtoi(position);
+    share = position - k;
+    return outa_current_a[k] * (1.0 - share) + outa_current_a[k + 1] * share;
+  endfunction
+
+  function real stage2_current(input real swing, input real level);
+    real a, b;
+    int  i, j;
+    a = (swing - stage2_table_first_v) / stage2_table_step_v;
+    b = (level - stage2_out_first_v) / stage2_out_step_v;
+    a = (a < 0.0) ? 0.0 : (a > stage2_table_points - 1.001) ? stage2_table_points - 1.001 : a;
+    b = (b < 0.0) ? 0.0 : (b > stage2_out_points - 1.001) ? stage2_out_points - 1.001 : b;
+    i = $rtoi(a);
+    j = $rtoi(b);
+    a = a - i;
+    b = b - j;
+    return stage2_current_a[j][i] * (1.0 - a) * (1.0 - b)
+         + stage2_current_a[j][i + 1] * a * (1.0 - b)
+         + stage2_current_a[j + 1][i] * (1.0 - a) * b
+         + stage2_current_a[j + 1][i + 1] * a * b;
+  endfunction
+
+  // Typical tables for a run without a file: a 137 kOhm output resistance
+  // with NMOS clamps beyond 0.2 V, and stage 2 as a 32 uS device into a
+  // 3.5 uA sink with 1.1 uS of output conductance.
+  task typical_tables();
+    real swing, level, drive;
+    for (int k = 0; k < outa_table_points; k++) begin
+      swing = outa_table_first_v + k * outa_table_step_v + 0.0106;
+      outa_current_a[k] = -swing / 137.0e3
+                        - 1.0e-6 * ($exp((swing - 0.2) / 0.03) - $exp((-swing - 0.2) / 0.03));
+    end
+    for (int j = 0; j < stage2_out_points; j++) begin
+      level = stage2_out_first_v + j * stage2_out_step_v;
+      for (int k = 0; k < stage2_table_points; k++) begin
+        swing = stage2_table_first_v + k * stage2_table_step_v + 0.0106;
+        drive = 3.5e-6 * $exp(-swing / 0.11) * (1.0 - $exp(-(1.2 - level) / 0.05));
+        stage2_current_a[j][k] = drive - 3.5e-6 * (1.0 - $exp(-level / 0.05))
+                               - 1.1e-6 * (level - 0.6);
+      end
+    end
+  endtask
+
+  // Typical weights of 2.2 mV a unit, and a trip that does not move with
+  // supply or temperature.
+  task typical_grids();
+    for (int k = 0; k < 6; k++) weight_v[k] = -2.2e-3 * (1 << k);
+    grid_vdd[0]  = 1.0;
+    grid_vdd[1]  = 1.2;
+    grid_vdd[2]  = 1.32;
+    grid_temp[0] = -40.0;
+    grid_temp[1] = 27.0;
+    grid_temp[2] = 105.0;
+    for (int i = 0; i < 3; i++) begin
+      for (int j = 0; j < 3; j++) begin
+        trip_shift_v[i][j] = 0.0;
+        weight_scale[i][j] = 1.0;
+      end
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Parameter file
+  // -------------------------------------------------------------------------
+
+  // Grid entries are matched by whole names, because Icarus fails on
+  // names built by concatenation.
+  function automatic bit grid_entry(input string name, input real value);
+    if (name == "trip_shift_1v0_m40c_v") begin trip_shift_v[0][0] = value; return 1'b1; end
+    if (name == "trip_shift_1v0_27c_v") begin trip_shift_v[0][1] = value; return 1'b1; end
+    if (name == "trip_shift_1v0_105c_v") begin trip_shift_v[0][2] = value; return 1'b1; end
+    if (name == "trip_shift_1v2_m40c_v") begin trip_shift_v[1][0] = value; return 1'b1; end
+    if (name == "trip_shift_1v2_27c_v") begin trip_shift_v[1][1] = value; return 1'b1; end
+    if (name == "trip_shift_1v2_105c_v") begin trip_shift_v[1][2] = value; return 1'b1; end
+    if (name == "trip_shift_1v32_m40c_v") begin trip_shift_v[2][0] = value; return 1'b1; end
+    if (name == "trip_shift_1v32_27c_v") begin trip_shift_v[2][1] = value; return 1'b1; end
+    if (name == "trip_shift_1v32_105c_v") begin trip_shift_v[2][2] = value; return 1'b1; end
+    if (name == "weight_scale_1v0_m40c") begin weight_scale[0][0] = value; return 1'b1; end
+    if (name == "weight_scale_1v0_27c") begin weight_scale[0][1] = value; return 1'b1; end
+    if (name == "weight_scale_1v0_105c") begin weight_scale[0][2] = value; return 1'b1; end
+    if (name == "weight_scale_1v2_m40c") begin weight_scale[1][0] = value; return 1'b1; end
+    if (name == "weight_scale_1v2_27c") begin weight_scale[1][1] = value; return 1'b1; end
+    if (name == "weight_scale_1v2_105c") begin weight_scale[1][2] = value; return 1'b1; end
+    if (name == "weight_scale_1v32_m40c") begin weight_scale[2][0] = value; return 1'b1; end
+    if (name == "weight_scale_1v32_27c") begin weight_scale[2][1] = value; return 1'b1; end
+    if (name == "weight_scale_1v32_105c") begin weight_scale[2][2] = value; return 1'b1; end
+    return 1'b0;
+  endfunction
+
+  // Indices of a table entry such as stage2_current_a_3_12. Icarus reads
+  // underscores as digit separators in %d, so the digits are taken by hand.
+  task automatic table_index(input string name, input string prefix, input int count,
+                             output bit found, output int first, output int second);
+    int    digits [2];
+    int    field;
+    byte   letter;
+    found  = 1'b0;
+    first  = 0;
+    second = 0;
+    if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return;
+    digits[0] = -1;
+    digits[1] = -1;
+    field     = 0;
+    for (int k = prefix.len(); k < name.len(); k++) begin
+      letter = name[k];
+      if (letter == "_" && field == 0 && count == 2 && digits[0] >= 0) begin
+        field = 1;
+      end else if (letter >= "0" && letter <= "9") begin
+        digits[field] = ((digits[field] < 0) ? 0 : 10 * digits[field]) + (letter - "0");
+      end else begin
+        return;
+      end
+    end
+    if (digits[count - 1] < 0 || digits[0] >= TableSize || digits[count - 1] >= TableSize) return;
+    found  = 1'b1;
+    first  = (count == 2) ? digits[0] : 0;
+    second = digits[count - 1];
+  endtask
+
+  task automatic read_parameters(input string path);
+    int    file, count, found, i, j, line;
+    bit    hit;
+    string text, name, rest;
+    real   value;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "riobulkcomp_model: cannot open %s", path);
+    found = 0;
+    line  = 0;
+
+    while (!$feof(file)) begin
+      text = "";
+      void'($fgets(text, file));
+      line++;
+      if (text.len() == 0 || text == "\n") continue;
+      count = $sscanf(text, "%s %g %s", name, value, rest);
+      if (count != 2) $fatal(1, "riobulkcomp_model: %s line %0d does not parse", path, line);
+      found++;
+
+      if (name == "source_resistance_ohm") source_resistance_ohm = value;
+      else if (name == "well_capacitance_f") well_capacitance_f = value;
+      else if (name == "preamp_gain_s") preamp_gain_s = value;
+      else if (name == "preamp_source_limit_a") preamp_source_limit_a = value;
+      else if (name == "preamp_sink_limit_a") preamp_sink_limit_a = value;
+      else if (name == "preamp_zero_s") preamp_zero_s = value;
+      else if (name == "preamp_pole_s") preamp_pole_s = value;
+      else if (name == "preamp_lag_s") preamp_lag_s = value;
+      else if (name == "outa_capacitance_f") outa_capacitance_f = value;
+      else if (name == "miller_capacitance_f") miller_capacitance_f = value;
+      else if (name == "outa_table_first_v") outa_table_first_v = value;
+      else if (name == "outa_table_step_v") outa_table_step_v = value;
+      else if (name == "outa_table_points") outa_table_points = $rtoi(value);
+      else if (name == "stage2_table_first_v") stage2_table_first_v = value;
+      else if (name == "stage2_table_step_v") stage2_table_step_v = value;
+      else if (name == "stage2_table_points") stage2_table_points = $rtoi(value);
+      else if (name == "stage2_out_first_v") stage2_out_first_v = value;
+      else if (name == "stage2_out_step_v") stage2_out_step_v = value;
+      else if (name == "stage2_out_points") stage2_out_points = $rtoi(value);
+      else if (name == "out2_capacitance_f") out2_capacitance_f = value;
+      else if (name == "buffer_delay_s") buffer_delay_s = value;
+      else if (name == "trip_mid_v") trip_mid_v = value;
+      else if (name == "weight_bit0_v") weight_v[0] = value;
+      else if (name == "weight_bit1_v") weight_v[1] = value;
+      else if (name == "weight_bit2_v") weight_v[2] = value;
+      else if (name == "weight_bit3_v") weight_v[3] = value;
+      else if (name == "weight_bit4_v") weight_v[4] = value;
+      else if (name == "weight_bit5_v") weight_v[5] = value;
+      else if (name == "weight_test_v") weight_test_v = value;
+      else if (name == "ripple_step_v_per_v") ripple_step_v_per_v = value;
+      else if (name == "ripple_decay_s") ripple_decay_s = value;
+      else if (name == "pair_gm_over_gmb") pair_gm_over_gmb = value;
+      else if (name == "nmos_mirror_gm_s") nmos_mirror_gm_s = value;
+      else if (name == "pmos_mirror_gm_s") pmos_mirror_gm_s = value;
+      else if (name == "time_step_s") time_step_s = value;
+      else begin
+        table_index(name, "outa_current_a_", 1, hit, j, i);
+        if (hit) begin
+          outa_current_a[i] = value;
+        end else begin
+          table_index(name, "stage2_current_a_", 2, hit, j, i);
+          if (hit) stage2_current_a[j][i] = value;
+          else if (!grid_entry(name, value)) begin
+            $fatal(1, "riobulkcomp_model: %s line %0d has the unknown name %s", path, line, name);
+          end
+        end
+      end
+    end
+    $fclose(file);
+
+    // every scalar, both tables and both grids
+    count = 35 + outa_table_points + stage2_table_points * stage2_out_points + 18;
+    if (found != count) begin
+      $fatal(1, "riobulkcomp_model: %s holds %0d values, %0d expected", path, found, count);
+    end
+    if (outa_table_points < 2 || outa_table_points > TableSize
+        || stage2_table_points < 2 || stage2_table_points > TableSize
+        || stage2_out_points < 2 || stage2_out_points > TableSize) begin
+      $fatal(1, "riobulkcomp_model: table size out of range in %s", path);
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
+  // State
+  // -------------------------------------------------------------------------
+
+  real well;        // differential well voltage, V
+  real lead;        // lead-lag state of the preamp, V
+  real drive;       // preamp drive after its lag, V
+  real swing;       // outa - g78, V
+  real level;       // out2, V
+  real supply_lp;   // supply seen by the slow nodes, V
+  logic decision;   // buffer input side, 1 when out2 is below mid-rail
+  logic pending;
+  real  pending_at;
+
+  function real magnitude(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  function real source_difference();
+    return test ? 0.0 : inp - inn;
+  endfunction
+
+  // The trip is kept until the code, test, supply, temperature or offset
+  // changes, because trip_v() is slow in an event simulator.
+  real        trip_now;
+  logic [5:0] trip_code;
+  logic       trip_unit;
+  real        trip_vdd, trip_temp, trip_offset;
+  bit         trip_known = 1'b0;
+
+  function real input_error();
+    if (!trip_known || trim !== trip_code || test !== trip_unit || vdd != trip_vdd
+        || temp != trip_temp || offset_v != trip_offset) begin
+      trip_code   = trim;
+      trip_unit   = test;
+      trip_vdd    = vdd;
+      trip_temp   = temp;
+      trip_offset = offset_v;
+      trip_now    = trip_v(trim, test, vdd, temp);
+      trip_known  = 1'b1;
+    end
+    return well - trip_now - ripple_step_v_per_v * (vdd - supply_lp);
+  endfunction
+
+  function real preamp_current(input real volts);
+    real current;
+    current = preamp_gain_s * volts;
+    if (current > preamp_source_limit_a) current = preamp_source_limit_a;
+    if (current < -preamp_sink_limit_a) current = -preamp_sink_limit_a;
+    return current;
+  endfunction
+
+  // Operating point for the present inputs, by bisection on each node.
+  task settle_nodes();
+    real low, high, middle, error;
+    well      = source_difference();
+    supply_lp = vdd;
+    error     = input_error();
+    lead      = error;
+    drive     = error;
+
+    low  = outa_table_first_v;
+    high = outa_table_first_v + (outa_table_points - 1) * outa_table_step_v;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (preamp_current(drive) + outa_current(middle) > 0.0) low = middle;
+      else high = middle;
+    end
+    swing = 0.5 * (low + high);
+
+    low  = 0.0;
+    high = vdd;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (stage2_current(swing, middle) > 0.0) low = middle;
+      else high = middle;
+    end
+    level = 0.5 * (low + high);
+  endtask
+
+  task settle();
+    settle_nodes();
+    decision = level < 0.5 * vdd;
+    pending  = decision;
+    out      = decision;
+  endtask
+
+  // One forward-Euler step. Returns 1 while any node moves faster than
+  // 0.1 V/us, or the supply or the preamp drive is still settling.
+  function bit step(input real dt);
+    real tau, rate_well, rate_lead, error, target, current_a, current_2;
+    real c_a, c_2, c_m, det, rate_swing, rate_level;
+
+    tau       = source_resistance_ohm * well_capacitance_f;
+    rate_well = (tau > 0.0) ? (source_difference() - well) / tau : 0.0;
+    well      = (tau > 0.0) ? well + rate_well * dt : source_difference();
+    supply_lp = supply_lp + (vdd - supply_lp) * dt / ripple_decay_s;
+
+    // lead-lag and lag of the preamp
+    error     = input_error();
+    rate_lead = (error - lead) / preamp_pole_s;
+    target    = lead + preamp_zero_s * rate_lead;
+    lead      = lead + rate_lead * dt;
+    drive     = drive + (target - drive) * dt / preamp_lag_s;
+
+    // outa and out2, coupled through the gate-drain capacitance of M9
+    current_a  = preamp_current(drive) + outa_current(swing);
+    current_2  = stage2_current(swing, level);
+    c_a        = outa_capacitance_f;
+    c_2        = out2_capacitance_f;
+    c_m        = miller_capacitance_f;
+    det        = (c_a + c_m) * (c_2 + c_m) - c_m * c_m;
+    rate_swing = ((c_2 + c_m) * current_a + c_m * current_2) / det;
+    rate_level = (c_m * current_a + (c_a + c_m) * current_2) / det;
+    swing      = swing + rate_swing * dt;
+    level      = level + rate_level * dt;
+    if (level < 0.0) level = 0.0;
+    if (level > vdd) level = vdd;
+
+    return magnitude(rate_well) > 1.0e5 || magnitude(target - drive) > 1.0e-5
+        || magnitude(rate_swing) > 1.0e5
+        || (magnitude(rate_level) > 1.0e5 && level > 0.0 && level < vdd)
+        || magnitude(vdd - supply_lp) > 1.0e-5;
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // Integration
+  // -------------------------------------------------------------------------
+  // The nodes are stepped while any of them moves or the buffer has an edge
+  // pending, and the loop sleeps until an input changes otherwise. Once the
+  // nodes move slowly they are set to their operating point, because the
+  // last part of the approach through outa and the Miller loop takes
+  // hundreds of steps and changes no decision. The buffer delay is
+  // inertial: an edge that reverses before it is due is dropped. The first
+  // pass runs without waiting, so inputs set at time 0 after the operating
+  // point are still followed.
+
+  task run_until_quiet();
+    bit moving;
+    moving = 1'b1;
+    while (moving || pending != out) begin
+      #(time_step_s * 1.0e9);
+      if (moving) begin
+        moving = step(time_step_s);
+        if (!moving) settle_nodes();
+      end
+      decision = level < 0.5 * vdd;
+      if (decision != pending) begin
+        pending    = decision;
+        pending_at = $realtime + buffer_delay_s * 1.0e9;
+      end
+      if (pending != out && $realtime >= pending_at - 1.0e-6) out = pending;
+    end
+  endtask
+
+  initial begin
+    string path;
+    typical_tables();
+    typical_grids();
+    if (!$value$plusargs("model_params=%s", path)) path = PARAMS;
+    if (path != "") read_parameters(path);
+    #0;
+    settle();
+    forever begin
+      run_until_quiet();
+      @(inp or inn or ref_v or vdd or temp or test or trim or offset_v);
+    end
+  end
+
+endmodule
