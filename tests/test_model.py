@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# test_model.py    comparator model and model bench on known inputs
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+MODEL = ROOT / "model" / "riobulkcomp_model.sv"
+
+
+def figure(text, name):
+    values = [line.split(" = ", 1)[1] for line in text.splitlines()
+              if line.startswith(name + " = ")]
+    if len(values) != 1:
+        raise AssertionError(f"{name}: expected one line, got {values}")
+    return float(values[0])
+
+
+# ---------------------------------------------------------------------------
+# Model in Icarus
+# ---------------------------------------------------------------------------
+
+
+class ModelTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise AssertionError(f"{tool} is not on PATH")
+        cls.folder = tempfile.TemporaryDirectory()
+        folder = pathlib.Path(cls.folder.name)
+        cls.step_program = folder / "step.vvp"
+        cls.bench = folder / "bench.vvp"
+        for output, sources in ((cls.step_program, [MODEL, CASES / "step_tb.sv"]),
+                                (cls.bench, [MODEL, ROOT / "rtl" / "trim_controller.sv",
+                                             ROOT / "benches" / "model_tb.sv"])):
+            result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(s) for s in sources],
+                                    capture_output=True, text=True, timeout=60)
+            if result.returncode != 0:
+                raise AssertionError(result.stdout + result.stderr)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_vvp(self, program, *arguments):
+        return subprocess.run(["vvp", "-n", str(program)] + list(arguments),
+                              capture_output=True, text=True, timeout=60)
+
+    def step(self, params, overdrive):
+        result = self.run_vvp(self.step_program, f"+model_params={CASES / params}", f"+step={overdrive}")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertNotIn("ERROR", result.stdout + result.stderr)
+        return result.stdout
+
+    # outa is a 100 fF node with 100 kOhm to g78 and 50 uS from the input, so
+    # from 50 mV below the trip it crosses g78 after 10 ns * ln(1 + 50 mV / od),
+    # and the 1 ns buffer follows. Stage 2 is fast and the input has no RC.
+    def test_delay_follows_the_equation(self):
+        for overdrive in (0.01, 0.05):
+            log = self.step("linear.params", overdrive)
+            self.assertEqual(figure(log, "out_before"), 0)
+            self.assertEqual(figure(log, "out_after"), 1)
+            expected = 10.0 * math.log(1.0 + 0.05 / overdrive) + 1.0
+            self.assertAlmostEqual(figure(log, "delay_ns"), expected, delta=0.03 * expected)
+
+    def test_trip_follows_the_weights(self):
+        log = self.step("linear.params", 0.01)
+        self.assertAlmostEqual(figure(log, "trip_16_v"), 0.016, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_32_v"), 0.0, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_48_v"), -0.016, delta=1e-9)
+
+    def test_swapped_top_bits_move_the_trip(self):
+        log = self.step("swapped_top_bits.params", 0.01)
+        self.assertAlmostEqual(figure(log, "trip_16_v"), -0.016, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_48_v"), -0.032, delta=1e-9)
+
+    # With 0.2 uA of source current into outa only the rising edge is slow.
+    def test_rising_and_falling_are_not_swapped(self):
+        result = self.run_vvp(self.bench, "+mode=delay", f"+model_params={CASES / 'weak_source.params'}",
+                              "+trip=0")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        for overdrive in (10, 50):
+            rise = figure(result.stdout, f"model_rise_{overdrive}mv_ns")
+            fall = figure(result.stdout, f"model_fall_{overdrive}mv_ns")
+            self.assertGreater(rise, 5 * fall)
+
+        result = self.run_vvp(self.bench, "+mode=delay", f"+model_params={CASES / 'linear.params'}",
+                              "+trip=0")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        rise = figure(result.stdout, "model_rise_50mv_ns")
+        fall = figure(result.stdout, "model_fall_50mv_ns")
+        self.assertAlmostEqual(rise, fall, delta=0.05 * fall)
+
+    def test_bad_parameter_files_stop_the_model(self):
+        for params, message in (("garbled_value.params", "does not parse"),
+                                ("missing_line.params", "61 values, 62 expected"),
+                                ("unknown_name.params", "unknown name outa_capacitance"),
+                                ("no_such.params", "cannot open")):
+            result = self.run_vvp(self.step_program, f"+model_params={CASES / params}", "+step=0.01")
+            self.assertNotEqual(result.returncode, 0, params)
+            self.assertIn(message, result.stdout + result.stderr, params)
+            self.assertNotIn("delay_ns", result.stdout, params)
+
+    def test_runs_without_a_file(self):
+        result = self.run_vvp(self.step_program, "+step=0.01")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(figure(result.stdout, "out_after"), 1)
+
+# ---------------------------------------------------------------------------
+# Bench measurement code
+# ---------------------------------------------------------------------------
+
+
+class CompareTest(unittest.TestCase):
+
+    def compare(self, model):
+        return subprocess.run(["python3", str(ROOT / "benches" / "model.py"), "compare",
+                               str(CASES / "compare" / "tran.log"), str(CASES / "compare" / model)],
+                              capture_output=True, text=True, timeout=60)
+
+    def test_worst_error_and_its_edge(self):
+        result = self.compare("model.log")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figure(result.stdout, "delay_error_pct"), 25.0, delta=1e-6)
+        self.assertEqual(figure(result.stdout, "delay_error_worst_overdrive_mv"), 50)
+        self.assertEqual(figure(result.stdout, "delay_error_worst_rising"), 0)
+        self.assertEqual(figure(result.stdout, "tran_rise_2mv_ns"), 40)
+        self.assertEqual(figure(result.stdout, "model_rise_2mv_ns"), 44)
+
+    def test_missing_delay_fails(self):
+        result = self.compare("model_missing.log")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no model_rise_20mv_ns", result.stderr)
+        self.assertNotIn("delay_error_pct", result.stdout)
+
+    def test_garbled_delay_fails(self):
+        result = self.compare("model_garbled.log")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no model_fall_5mv_ns", result.stderr)
+
+    def test_missing_trip_fails_the_parameters(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(CASES / "trips_short" / "model_trips.log", folder)
+            result = subprocess.run(["python3", str(ROOT / "benches" / "model.py"), "params", folder,
+                                     str(pathlib.Path(folder) / "model.params"), "1.2", "27"],
+                                    capture_output=True, text=True, timeout=60)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("no trip_c0_1.32_-40", result.stderr)
+            self.assertFalse((pathlib.Path(folder) / "model.params").exists())
+
+
+# The script takes the working folder as the repository root, so it runs in
+# a temporary copy of the files that it checks for, on a fake ngspice.
+TREE = ["benches/model.sh", "benches/model.py", "benches/model_tb.sv", "model/riobulkcomp_model.sv",
+        "rtl/trim_controller.sv", "spice/riobulkcomp.spice", "spice/wireloads.spice"] + [
+        f"benches/model_{deck}.sp" for deck in
+        ("fixture", "trips", "preamp", "stage2", "outa", "drive", "supply", "devices", "delay")]
+
+
+class ScriptTest(unittest.TestCase):
+
+    def setUp(self):
+        self.assertTrue(os.environ.get("PDK_ROOT"), "PDK_ROOT is not set")
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = pathlib.Path(folder.name)
+        self.root = self.folder / "root"
+        for name in TREE:
+            (self.root / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(ROOT / name, self.root / name)
+        tools = self.folder / "bin"
+        tools.mkdir()
+        shutil.copy(ROOT / "tests" / "cases" / "measurements" / "fake_ngspice.sh", tools / "ngspice")
+        (tools / "ngspice").chmod(0o755)
+        run = self.folder / "run"
+        run.mkdir()
+        for name in ("header.spice", "netlist.spice"):
+            (self.folder / name).write_text(f"* dummy {name}\n")
+        self.environment = dict(os.environ,
+                                PATH=f"{tools}{os.pathsep}{os.environ.get('PATH', '')}",
+                                SIGNOFF_DIR=str(run), SIGNOFF_CORNER="typ",
+                                SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27",
+                                SIGNOFF_HEADER=str(self.folder / "header.spice"),
+                                SIGNOFF_NETLIST=str(self.folder / "netlist.spice"))
+        self.environment.pop("FAKE_NGSPICE_STATUS", None)
+
+    def run_script(self, logs, status=None):
+        environment = dict(self.environment, FAKE_NGSPICE_LOGS=str(CASES / logs))
+        if status is not None:
+            environment["FAKE_NGSPICE_STATUS"] = str(status)
+        return subprocess.run(["bash", "benches/model.sh"], cwd=self.root, env=environment,
+                              capture_output=True, text=True, timeout=60)
+
+    def assertFails(self, result, message):
+        self.assertNotEqual(result.returncode, 0, result.stdout)
+        self.assertIn(message, result.stderr)
+        self.assertNotIn("fake ngspice", result.stderr)
+        self.assertNotIn("delay_error_pct", result.stdout)
+        self.assertNotIn("trim_yield_pct", result.stdout)
+
+    def test_missing_trip_fails(self):
+        self.assertFails(self.run_script("trips_short"), "not 26 trips")
+
+    def test_error_line_fails(self):
+        self.assertFails(self.run_script("trips_error"), "simulation error in model_trips")
+
+    def test_ngspice_exit_status_fails(self):
+        self.assertFails(self.run_script("trips_error", status=1), "ngspice failed on model_trips")
+
+    def test_missing_deck_fails(self):
+        (self.root / "benches" / "model_drive.sp").unlink()
+        self.assertFails(self.run_script("trips_error"), "missing benches/model_drive.sp")
+
+
+if __name__ == "__main__":
+    unittest.main()
