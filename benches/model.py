@@ -11,10 +11,8 @@ import sys
 NUMBER = r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 OVERDRIVES = (2, 5, 10, 20, 50)
 SOURCE_OHM = 10.0e3
-GRID_VDD = ("1.0", "1.2", "1.32")
-GRID_TEMP = ("-40", "27", "105")
-GRID_NAMES = {"1.0": "1v0", "1.2": "1v2", "1.32": "1v32",
-              "-40": "m40c", "27": "27c", "105": "105c"}
+GRID_VDD = {"v1v0": 1.0, "v1v2": 1.2, "v1v32": 1.32}
+GRID_TEMP = {"m40c": -40.0, "27c": 27.0, "105c": 105.0}
 
 
 class BenchError(Exception):
@@ -206,21 +204,22 @@ def parameters(folder, corner_vdd, corner_temp):
     for bit in range(6):
         params[f"weight_bit{bit}_v"] = trip(f"bit{bit}") - trip("code0")
     params["weight_test_v"] = trip("test") - trip("bit5")
-    reference_mid = trip("c32_1.2_27")
-    reference_span = trip("c0_1.2_27") - reference_mid
+    reference_mid = trip("c32_v1v2_27c")
+    reference_span = trip("c0_v1v2_27c") - reference_mid
     if abs(reference_span) < 1e-3:
         raise BenchError("the trim code does not move the trip")
     for supply in GRID_VDD:
         for celsius in GRID_TEMP:
-            name = f"{GRID_NAMES[supply]}_{GRID_NAMES[celsius]}"
-            middle = trip(f"c32_{supply}_{celsius}")
+            name = f"{supply}_{celsius}"
+            middle = trip(f"c32_{name}")
             params[f"trip_shift_{name}_v"] = middle - reference_mid
-            params[f"weight_scale_{name}"] = (trip(f"c0_{supply}_{celsius}") - middle) / reference_span
-    corner = [(supply, celsius) for supply in GRID_VDD for celsius in GRID_TEMP
-              if abs(float(supply) - corner_vdd) < 1e-6 and abs(float(celsius) - corner_temp) < 1e-6]
+            params[f"weight_scale_{name}"] = (trip(f"c0_{name}") - middle) / reference_span
+    corner = [f"{supply}_{celsius}" for supply, volts in GRID_VDD.items()
+              for celsius, degrees in GRID_TEMP.items()
+              if abs(volts - corner_vdd) < 1e-6 and abs(degrees - corner_temp) < 1e-6]
     if len(corner) != 1:
         raise BenchError(f"the corner ({corner_vdd} V, {corner_temp} C) is not on the grid")
-    corner_trip = trip(f"c32_{corner[0][0]}_{corner[0][1]}")
+    corner_trip = trip(f"c32_{corner[0]}")
     report["model_trip_mv"] = 1e3 * corner_trip
 
     # preamp

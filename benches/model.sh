@@ -105,7 +105,8 @@ run_deck devices
 # ---------------------------------------------------------------------------
 params="$dir/model.params"
 (cd "$dir" && "$python" "$root/benches/model.py" params "$dir" "$params" "$corner_vdd" "$corner_temp") \
-  >"$dir/model_params.log" || fail "no parameters (see $dir/model_params.log)"
+  >"$dir/model_params.log" 2>"$dir/model_params.err" \
+  || fail "no parameters, $(tail -n 1 "$dir/model_params.err")"
 
 # ---------------------------------------------------------------------------
 # Delay, transistors and model

@@ -13,8 +13,11 @@ set num_threads = 1
 
 * 29 by 25 grid, out2 from 0 to vdd
 save i(vout2)
+* The stops lie half a step beyond the last point, so that rounding drops
+* no point.
 let level_step = vdd / 24
-dc vdel -0.35 0.35 25m vout2 0 $&vdd $&level_step
+let level_stop = vdd + level_step / 2
+dc vdel -0.35 0.3625 25m vout2 0 $&level_stop $&level_step
 wrdata model_stage2_table.txt i(vout2)
 destroy all
 
