@@ -11,8 +11,9 @@ import sys
 NUMBER = r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 OVERDRIVES = (2, 5, 10, 20, 50)
 SOURCE_OHM = 10.0e3
-GRID_VDD = {"v1v0": 1.0, "v1v2": 1.2, "v1v32": 1.32}
-GRID_TEMP = {"m40c": -40.0, "27c": 27.0, "105c": 105.0}
+# supply and temperature grid: name in the trips log, name in the model, value
+GRID_VDD = (("v1v0", "1v0", 1.0), ("v1v2", "1v2", 1.2), ("v1v32", "1v32", 1.32))
+GRID_TEMP = (("tm40", "m40c", -40.0), ("t27", "27c", 27.0), ("t105", "105c", 105.0))
 
 
 class BenchError(Exception):
@@ -204,18 +205,18 @@ def parameters(folder, corner_vdd, corner_temp):
     for bit in range(6):
         params[f"weight_bit{bit}_v"] = trip(f"bit{bit}") - trip("code0")
     params["weight_test_v"] = trip("test") - trip("bit5")
-    reference_mid = trip("c32_v1v2_27c")
-    reference_span = trip("c0_v1v2_27c") - reference_mid
+    reference_mid = trip("c32_v1v2_t27")
+    reference_span = trip("c0_v1v2_t27") - reference_mid
     if abs(reference_span) < 1e-3:
         raise BenchError("the trim code does not move the trip")
-    for supply in GRID_VDD:
-        for celsius in GRID_TEMP:
-            name = f"{supply}_{celsius}"
-            middle = trip(f"c32_{name}")
+    for supply, supply_name, _ in GRID_VDD:
+        for celsius, celsius_name, _ in GRID_TEMP:
+            name = f"{supply_name}_{celsius_name}"
+            middle = trip(f"c32_{supply}_{celsius}")
             params[f"trip_shift_{name}_v"] = middle - reference_mid
-            params[f"weight_scale_{name}"] = (trip(f"c0_{name}") - middle) / reference_span
-    corner = [f"{supply}_{celsius}" for supply, volts in GRID_VDD.items()
-              for celsius, degrees in GRID_TEMP.items()
+            params[f"weight_scale_{name}"] = (trip(f"c0_{supply}_{celsius}") - middle) / reference_span
+    corner = [f"{supply}_{celsius}" for supply, _, volts in GRID_VDD
+              for celsius, _, degrees in GRID_TEMP
               if abs(volts - corner_vdd) < 1e-6 and abs(degrees - corner_temp) < 1e-6]
     if len(corner) != 1:
         raise BenchError(f"the corner ({corner_vdd} V, {corner_temp} C) is not on the grid")

@@ -16,7 +16,7 @@ save v(VDD) v(inps) v(INP) v(INN) v(OUT)
 set supplies = ( 1.2 1.0 1.0 1.0 1.2 1.2 1.2 1.32 1.32 1.32 )
 set temps    = ( 27 -40 27 105 -40 27 105 -40 27 105 )
 set supply_names = ( v1v2 v1v0 v1v0 v1v0 v1v2 v1v2 v1v2 v1v32 v1v32 v1v32 )
-set temp_names   = ( 27c m40c 27c 105c m40c 27c 105c m40c 27c 105c )
+set temp_names   = ( t27 tm40 t27 t105 tm40 t27 t105 tm40 t27 t105 )
 
 * --------------------------------------------------------------------------
 * Trip of each case

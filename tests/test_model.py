@@ -155,7 +155,7 @@ class CompareTest(unittest.TestCase):
                                      str(pathlib.Path(folder) / "model.params"), "1.2", "27"],
                                     capture_output=True, text=True, timeout=60)
             self.assertNotEqual(result.returncode, 0)
-            self.assertIn("no trip_c0_v1v32_m40c", result.stderr)
+            self.assertIn("no trip_c0_v1v32_tm40", result.stderr)
             self.assertFalse((pathlib.Path(folder) / "model.params").exists())
 
 
