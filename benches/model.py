@@ -10,6 +10,8 @@ import sys
 
 NUMBER = r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 OVERDRIVES = (2, 5, 10, 20, 50)
+POINTS = 41   # outa - g78 from -0.5 V to 0.5 V
+LEVELS = 25   # out2 from 0 to vdd
 SOURCE_OHM = 10.0e3
 # supply and temperature grid: name in the trips log, name in the model, value
 GRID_VDD = (("v1v0", "1v0", 1.0), ("v1v2", "1v2", 1.2), ("v1v32", "1v32", 1.32))
@@ -245,8 +247,8 @@ def parameters(folder, corner_vdd, corner_temp):
 
     # outa table, at the trip input
     outa = columns(folder / "model_outa_table.txt", 1)
-    if len(outa) != 29:
-        raise BenchError(f"the outa table has {len(outa)} points, not 29")
+    if len(outa) != POINTS:
+        raise BenchError(f"the outa table has {len(outa)} points, not {POINTS}")
     params["outa_table_first_v"] = outa[0][0]
     params["outa_table_step_v"] = (outa[-1][0] - outa[0][0]) / (len(outa) - 1)
     params["outa_table_points"] = len(outa)
@@ -261,23 +263,23 @@ def parameters(folder, corner_vdd, corner_temp):
 
     # stage 2 table, u inner and out2 outer
     grid = columns(folder / "model_stage2_table.txt", 1)
-    if len(grid) != 29 * 25:
-        raise BenchError(f"the stage 2 table has {len(grid)} points, not {29 * 25}")
+    if len(grid) != POINTS * LEVELS:
+        raise BenchError(f"the stage 2 table has {len(grid)} points, not {POINTS * LEVELS}")
     params["stage2_table_first_v"] = grid[0][0]
-    params["stage2_table_step_v"] = (grid[28][0] - grid[0][0]) / 28
-    params["stage2_table_points"] = 29
+    params["stage2_table_step_v"] = (grid[POINTS - 1][0] - grid[0][0]) / (POINTS - 1)
+    params["stage2_table_points"] = POINTS
     params["stage2_out_first_v"] = 0.0
-    params["stage2_out_step_v"] = corner_vdd / 24
-    params["stage2_out_points"] = 25
-    for level in range(25):
-        for k in range(29):
-            params[f"stage2_current_a_{level}_{k}"] = grid[level * 29 + k][1]
+    params["stage2_out_step_v"] = corner_vdd / (LEVELS - 1)
+    params["stage2_out_points"] = LEVELS
+    for level in range(LEVELS):
+        for k in range(POINTS):
+            params[f"stage2_current_a_{level}_{k}"] = grid[level * POINTS + k][1]
 
     def stage2_current(swing, out2):
         a = (swing - params["stage2_table_first_v"]) / params["stage2_table_step_v"]
         b = out2 / params["stage2_out_step_v"]
-        a = min(max(a, 0.0), 27.999)
-        b = min(max(b, 0.0), 23.999)
+        a = min(max(a, 0.0), POINTS - 1.001)
+        b = min(max(b, 0.0), LEVELS - 1.001)
         i, j = int(a), int(b)
         a, b = a - i, b - j
         value = lambda jj, ii: params[f"stage2_current_a_{jj}_{ii}"]
@@ -314,7 +316,9 @@ def parameters(folder, corner_vdd, corner_temp):
     final = interpolate(times, swing, times[-1])
     after = [(t, u) for t, u in zip(times, swing) if t >= 100e-9]
     peak_time, peak = max(after, key=lambda item: abs(item[1] - final))
-    outa_slope = slope([row[0] for row in outa[12:17]], [row[1] for row in outa[12:17]])
+    zero_index = min(range(len(outa)), key=lambda k: abs(outa[k][0]))
+    outa_slope = slope([row[0] for row in outa[zero_index - 2:zero_index + 3]],
+                       [row[1] for row in outa[zero_index - 2:zero_index + 3]])
     gain_to_outa = params["preamp_gain_s"] / -outa_slope
     params["ripple_step_v_per_v"] = -(peak - final) / (gain_to_outa * 0.05)
     decay = None

@@ -26,7 +26,7 @@ destroy all
 
 * outa current against outa - g78, input at the trip
 save i(vdel)
-dc vdel -0.35 0.3625 25m
+dc vdel -0.5 0.5125 25m
 wrdata model_outa_table.txt i(vdel)
 destroy all
 

@@ -11,13 +11,13 @@ vout2 out2  0     0.6
 .control
 set num_threads = 1
 
-* 29 by 25 grid, out2 from 0 to vdd
+* 41 by 25 grid, outa - g78 from -0.5 V to 0.5 V and out2 from 0 to vdd
 save i(vout2)
 * The stops lie half a step beyond the last point, so that rounding drops
 * no point.
 let level_step = vdd / 24
 let level_stop = vdd + level_step / 2
-dc vdel -0.35 0.3625 25m vout2 0 $&level_stop $&level_step
+dc vdel -0.5 0.5125 25m vout2 0 $&level_stop $&level_step
 wrdata model_stage2_table.txt i(vout2)
 destroy all
 

@@ -26,6 +26,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // -------------------------------------------------------------------------
   // Parameters
   // -------------------------------------------------------------------------
+  // The defaults are typical figures of the model bench (tt, 1.2 V, 27 C).
 
   localparam int TableSize = 64;
 
@@ -35,35 +36,35 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   // preamp
   real preamp_gain_s          = 56.6e-6;
-  real preamp_source_limit_a  = 24.0e-6;
-  real preamp_sink_limit_a    = 24.0e-6;
-  real preamp_zero_s          = 7.95e-9;
+  real preamp_source_limit_a  = 25.5e-6;
+  real preamp_sink_limit_a    = 29.4e-6;
+  real preamp_zero_s          = 7.68e-9;
   real preamp_pole_s          = 3.28e-9;
   real preamp_lag_s           = 3.28e-9;
-  real outa_capacitance_f     = 75.5e-15;
-  real miller_capacitance_f   = 8.5e-15;
+  real outa_capacitance_f     = 75.3e-15;
+  real miller_capacitance_f   = 5.4e-15;
 
   // outa current against outa - g78, input at the trip
-  real outa_table_first_v     = -0.35;
+  real outa_table_first_v     = -0.5;
   real outa_table_step_v      = 0.025;
-  int  outa_table_points      = 29;
+  int  outa_table_points      = 41;
   real outa_current_a [TableSize];
 
   // stage 2 current into out2 against outa - g78 and out2
-  real stage2_table_first_v   = -0.35;
+  real stage2_table_first_v   = -0.5;
   real stage2_table_step_v    = 0.025;
-  int  stage2_table_points    = 29;
+  int  stage2_table_points    = 41;
   real stage2_out_first_v     = 0.0;
   real stage2_out_step_v      = 0.05;
   int  stage2_out_points      = 25;
   real stage2_current_a [TableSize][TableSize];
-  real out2_capacitance_f     = 12.9e-15;
-  real buffer_delay_s         = 0.25e-9;
+  real out2_capacitance_f     = 13.0e-15;
+  real buffer_delay_s         = 0.23e-9;
 
   // trip at code 32, test low, 27 C and 1.2 V, and the trim weights
   real trip_mid_v             = -2.43e-3;
   real weight_v [6];
-  real weight_test_v          = 1.1e-3;
+  real weight_test_v          = 1.08e-3;
 
   // trip shift at code 32 and weight scale over supply and temperature
   real grid_vdd [3];
@@ -72,13 +73,13 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real weight_scale [3][3];
 
   // supply edge, input referred
-  real ripple_step_v_per_v    = 0.0;
-  real ripple_decay_s         = 10.0e-9;
+  real ripple_step_v_per_v    = 41.0e-3;
+  real ripple_decay_s         = 2.75e-9;
 
   // mismatch referral
-  real pair_gm_over_gmb       = 5.43;
-  real nmos_mirror_gm_s       = 120.0e-6;
-  real pmos_mirror_gm_s       = 110.0e-6;
+  real pair_gm_over_gmb       = 5.34;
+  real nmos_mirror_gm_s       = 214.0e-6;
+  real pmos_mirror_gm_s       = 124.0e-6;
 
   // integration
   real time_step_s            = 0.05e-9;
@@ -151,13 +152,13 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // Tables
   // -------------------------------------------------------------------------
 
+  // Linear between points and beyond both ends, where the clamps conduct.
   function real outa_current(input real swing);
     real position, share;
     int  k;
     position = (swing - outa_table_first_v) / outa_table_step_v;
-    if (position <= 0.0) return outa_current_a[0];
-    if (position >= outa_table_points - 1) return outa_current_a[outa_table_points - 1];
-    k     = $rtoi(position);
+    k = (position < 0.0) ? 0 : (position > outa_table_points - 2) ? outa_table_points - 2
+                                                                    : $rtoi(position);
     share = position - k;
     return outa_current_a[k] * (1.0 - share) + outa_current_a[k + 1] * share;
   endfunction
@@ -200,10 +201,15 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     end
   endtask
 
-  // Typical weights of 2.2 mV a unit, and a trip that does not move with
-  // supply or temperature.
+  // Typical weights, and a trip that does not move with supply or
+  // temperature.
   task typical_grids();
-    for (int k = 0; k < 6; k++) weight_v[k] = -2.2e-3 * (1 << k);
+    weight_v[0] = -2.21e-3;
+    weight_v[1] = -4.42e-3;
+    weight_v[2] = -8.84e-3;
+    weight_v[3] = -17.64e-3;
+    weight_v[4] = -35.15e-3;
+    weight_v[5] = -69.77e-3;
     grid_vdd[0]  = 1.0;
     grid_vdd[1]  = 1.2;
     grid_vdd[2]  = 1.32;
@@ -419,8 +425,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     lead      = error;
     drive     = error;
 
-    low  = outa_table_first_v;
-    high = outa_table_first_v + (outa_table_points - 1) * outa_table_step_v;
+    low  = outa_table_first_v - 1.0;
+    high = outa_table_first_v + (outa_table_points - 1) * outa_table_step_v + 1.0;
     repeat (60) begin
       middle = 0.5 * (low + high);
       if (preamp_current(drive) + outa_current(middle) > 0.0) low = middle;
