@@ -1,12 +1,12 @@
 * --------------------------------------------------------------------------
 * model_delay.sp    delay of the core against overdrive, both edges
 * --------------------------------------------------------------------------
-* model.sh places this after the corner header and the cells. Every 300 ns
+* model.sh places this after the corner header and the cells. Every 200 ns
 * the input steps, through 10 kOhm with 1 ns edges, from 100 mV below the
 * trip to the overdrive above it (rising), on to 100 mV above, down to the
 * overdrive below (falling) and back to 100 mV below, for overdrives of
-* 2, 5, 10, 20 and 50 mV. The rising edges are at 0.3, 1.5, 2.7, 3.9 and
-* 5.1 us, the falling edges 0.6 us after each.
+* 2, 5, 10, 20 and 50 mV. The rising edges are at 0.2, 1.0, 1.8, 2.6 and
+* 3.4 us, the falling edges 0.4 us after each.
 
 .param vcm  = 0.55
 .param trip = 0
@@ -24,16 +24,16 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 
 * inputs
 vinp  inps  0     dc {vcm} pwl(0 {t-far}
-+ 0.3u {t-far}  0.301u {t+2m}   0.6u {t+2m}   0.601u {t+far}
-+ 0.9u {t+far}  0.901u {t-2m}   1.2u {t-2m}   1.201u {t-far}
-+ 1.5u {t-far}  1.501u {t+5m}   1.8u {t+5m}   1.801u {t+far}
-+ 2.1u {t+far}  2.101u {t-5m}   2.4u {t-5m}   2.401u {t-far}
-+ 2.7u {t-far}  2.701u {t+10m}  3.0u {t+10m}  3.001u {t+far}
-+ 3.3u {t+far}  3.301u {t-10m}  3.6u {t-10m}  3.601u {t-far}
-+ 3.9u {t-far}  3.901u {t+20m}  4.2u {t+20m}  4.201u {t+far}
-+ 4.5u {t+far}  4.501u {t-20m}  4.8u {t-20m}  4.801u {t-far}
-+ 5.1u {t-far}  5.101u {t+50m}  5.4u {t+50m}  5.401u {t+far}
-+ 5.7u {t+far}  5.701u {t-50m}  6.0u {t-50m}  6.001u {t-far})
++ 0.2u   {t-far}  0.201u {t+2m}   0.4u   {t+2m}   0.401u {t+far}
++ 0.6u   {t+far}  0.601u {t-2m}   0.8u   {t-2m}   0.801u {t-far}
++ 1.0u   {t-far}  1.001u {t+5m}   1.2u   {t+5m}   1.201u {t+far}
++ 1.4u   {t+far}  1.401u {t-5m}   1.6u   {t-5m}   1.601u {t-far}
++ 1.8u   {t-far}  1.801u {t+10m}  2.0u   {t+10m}  2.001u {t+far}
++ 2.2u   {t+far}  2.201u {t-10m}  2.4u   {t-10m}  2.401u {t-far}
++ 2.6u   {t-far}  2.601u {t+20m}  2.8u   {t+20m}  2.801u {t+far}
++ 3.0u   {t+far}  3.001u {t-20m}  3.2u   {t-20m}  3.201u {t-far}
++ 3.4u   {t-far}  3.401u {t+50m}  3.6u   {t+50m}  3.601u {t+far}
++ 3.8u   {t+far}  3.801u {t-50m}  4.0u   {t-50m}  4.001u {t-far})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   10k
@@ -87,22 +87,22 @@ set half = "$&half"
 * Steps
 * --------------------------------------------------------------------------
 * Each delay runs from the source crossing the trip to OUT crossing
-* mid-rail. An edge whose output does not cross within its 300 ns window is
+* mid-rail. An edge whose output does not cross within its 200 ns window is
 * reported and prints no delay.
 alterparam trip = $trip_v
 reset
 save OUT inps
-tran 0.25n 6.3u
+tran 0.25n 4.2u
 
 set overdrives = ( 2 5 10 20 50 )
 let index = 0
 foreach overdrive $overdrives
-  let rise_at = 0.3u + index * 1.2u
-  let fall_at = rise_at + 0.6u
+  let rise_at = 0.2u + index * 0.8u
+  let fall_at = rise_at + 0.4u
   let rise_from = rise_at - 5n
   let fall_from = fall_at - 5n
-  let rise_to   = rise_at + 300n
-  let fall_to   = fall_at + 300n
+  let rise_to   = rise_at + 200n
+  let fall_to   = fall_at + 200n
   meas tran out_before_rise max v(OUT) from=$&rise_from to=$&rise_at
   meas tran out_after_rise  max v(OUT) from=$&rise_at to=$&rise_to
   meas tran out_before_fall min v(OUT) from=$&fall_from to=$&fall_at

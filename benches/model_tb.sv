@@ -12,7 +12,7 @@ module model_tb;
 
   localparam real Common    = 0.55;
   localparam real Far       = 0.1;
-  localparam real Window    = 300.0;   // ns per step
+  localparam real Window    = 200.0;   // ns per step
   localparam real Edge      = 1.0;     // ns
   localparam real Limit     = 6.0e-3;  // V, trimmed offset
   localparam real HalfClock = 250.0;   // ns, 2 MHz

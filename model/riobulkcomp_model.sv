@@ -452,7 +452,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   endtask
 
   // One forward-Euler step. Returns 1 while any node moves faster than
-  // 0.1 V/us, or the supply or the preamp drive is still settling.
+  // 1 mV/ns, or the supply or the preamp drive is still settling.
   function bit step(input real dt);
     real tau, rate_well, rate_lead, error, target, current_a, current_2;
     real c_a, c_2, c_m, det, rate_swing, rate_level;
@@ -483,9 +483,9 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     if (level < 0.0) level = 0.0;
     if (level > vdd) level = vdd;
 
-    return magnitude(rate_well) > 1.0e5 || magnitude(target - drive) > 1.0e-5
-        || magnitude(rate_swing) > 1.0e5
-        || (magnitude(rate_level) > 1.0e5 && level > 0.0 && level < vdd)
+    return magnitude(rate_well) > 1.0e6 || magnitude(target - drive) > 1.0e-5
+        || magnitude(rate_swing) > 1.0e6
+        || (magnitude(rate_level) > 1.0e6 && level > 0.0 && level < vdd)
         || magnitude(vdd - supply_lp) > 1.0e-5;
   endfunction
 
