@@ -298,3 +298,212 @@ crossings``), run in two parts. The tightest case is ss_bcs_hot, with a
 trim range of 51.2 mV against the limit of 40 mV. The correction is the
 DAC current through the 7 kOhm gate resistors, so the low best-case
 resistance gives less correction for each unit.
+
+6. Comparator model
+===================
+
+6.1 Equations
+-------------
+
+The real-number model (``model/riobulkcomp_model.sv``) follows the signal
+path of the core. The source difference v_s (INP minus INN, or zero while
+TEST is high) reaches the wells through the source resistance R_s and the
+well capacitance C_w. The trip V_t is subtracted there, together with the
+input-referred disturbance e of a supply edge::
+
+   dv_w/dt = (v_s - v_w) / (R_s C_w)
+   V_t     = V_os + V_mid + S(VDD, T) + K(VDD, T) (sum b_k w_k + TEST w_test - w_5)
+   e       = k_r (VDD - VDD_lp),   dVDD_lp/dt = (VDD - VDD_lp) / tau_r
+
+The preamp turns x = v_w - V_t - e into a current into outa. Its response
+has a lead-lag (tau_z over tau_p) and a lag (tau_d), and the current is
+limited to the fully steered currents of the pair::
+
+   z = LL(x; tau_z, tau_p),   dy/dt = (z - y) / tau_d
+   i_p = min(max(G y, -I_sink), I_source)
+
+outa (u, taken as outa - g78) and out2 (v_2) are coupled through the
+gate-drain capacitance C_m of M9. i_a(u) is the current that the preamp
+and its clamps return into outa with the input at the trip, and i_2(u, v_2)
+is the current that stage 2 drives into out2. Both are tables::
+
+   (C_a + C_m) du/dt - C_m dv_2/dt = i_p + i_a(u)
+   (C_2 + C_m) dv_2/dt - C_m du/dt = i_2(u, v_2)
+   OUT = (v_2 < VDD / 2), after t_b
+
+The output follows the buffer input after t_b, and an edge that reverses
+within t_b is dropped. A pulse at the input shorter than the delay does
+not toggle OUT, because outa never reaches the trip. The model is
+integrated by forward Euler at 50 ps while any node moves faster than
+1 mV/ns, and is then set to its operating point, found by bisection on
+each node. The trip shift S and the weight scale K are interpolated
+bilinearly on a grid of 1.0 V, 1.2 V and 1.32 V by -40 C, 27 C and
+105 C, and are zero and one at 1.2 V and 27 C.
+
+The untrimmed offset V_os of a part is drawn by the testbench from the
+spread that the model computes from the device areas and the kit's
+threshold coefficients (2.2 mV um for PMOS and 3.9 mV um for NMOS). The
+pair's threshold difference reaches the input through gm/gmb. The loads
+(M3, M4) and both mirrors (M5, M6 and M7, M8) change the current into
+outa by the mirror device's gm times their threshold difference, which
+reaches the input divided by G::
+
+   sigma^2 = 2 (gm/gmb)^2 s_p(80)^2
+           + [2 g_n^2 (s_n(4)^2 + s_n(8)^2) + 2 g_p^2 s_p(8)^2] / G^2
+
+Here s(A) is the coefficient over the square root of the device area A
+in um2, and g_n and g_p are the gm of the x2 mirror devices at the tail
+current. Stage 2 is left out, because its mismatch reaches the input
+divided by the preamp gain of about 7.
+
+6.2 Parameters
+--------------
+
+The model bench (``benches/model.sh``) measures every parameter at the
+corner that it runs, from block decks on the extracted preamp and trim DAC
+with the other blocks from their schematics. The decks use a copy of
+riobulkcomp_core whose inner nets (outa, g78, out2, g1, g2) are ports,
+and whose DAC test unit has a pin of its own. No parameter is taken from
+the delay runs that the model is compared with. The parameters are listed
+below.
+
+.. table:: Model parameters and their measurement.
+
+   =========================  ============  ==================================================
+   Parameter                  typ           Measurement
+   =========================  ============  ==================================================
+   G                          56.6 uS       slope of the outa current against INP - INN,
+                                            outa held at g78 (model_preamp.sp)
+   I_source, I_sink           25.5, 29.4    outa current with the pair steered by +-0.5 V
+                              uA            between the gates (model_preamp.sp)
+   gm/gmb                     5.34          slope against the gate difference over G
+   C_w                        268 fF        phase of INP - INN at 10 MHz through 10 kOhm
+   tau_z, tau_p, tau_d        7.68, 3.28,   least-squares fit of the outa current after 100 mV
+                              3.28 ns       steps of the well into the trip, outa held
+   i_a(u)                     table         outa current with outa forced from -0.5 V to
+                                            0.5 V about g78, input at the trip
+   C_a                        75.3 fF       outa admittance at 10 MHz, out2 held
+   C_m                        5.43 fF       out2 current against outa at 10 MHz
+   i_2(u, v_2)                table         out2 current, outa and out2 forced on a 41 by
+                                            25 grid (model_stage2.sp)
+   C_2                        13.0 fF       charge of i_2 over the swing from 0.75 to
+                                            0.5 VDD and 0.25 to 0.5 VDD, outa stepped
+   t_b                        0.23 ns       out2 mid-rail to OUT mid-rail in the same run
+   V_mid, w_k, w_test         below         trip by DC sweep at each bit alone, code 0,
+                                            code 32 and the test unit (model_trips.sp)
+   S, K                       grid          trip at codes 32 and 0 on the grid
+   k_r, tau_r                 41 mV/V,      outa after a 50 mV, 0.5 ns supply edge at the
+                              2.75 ns       trip, referred by G R_a
+   g_n, g_p                   214, 124      diode-connected 8u/1u devices swept in
+                              uS            current, read at a quarter of I_source +
+                                            I_sink (model_devices.sp)
+   =========================  ============  ==================================================
+
+The trip of each case is taken as INP - INN at the pins, from a 2 mV
+sweep over +-150 mV and a 10 uV sweep over its bracket, interpolated at
+mid-rail. The weights at typ are given below.
+
+.. table:: Trim weights at typ (trip shift with the bit alone, against code 0).
+
+   ========  ========  ========  ========  ========  ========  ========
+   bit 0     bit 1     bit 2     bit 3     bit 4     bit 5     test
+   ========  ========  ========  ========  ========  ========  ========
+   -2.21 mV  -4.42 mV  -8.84 mV  -17.6 mV  -35.2 mV  -69.8 mV  +1.08 mV
+   ========  ========  ========  ========  ========  ========  ========
+
+Over temperature the weights scale by 1.07 at -40 C and 0.93 at 105 C at
+typ, and by less than 0.1 % over supply.
+
+6.3 Delay against the transistors
+---------------------------------
+
+The delay deck (``benches/model_delay.sp``) runs riobulkcomp_core as the
+delay bench does. The trip is found by DC sweep, and the input then steps
+through 10 kOhm with 1 ns edges from 100 mV beyond the trip to 2, 5, 10,
+20 and 50 mV of overdrive, rising and falling, with 200 ns for each step.
+The testbench ``benches/model_tb.sv`` gives the model the same stimulus at
+the transistor trip. Each delay runs from the source crossing the trip to
+OUT crossing mid-rail. model.delay_error_pct is the worst difference
+between model and transistors over the ten delays, in percent of the
+transistor delay.
+
+The attempts are listed below. Attempts 1 and 2 were integrated in Python
+on the block data of typ (not kept). Attempts 3 and 4 are
+``signoff sim signoff/riobulkcomp.toml model`` runs with 300 ns windows.
+
+.. table:: Attempts at model_delay (limit 20 %).
+
+   ==  ================================================  ==========================
+   #   Model                                             Worst error
+   ==  ================================================  ==========================
+   1   outa as an RC with G y and i_a(u), stage 2 as     +173 % (typ, 2 mV, rising)
+       i_2(u) at mid-rail into 42 fF, no lead-lag
+   2   as 1, with the lead-lag, i_2(u, v_2), C_m and     +48 % (typ, 2 mV, rising)
+       C_2 read by AC
+   3   as 2, with C_2 from the large-signal charge and   14.3 % typ, 10.0 % fast_hot,
+       the tables over +-0.35 V                          288 % slow_cold
+   4   as 3, with the tables over +-0.5 V and linear     14.3 % typ, 8.39 % slow_cold,
+       beyond them                                       13.7 % slow_hot, 10.0 %
+                                                         fast_hot
+   ==  ================================================  ==========================
+
+In attempt 1 the model was too slow at every overdrive. C_2 had been read
+by AC with outa free, where the gain of stage 2 multiplies the M9
+gate-drain capacitance, and with out2 at mid-rail, where the buffer's own
+gain does the same. The preamp's current also overshoots its DC value by
+about 15 % for 10 ns after a step. The common mode of the step moves d1
+and d2 alike, and outa sees d1 through M5 at once but d2 only through the
+g78 mirror. The lead-lag, fitted to the current step response of the
+preamp alone, carries this. In attempt 2 the model was still slow at
+small overdrive, because the out2 charge was read from AC and the stage 2
+table at mid-rail ignored the output conductance of M9 and M10. At
+slow_cold in attempt 3 the clamps returned only 5.1 uA at 0.35 V, less
+than the preamp's 6 uA at 100 mV, so outa ran past the end of the table
+in the model and the falling delays grew to 100 ns.
+
+The final figures are in section 6.4.
+
+6.4 Figures
+-----------
+
+The figures below are from ``signoff sim signoff/riobulkcomp.toml model
+--corner typ,slow_cold -j 2`` and the same command at slow_hot and
+fast_hot, with the extracted preamp and trim DAC. Each pair of delays
+gives the transistors first and the model second, in ns.
+
+.. table:: Delay of the transistors and the model.
+
+   ============  ===========  ===========  ===========  ===========
+   Edge          typ          slow_cold    slow_hot     fast_hot
+   ============  ===========  ===========  ===========  ===========
+   rise 2 mV     36.1, 39.7   33.4, 34.1   36.2, 34.3   32.9, 31.3
+   fall 2 mV     40.2, 45.3   34.5, 34.5   45.7, 39.4   43.7, 42.9
+   rise 5 mV     24.8, 26.8   24.3, 24.3   25.9, 26.1   23.2, 23.7
+   fall 5 mV     27.9, 29.8   25.1, 25.3   31.9, 28.7   30.0, 28.1
+   rise 10 mV    19.2, 21.1   19.3, 19.8   20.5, 21.5   18.3, 19.5
+   fall 10 mV    21.3, 22.5   19.8, 20.3   24.4, 22.9   22.6, 21.6
+   rise 20 mV    15.1, 17.0   15.5, 16.3   16.4, 17.7   14.6, 16.0
+   fall 20 mV    16.3, 17.4   15.5, 16.3   18.7, 18.4   17.3, 17.0
+   rise 50 mV    11.2, 12.8   11.7, 12.6   12.4, 13.5   11.0, 12.1
+   fall 50 mV    11.6, 12.5   11.2, 12.1   13.4, 13.5   12.3, 12.4
+   Worst error   14.3 %       8.38 %       13.7 %       10.0 %
+   Worst at      rise 50 mV   rise 50 mV   fall 2 mV    rise 50 mV
+   ============  ===========  ===========  ===========  ===========
+
+At typ the model is slow by 5 % to 14 % at every overdrive, so the
+model_delay row is met with 6 % to spare. At slow_hot the model is fast
+on the falling edges at small overdrive.
+
+The trim yield is run at typ only. The model gives an offset sigma of
+13.1 mV. The NMOS loads give 10.4 mV of it and the NMOS mirrors 7.4 mV,
+because the gm of a load (107 uS) is 3.8 times the gmb of a pair device.
+The pair gives 1.9 mV and the PMOS mirror 2.4 mV.
+Each of 200 offsets drawn with seed 20261 is trimmed by the controller
+RTL with a 2 MHz clock at 27 C and 1.2 V, and the trimmed trip is then
+read from the model over the supply and temperature grid. Every part
+stays within 6 mV (trim_yield_pct = 100), and the worst trimmed offset is
+3.84 mV. The codes found run from 13 to 48, inside the range of the DAC.
+
+The bench takes 3.0 to 3.8 minutes of one core for each corner, with two
+corners running at once. The trip sweeps take about 65 s and the
+transistor delay run about 70 s, and at typ the yield run adds 40 s.
