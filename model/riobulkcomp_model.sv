@@ -6,15 +6,18 @@
 // values below are used. A file must hold every parameter, and an unknown
 // name or a line that does not parse stops the simulation.
 //
-// The offset of the part (offset_v) may be written by a testbench at any
-// time, for example model.offset_v = 1.5e-3, and trip_v() may be called to
-// read the trimmed trip at another supply and temperature.
+// inp and inn are taken as sources that drive the wells through
+// source_resistance_ohm (10 kOhm, as in the benches). A file that sets it to
+// 0 drives the wells directly. The offset of the part (offset_v) may be
+// written by a testbench at any time, for example model.offset_v = 1.5e-3,
+// and trip_v() may be called to read the trimmed trip at another supply and
+// temperature.
 
 `timescale 1ns / 1ps
 
 module riobulkcomp_model #(parameter string PARAMS = "") (
-  input  real        inp,    // V, source of the INP well, through source_resistance_ohm
-  input  real        inn,    // V, source of the INN well, through source_resistance_ohm
+  input  real        inp,    // V, well of M1
+  input  real        inn,    // V, well of M2
   input  real        ref_v,  // V, test reference
   input  real        vdd,    // V
   input  real        temp,   // C
@@ -137,7 +140,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   // input-referred trip (INP - INN) at a code, test level, supply and temperature
   function real trip_v(input logic [5:0] code, input logic unit,
-                                 input real supply, input real celsius);
+                       input real supply, input real celsius);
     real correction;
     correction = unit ? weight_test_v : 0.0;
     for (int k = 0; k < 6; k++) begin

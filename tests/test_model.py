@@ -73,6 +73,15 @@ class ModelTest(unittest.TestCase):
             expected = 10.0 * math.log(1.0 + 0.05 / overdrive) + 1.0
             self.assertAlmostEqual(figure(log, "delay_ns"), expected, delta=0.03 * expected)
 
+    # A 10 mV pulse of 15 ns is shorter than the 18.9 ns delay, and one of
+    # 25 ns is not.
+    def test_short_pulse_does_not_toggle(self):
+        for pulse, edges in ((15, 0), (25, 2)):
+            result = self.run_vvp(self.step_program, f"+model_params={CASES / 'linear.params'}",
+                                  "+step=0.01", f"+pulse={pulse}")
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            self.assertEqual(figure(result.stdout, "edges"), edges, pulse)
+
     def test_trip_follows_the_weights(self):
         log = self.step("linear.params", 0.01)
         self.assertAlmostEqual(figure(log, "trip_16_v"), 0.016, delta=1e-9)

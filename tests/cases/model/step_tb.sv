@@ -2,7 +2,9 @@
 // step_tb.sv    model steps and trips for the model tests
 // ---------------------------------------------------------------------------
 // +step=V steps INP from 50 mV below the trip to V above it at 1 us and
-// prints the delay. The trips at codes 16, 32 and 48 are printed first.
+// prints the delay. With +pulse=NS the input returns below the trip after
+// NS, and the output edges are counted. The trips at codes 16, 32 and 48
+// are printed first.
 
 `timescale 1ns / 1ps
 
@@ -12,11 +14,15 @@ module step_tb;
   logic       test = 1'b0;
   logic [5:0] trim = 6'd32;
   logic       out;
-  real        overdrive, trip, changed_at;
+  real        overdrive, trip, changed_at, pulse;
+  int         edges = 0;
 
   riobulkcomp_model model (.*);
 
-  always @(out) changed_at = $realtime;
+  always @(out) begin
+    changed_at = $realtime;
+    if ($realtime > 500.0) edges++;
+  end
 
   initial begin
     if (!$value$plusargs("step=%f", overdrive)) $fatal(1, "no +step");
@@ -29,6 +35,13 @@ module step_tb;
     #999;
     $display("out_before = %0d", out);
     inp = inn + trip + overdrive;
+    if ($value$plusargs("pulse=%f", pulse)) begin
+      #(pulse);
+      inp = inn + trip - 0.05;
+      #500;
+      $display("edges = %0d", edges);
+      $finish;
+    end
     #500;
     $display("out_after = %0d", out);
     $display("delay_ns = %.4f", changed_at - 1000.0);
