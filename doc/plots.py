@@ -53,6 +53,28 @@ def finish(axes, path, note):
     print(f"wrote {path}")
 
 # ---------------------------------------------------------------------------
+# Delay against overdrive
+# ---------------------------------------------------------------------------
+
+def overdrive_delay(run, out, note):
+    overdrives = [2, 5, 10, 20, 50]
+    axes = plt.figure(figsize=SIZE).add_subplot()
+    for index, corner in enumerate(CORNERS):
+        values = figures(run, "model", corner)
+        colour = f"C{index}"
+        for source, style in (("tran", "-"), ("model", "--")):
+            delays = [max(need(values, f"{source}_{edge}_{mv}mv_ns", f"model at {corner}")
+                          for edge in ("rise", "fall")) for mv in overdrives]
+            label = f"{corner}, {'transistors' if source == 'tran' else 'model'}"
+            axes.loglog(overdrives, delays, style, color=colour, marker="o", markersize=3,
+                        label=label)
+    axes.set_xlabel("overdrive beyond the trip (mV)")
+    axes.set_ylabel("delay, slower edge (ns)")
+    axes.set_title("Delay against overdrive", fontsize=10)
+    axes.legend(fontsize=5, ncol=2)
+    finish(axes, out / "overdrive_delay.png", note)
+
+# ---------------------------------------------------------------------------
 # Trim transfer
 # ---------------------------------------------------------------------------
 
@@ -117,6 +139,7 @@ def main(argv=None):
     note = "signoff run signoff/riobulkcomp.toml, extracted preamp and trim DAC"
 
     try:
+        overdrive_delay(run, out, note)
         trim_transfer(run, out, note)
         source_delay(run, out, note)
         ripple_overdrive(run, out, note)
