@@ -265,6 +265,23 @@ checks that +15 mV reads low and +50 mV reads high. With the swap, code
 one error at typ (``signoff sim signoff/riobulkcomp.toml function
 --corner typ`` on a patched copy).
 
+The same fault moves the model's figures, because the model bench
+measures each bit's weight on the transistors. The table below is from
+``signoff sim signoff/riobulkcomp.toml model --corner typ`` on a clean
+copy and on a patched copy.
+
+.. table:: Model figures at typ with and without the swapped bits.
+
+   =========================  ==========  ==========
+   Figure                     Clean       Swapped
+   =========================  ==========  ==========
+   weight of bit 4 (mV)       -35.2       -69.8
+   weight of bit 5 (mV)       -69.8       -35.2
+   trip at code 32 (mV)       -2.43       +32.2
+   trim_yield_pct             100         69
+   worst trimmed offset (mV)  3.84        32.4
+   =========================  ==========  ==========
+
 5. Crossings
 ============
 
