@@ -15,7 +15,30 @@ into two resistors at the pair's gates to cancel the offset. In test mode
 a transmission-gate switch shorts both inputs to REF, and the trim
 controller finds the code by successive approximation.
 
-2. Ports
+2. Block diagram
+================
+
+The blocks and the nets between them are shown below. The preamplifier
+and the trim DAC are drawn in Magic, and the other blocks are xschem
+schematics.
+
+.. code-block:: text
+
+    IBIAS --[bias]-- pbias, pcasc, nbias, vg
+                                         |
+      TRIM[5:0] --[trimdac]--> g1, g2 --6.2k--6.2k-- vg
+                                |    |
+      INP (well) ---------|M1 (g1)  M2 (g2)|--- INN (well)     REF
+                           d1            d2                     |
+                           M3,M5        M4,M6 -> M7, M8   [testswitch]-- INP, INN
+                              \          /                      |
+                               outa --[clamp to g78]           TEST
+                                 |
+                   [stage2, load from a replica at g78] -- out2 -- [buffer] -- OUT
+
+    CLK RST_N TEST FUSE[5:0] --[trim_controller]-- TRIM[5:0], CODE[5:0], DONE
+
+3. Ports
 ========
 
 The macro has the ports listed below.
@@ -38,7 +61,7 @@ The macro has the ports listed below.
    DONE         out        CODE is valid
    ===========  =========  ====================================================
 
-3. Characteristics
+4. Characteristics
 ==================
 
 The figures below are from one run of ``signoff run
@@ -46,32 +69,59 @@ signoff/riobulkcomp.toml``, with the preamplifier and the trim DAC
 extracted from their drawn layouts and the other blocks from their
 schematics, with estimated loads on the routes that join the blocks. The
 corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C),
-slow_hot (ss, 1.0 V, 105 C) and fast_hot (ff, 1.32 V, 105 C).
+slow_hot (ss, 1.0 V, 105 C) and fast_hot (ff, 1.32 V, 105 C). The inputs
+are driven through 10 kOhm, and OUT drives an sg13g2_inv_1 input.
 
 .. table:: Characteristics by corner, extracted core.
 
-   ==================================  ========  ==========  =========  =========  ==========
-   Parameter                           typ       slow_cold   slow_hot   fast_hot   Limit
-   ==================================  ========  ==========  =========  =========  ==========
-   Delay at 10 mV overdrive (ns)       21.3      19.8        24.4       22.7       60
-   Trip at code 32 (mV)                -2.43     -1.86       -2.18      -2.89
-   Trip at code 0 (mV)                 67.3      72.8        63.7       61.4
-   Trip at code 63 (mV)                -68.0     -72.0       -63.9      -63.2
-   Trim range, each sign (mV)          65.5      70.2        61.7       60.4       40 min
-   Ripple margin (mV)                  575       500         500        634        0 min
-   Code found by the search            31        31          31         30
-   ==================================  ========  ==========  =========  =========  ==========
+   ===================================  ========  ==========  =========  =========  ==========
+   Parameter                            typ       slow_cold   slow_hot   fast_hot   Limit
+   ===================================  ========  ==========  =========  =========  ==========
+   Delay at 10 mV overdrive (ns)        @D_TYP    @D_SC       @D_SH      @D_FH      60
+   Trip at code 32 (mV)                 @T32_TYP  @T32_SC     @T32_SH    @T32_FH
+   Trip at code 0 (mV)                  @T0_TYP   @T0_SC      @T0_SH     @T0_FH
+   Trip at code 63 (mV)                 @T63_TYP  @T63_SC     @T63_SH    @T63_FH
+   Trim range, each sign (mV)           @R_TYP    @R_SC       @R_SH      @R_FH      40 min
+   Ripple margin at 5 mV (mV)           @M_TYP    @M_SC       @M_SH      @M_FH      0 min
+   Least overdrive under ripple (mV)    @O_TYP    @O_SC       @O_SH      @O_FH
+   Code found by the search             @C_TYP    @C_SC       @C_SH      @C_FH
+   ===================================  ========  ==========  =========  =========  ==========
 
-The supply current at typ and code 32 is 51.4 uA (limit 60 uA). The
-input current at fast_hot is at most 2.34 nA (limit 200 nA). Every
+The supply current at typ and code 32 is @IDD uA (limit 60 uA). The
+input current at fast_hot is at most @IIN nA (limit 200 nA). Every
 decision at 10 mV overdrive was right at 1.0 V and a common mode of
 0.3 V, 0.55 V and 0.8 V at every corner. Over 30 mismatch samples at
-typ, the offset after trim stays within 1.83 mV from 1.0 V to 1.32 V and
-from -40 C to 105 C (limit 6 mV). Over 30 samples at each of the slow and
-fast process corners, with the same supplies and temperatures, it stays
-within 2.43 mV.
+typ, the offset after trim stays within @OFS mV from 1.0 V to 1.32 V and
+from -40 C to 105 C (limit 6 mV). Over 30 samples at each of the slow
+and fast process corners it stays within @OFSP mV. The input capacitance
+of each input is @CIN fF at 1 MHz, typ.
 
-4. Trim procedure
+The curves below are drawn by ``doc/plots.py`` from the logs of the same
+run. The delay against overdrive is from the model bench, which runs the
+transistors and the model side by side at each corner.
+
+.. figure:: overdrive_delay.png
+
+   Delay against overdrive, transistors (solid) and model (dashed), at
+   the four corners.
+
+.. figure:: trim_transfer.png
+
+   Trip point against trim code at the four corners.
+
+.. figure:: source_delay.png
+
+   Delay at 10 mV overdrive against the source resistance in each input,
+   typ. Above about 30 kOhm the delay is set by the source resistance
+   charging the input capacitance, about ln(11) times their product for
+   the 110 mV step.
+
+.. figure:: ripple_overdrive.png
+
+   Distance of OUT from mid-rail under 100 mV, 25 MHz supply ripple,
+   against the overdrive beyond the trip measured without ripple.
+
+5. Trim procedure
 =================
 
 The search is run at 27 C and 1.2 V with the 2 MHz clock running.
@@ -86,18 +136,60 @@ With TEST low the trim follows FUSE without a clock. One unit of the DAC
 is added to one side while TEST is high, so the search residual is
 centred within half an LSB (about 1 mV) once TEST falls.
 
-5. Area
+6. Chip-level model
+===================
+
+``model/riobulkcomp_model.sv`` is a real-number SystemVerilog model of the
+macro for chip-level simulation. INP, INN, REF, VDD and the temperature
+are real inputs, and TRIM, TEST and OUT are logic. Its parameters are
+written by the model bench from block simulations at the same corner:
+the preamplifier's transconductance and current limits, the capacitance
+at outa and out2, the clamp and stage 2 tables, the input capacitance,
+each DAC bit's weight, the trip's shift with supply and temperature, and
+the step that a supply edge causes. The model bench then compares its
+delay with the transistors over 2 mV to 50 mV of overdrive, both edges.
+
+.. table:: Model figures by corner.
+
+   ==============================  ========  ==========  =========  =========  ==========
+   Figure                          typ       slow_cold   slow_hot   fast_hot   Limit
+   ==============================  ========  ==========  =========  =========  ==========
+   Worst delay error (%)           @E_TYP    @E_SC       @E_SH      @E_FH      20
+   ==============================  ========  ==========  =========  =========  ==========
+
+The trim yield is found at typ. The model computes the offset spread from
+the device areas and the kit's threshold mismatch coefficients (2.2 mV um
+for PMOS and 3.9 mV um for NMOS), referred to the input through each
+device's gm against the pair's gmb. This gives a sigma of @SIG mV, most
+of it from the NMOS loads and mirrors. 200 offsets drawn from it with a
+fixed seed are each trimmed by the controller RTL against the model at
+27 C and 1.2 V, and then carried over 1.0 V to 1.32 V and -40 C to
+105 C. @YIELD % of them stay within 6 mV.
+
+7. Area
 =======
 
-The drawn blocks have the areas below, from ``signoff run
-signoff/preamp.toml`` and ``signoff run signoff/trimdac.toml``. The bias,
-stage 2, buffer, test switch and controller are not drawn yet.
+The drawn blocks and the controller have the areas below. The block
+areas are from ``signoff run signoff/preamp.toml`` and ``signoff run
+signoff/trimdac.toml``, where both pass the kit's DRC and LVS. The
+controller's is the standard-cell area of its run through the OpenROAD
+flow (the flow bench). The bias, stage 2, buffer and test switch are not
+drawn yet.
 
-.. table:: Area of the drawn blocks.
+.. table:: Area.
 
-   ==========  ==========  ======================================
-   Block       Area        Contents
-   ==========  ==========  ======================================
-   preamp      1728 um2    pair in four wells (ABBA), loads, clamp
-   trimdac     7966 um2    64 units in common centroid, 44 dummies
-   ==========  ==========  ======================================
+   ===============  ==========  ==================================================
+   Block            Area        Contents
+   ===============  ==========  ==================================================
+   preamp           1728 um2    pair in four wells (ABBA) with dummies, loads, clamp
+   trimdac          7966 um2    64 units in common centroid, 44 dummies, switches
+   trim_controller  2629 um2    152 cells, in a 111 um by 111 um die of its own
+   ===============  ==========  ==================================================
+
+.. figure:: preamp_layout.png
+
+   Preamplifier layout.
+
+.. figure:: trimdac_layout.png
+
+   Trim DAC layout.
