@@ -66,7 +66,10 @@ echo "code = $code"
 * Trip points at the found code
 * --------------------------------------------------------------------------
 * Each trip is bracketed by a 1 mV sweep over +-150 mV, then interpolated at
-* mid-rail on a 0.1 mV sweep. More than one output edge, or none, leaves the
+* mid-rail on a 0.1 mV sweep. Away from 1.2 V each sweep is nested in a
+* supply step from 1.2 V, and only its last pass is kept, because a cold
+* operating point at 1.32 V and -40 C failed to converge for one slow
+* sample. More than one output edge, or none, leaves the
 * trip out, so no offset is printed.
 alterparam test = 0
 alterparam code = $code
@@ -79,6 +82,8 @@ foreach index 1 2 3
     alterparam vdd = $supplies[$index]
     reset
     option temp = $celsius
+    let span = $supplies[$index] - 1.2
+    set span = "$&span"
     set start = 0.40
     set stop  = 0.70
     set step  = 1m
@@ -92,10 +97,20 @@ foreach index 1 2 3
 
     foreach pass 1 2
       destroy all
-      dc vinp $start $stop $step
-      let half  = v(VDD)[0] / 2
-      let high  = v(OUT) gt half
-      let count = length(high)
+      if $supplies[$index] eq 1.2
+        dc vinp $start $stop $step
+      else
+        dc vinp $start $stop $step vdd 1.2 $supplies[$index] $span
+      end
+
+      * keep the sweep at the corner's supply
+      let total = length(v(OUT))
+      let count = floor(mean(abs(v(VDD) - $supplies[$index]) lt 1m) * total + 0.5)
+      let out   = v(OUT)[total - count, total - 1]
+      let drive = v(inps)[total - count, total - 1]
+      let split = v(INP)[total - count, total - 1] - v(INN)[total - count, total - 1]
+      let half  = $supplies[$index] / 2
+      let high  = out gt half
       let edges = high[1, count - 1] - high[0, count - 2]
       let turns = floor(mean(abs(edges)) * (count - 1) + 0.5)
       let rise  = floor(count * (1 - mean(high)) + 0.5)
@@ -107,15 +122,15 @@ foreach index 1 2 3
       end
 
       if $pass eq 1
-        let low_edge  = v(inps)[rise - 1] - 0.5m
-        let high_edge = v(inps)[rise] + 0.5m
+        let low_edge  = drive[rise - 1] - 0.5m
+        let high_edge = drive[rise] + 0.5m
         set start = "$&low_edge"
         set stop  = "$&high_edge"
         set step  = 0.1m
       else
-        let below = v(INP)[rise - 1] - v(INN)[rise - 1]
-        let above = v(INP)[rise] - v(INN)[rise]
-        let share = (half - v(OUT)[rise - 1]) / (v(OUT)[rise] - v(OUT)[rise - 1])
+        let below = split[rise - 1]
+        let above = split[rise]
+        let share = (half - out[rise - 1]) / (out[rise] - out[rise - 1])
         let trip  = 1000 * (below + share * (above - below))
         let size  = abs(trip)
         let peak  = (size + $worst + abs(size - $worst)) / 2

@@ -282,6 +282,23 @@ copy and on a patched copy.
    worst trimmed offset (mV)  3.84        32.4
    =========================  ==========  ==========
 
+4.8 Operating point of one slow sample
+--------------------------------------
+
+In the run of ``signoff run signoff/riobulkcomp.toml`` after the
+schematics were redrawn, sample 14 of trim_offset_process at slow_cold
+stopped with "timestep too small" at 1.32 V and -40 C. The DC operating
+point of the first sweep failed there after gmin and source stepping, and
+it failed the same way with more iterations (itl1, itl6), more gmin and
+source steps, a larger gmin, shunt resistors, KLU, the trapezoidal method
+and a sweep started from either end. The redrawn schematics netlist the
+same devices in another order, which changes the matrix, and the same
+sample had converged before. A sweep nested in a supply step from 1.2 V
+converged. The trim bench now runs every sweep away from 1.2 V nested in
+that step and keeps only the pass at the corner's supply. The sample then
+gives 1.91 mV at worst (``signoff sim signoff/riobulkcomp.toml trim
+--corner slow_cold --samples 14``).
+
 5. Crossings
 ============
 
