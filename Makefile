@@ -71,11 +71,13 @@ rules: layout
 # ---------------------------------------------------------------------------
 # The pictures are committed, so only this target redraws them. The layout
 # pictures need the Python that holds the klayout module, and the schematic
-# pictures need ImageMagick.
+# pictures need ImageMagick. The datasheet curves are drawn from the logs
+# of the last signoff run of signoff/riobulkcomp.toml (make test).
 
 PICTURES := preamp stage2
 
 plots: $(LAYOUTS:%=doc/%_layout.png) $(PICTURES:%=doc/%_schematic.png)
+	$(PYTHON) doc/plots.py
 
 doc/%_layout.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@

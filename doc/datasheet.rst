@@ -77,24 +77,24 @@ are driven through 10 kOhm, and OUT drives an sg13g2_inv_1 input.
    ===================================  ========  ==========  =========  =========  ==========
    Parameter                            typ       slow_cold   slow_hot   fast_hot   Limit
    ===================================  ========  ==========  =========  =========  ==========
-   Delay at 10 mV overdrive (ns)        @D_TYP    @D_SC       @D_SH      @D_FH      60
-   Trip at code 32 (mV)                 @T32_TYP  @T32_SC     @T32_SH    @T32_FH
-   Trip at code 0 (mV)                  @T0_TYP   @T0_SC      @T0_SH     @T0_FH
-   Trip at code 63 (mV)                 @T63_TYP  @T63_SC     @T63_SH    @T63_FH
-   Trim range, each sign (mV)           @R_TYP    @R_SC       @R_SH      @R_FH      40 min
-   Ripple margin at 5 mV (mV)           @M_TYP    @M_SC       @M_SH      @M_FH      0 min
-   Least overdrive under ripple (mV)    @O_TYP    @O_SC       @O_SH      @O_FH
-   Code found by the search             @C_TYP    @C_SC       @C_SH      @C_FH
+   Delay at 10 mV overdrive (ns)        21.3      19.8        24.4       22.7       60
+   Trip at code 32 (mV)                 -2.43     -1.86       -2.18      -2.89
+   Trip at code 0 (mV)                  67.3      72.8        63.7       61.4
+   Trip at code 63 (mV)                 -68.0     -72.0       -63.9      -63.2
+   Trim range, each sign (mV)           65.5      70.2        61.7       60.4       40 min
+   Ripple margin at 5 mV (mV)           575       500         500        634        0 min
+   Least overdrive under ripple (mV)    0.5       1           0.5        0.5
+   Code found by the search             31        31          31         30
    ===================================  ========  ==========  =========  =========  ==========
 
-The supply current at typ and code 32 is @IDD uA (limit 60 uA). The
-input current at fast_hot is at most @IIN nA (limit 200 nA). Every
+The supply current at typ and code 32 is 51.4 uA (limit 60 uA). The
+input current at fast_hot is at most 2.34 nA (limit 200 nA). Every
 decision at 10 mV overdrive was right at 1.0 V and a common mode of
 0.3 V, 0.55 V and 0.8 V at every corner. Over 30 mismatch samples at
-typ, the offset after trim stays within @OFS mV from 1.0 V to 1.32 V and
+typ, the offset after trim stays within 1.72 mV from 1.0 V to 1.32 V and
 from -40 C to 105 C (limit 6 mV). Over 30 samples at each of the slow
-and fast process corners it stays within @OFSP mV. The input capacitance
-of each input is @CIN fF at 1 MHz, typ.
+and fast process corners it stays within 2.42 mV. The input capacitance
+of each input is 256 fF at 1 MHz, typ.
 
 The curves below are drawn by ``doc/plots.py`` from the logs of the same
 run. The delay against overdrive is from the model bench, which runs the
@@ -154,17 +154,17 @@ delay with the transistors over 2 mV to 50 mV of overdrive, both edges.
    ==============================  ========  ==========  =========  =========  ==========
    Figure                          typ       slow_cold   slow_hot   fast_hot   Limit
    ==============================  ========  ==========  =========  =========  ==========
-   Worst delay error (%)           @E_TYP    @E_SC       @E_SH      @E_FH      20
+   Worst delay error (%)           14.3      8.4         13.7       10.0       20
    ==============================  ========  ==========  =========  =========  ==========
 
 The trim yield is found at typ. The model computes the offset spread from
 the device areas and the kit's threshold mismatch coefficients (2.2 mV um
 for PMOS and 3.9 mV um for NMOS), referred to the input through each
-device's gm against the pair's gmb. This gives a sigma of @SIG mV, most
+device's gm against the pair's gmb. This gives a sigma of 13.1 mV, most
 of it from the NMOS loads and mirrors. 200 offsets drawn from it with a
 fixed seed are each trimmed by the controller RTL against the model at
 27 C and 1.2 V, and then carried over 1.0 V to 1.32 V and -40 C to
-105 C. @YIELD % of them stay within 6 mV.
+105 C. 100 % of them stay within 6 mV.
 
 7. Area
 =======

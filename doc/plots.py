@@ -12,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
@@ -44,6 +45,15 @@ def need(values, name, where):
     return values[name]
 
 
+def plain_ticks(axes, xticks, xlabels):
+    """Label a log axis at the points drawn, without minor labels."""
+    axes.set_xticks(xticks)
+    axes.set_xticklabels(xlabels)
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+
+
 def finish(axes, path, note):
     axes.grid(True, linewidth=0.4, alpha=0.5)
     axes.figure.text(0.01, 0.01, note, fontsize=6, color="0.4")
@@ -68,6 +78,7 @@ def overdrive_delay(run, out, note):
             label = f"{corner}, {'transistors' if source == 'tran' else 'model'}"
             axes.loglog(overdrives, delays, style, color=colour, marker="o", markersize=3,
                         label=label)
+    plain_ticks(axes, overdrives, [str(mv) for mv in overdrives])
     axes.set_xlabel("overdrive beyond the trip (mV)")
     axes.set_ylabel("delay, slower edge (ns)")
     axes.set_title("Delay against overdrive", fontsize=10)
@@ -103,6 +114,7 @@ def source_delay(run, out, note):
     axes = plt.figure(figsize=SIZE).add_subplot()
     axes.loglog([value for _, value in resistances], delays, marker="o", markersize=3,
                 label="transistors, typ")
+    plain_ticks(axes, [value for _, value in resistances], [name for name, _ in resistances])
     axes.set_xlabel("source resistance in each input (Ohm)")
     axes.set_ylabel("delay at 10 mV overdrive (ns)")
     axes.set_title(f"Delay against source resistance (input {cin:.0f} fF at 1 MHz)", fontsize=10)
@@ -122,6 +134,7 @@ def ripple_overdrive(run, out, note):
         axes.semilogx([uv / 1000 for uv in overdrives], margins, marker="o", markersize=3,
                       label=corner)
     axes.axhline(0, color="0.3", linewidth=0.8)
+    plain_ticks(axes, [uv / 1000 for uv in overdrives], [f"{uv / 1000:g}" for uv in overdrives])
     axes.set_xlabel("overdrive beyond the trip (mV)")
     axes.set_ylabel("OUT distance from mid-rail (mV)")
     axes.set_title("Output under 100 mV, 25 MHz supply ripple", fontsize=10)

@@ -37,7 +37,12 @@ compares. Pictures of the preamp and stage 2 schematics are in
 `doc/preamp_schematic.png` and `doc/stage2_schematic.png`. The top
 level (`spice/riobulkcomp.spice`) and the controller view
 (`spice/trim_controller.spice`) are SPICE. The controller RTL is
-`rtl/trim_controller.sv`, run inside ngspice through d_cosim and Icarus.
+`rtl/trim_controller.sv`, run inside ngspice through d_cosim and Icarus,
+and taken through the kit's OpenROAD flow by `benches/flow.sh` with
+`flow/config.mk` (152 cells, 2629 um2). The real-number model of the
+comparator for chip-level simulation is `model/riobulkcomp_model.sv`, and
+its parameters come from block simulations that `benches/model.sh` makes
+at each corner.
 The preamplifier and the trim DAC are drawn by the Magic Tcl scripts in
 `layout/`, which place the kit's device generators and wire them by hand.
 
@@ -72,26 +77,44 @@ common modes and mismatch samples that its row names.
 | input_current | 2.34 nA | 200 nA | fast_hot, 1.0 V | extracted core | met |
 | ripple | 500 mV margin | at least 0 | slow_hot | extracted core | met |
 | trim_range | 60.4 mV | at least 40 mV | fast_hot | extracted core | met |
-| trim_offset | 1.83 mV | 6 mV (stretch 4 mV) | typ, sample 8 of 30 | extracted core | met, stretch met |
-| trim_offset_process | 2.43 mV | 6 mV (stretch 4 mV) | fast_hot, sample 26 of 30 | extracted core | met, stretch met (project row) |
-| search_switch | 0 LSB | 1 LSB | typ | extracted core | met (project row) |
+| trim_offset | 1.72 mV | 6 mV (stretch 4 mV) | typ, sample 26 of 30 | extracted core | met, stretch met |
+| model_delay | 14.3 % | 20 % | typ | model against extracted core | met |
+| model_trim_yield | 100 % | stretch, no bound | typ, 200 offsets | model | printed |
+| controller_bench | 0 failures | 0 | Icarus, RTL and model | RTL | met |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
+| flow_setup_slack | 99.2 ns | at least 0 | slow corner, 5 % derate | routed controller | met |
+| flow_hold_slack | 0.130 ns | at least 0 | fast corner, 5 % derate | routed controller | met |
+| flow_violations | 0 | 0 | routed controller | routed controller | met |
 | latchup_ties | 0 | 0 | drawn GDS | layout | met |
 | wide_metal_space | 0 | 0 | drawn GDS | layout | met |
-| model_delay, controller_bench, flow rows | not built | | | | pending |
+| trim_offset_process | 2.42 mV | 6 mV (stretch 4 mV) | slow_cold, sample 26 of 30 | extracted core | met, stretch met (project row) |
+| search_switch | 0 LSB | 1 LSB | typ | extracted core | met (project row) |
+| ripple_overdrive | 1 mV | 5 mV | slow_cold | extracted core | met (project row) |
+| source_delay | 682 ns | stretch, no bound | typ, 1 MOhm | extracted core | printed (project row) |
 
 "Extracted core" means the extracted preamp and trim DAC with the other
-blocks from their schematics, as above. The planted fault
-input_well_to_vdd (the INP well tied to VDD) was caught by the delay row
-in the same run, and input_wells_merged (the two input wells drawn as
-one) by LVS in the preamp run.
+blocks from their schematics, as above. The four planted faults were each
+caught in the same CI run: input_well_to_vdd (the INP well tied to VDD)
+by the delay row, dac_top_bits_swapped (the DAC's two top bits swapped)
+by function_typ, controller_wrong_level (a trial bit kept on the wrong
+comparator level) by the controller bench, and input_wells_merged (the
+two input wells drawn as one) by LVS in the preamp's own configuration.
+The swapped bits also move the model's figures (trim yield 100 % to 69 %
+at typ), as recorded in `doc/design_notes.rst`.
+
+The list of open items, `signoff/pending`, is empty. The whole CI
+(`.ci/run` on a clean clone with an empty HOME, 8 cores) took 35 minutes
+44 seconds, against an aim of 30 minutes, and each of the three
+configurations ended with SIGNOFF PASS. Most of the time is the sign-off of
+`signoff/riobulkcomp.toml`, whose rows took 29 minutes. The longest runs
+are the trim bench (30 samples at typ and 30 at each process corner), the
+model bench at four corners, and the ripple overdrive bench.
 
 The crossings of process, passives and supply that the sign-off corners
 leave out are run off CI by `make crossings`. Their figures, on the
 schematic and on the extracted core, are in `doc/design_notes.rst`.
 
-The open items, with their reasons, are listed in `signoff/pending`. The
-datasheet is `doc/datasheet.rst`, the review findings and their coverage
+The datasheet is `doc/datasheet.rst`, the review findings and their coverage
 are in `doc/design_review.rst`, and the design failures met on the way are
 in `doc/design_notes.rst`.
 
@@ -100,7 +123,9 @@ in `doc/design_notes.rst`.
 The tools are the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic,
 Netgen, KLayout with its Python module under `$PYTHON_EXE`, ngspice with
 its XSPICE d_cosim and Icarus shim, Icarus Verilog, Python 3, GNU make and
-`signoff`, and ImageMagick for the schematic pictures of `make plots`.
+`signoff`, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, matplotlib for the datasheet curves (`doc/plots.py`), and
+ImageMagick for the schematic pictures of `make plots`.
 `signoff` is the project's sign-off and is needed to run the
 benches and the tests. The last line that it prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
