@@ -65,7 +65,8 @@ The macro has the ports listed below.
 ==================
 
 The figures below are from one run of ``signoff run
-signoff/riobulkcomp.toml``, with the preamplifier and the trim DAC
+signoff/riobulkcomp.toml`` (the CI run of ``.ci/run`` on a clean clone of
+commit 0771a3c), with the preamplifier and the trim DAC
 extracted from their drawn layouts and the other blocks from their
 schematics, with estimated loads on the routes that join the blocks. The
 corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C),

@@ -60,7 +60,8 @@ PASS. The layout and schematic pictures are made by `make plots`
 ## 2. Results
 
 The figures below come from one run of `signoff run signoff/riobulkcomp.toml`
-(the command that CI runs). In that run the preamp and the trim DAC are
+(the command that CI runs), in the run of `.ci/run` on a clean clone of
+commit 0771a3c. In that run the preamp and the trim DAC are
 simulated from their extracted layouts, and the bias, stage 2, buffer and
 test switch from their xschem netlists, with estimated loads on the routes
 that join the blocks (`spice/wireloads.spice`). Sign-off calls such a
