@@ -48,7 +48,7 @@ rref  refs  REF   10k
 * ---------------------------------------------------------------------------
 * The tester burns the search result until 38 us and code 16 after it. Code
 * 16 alone puts the trip near +32 mV, so +15 mV must read low and +50 mV
-* high, which checks each bit's weight through the fuse path.
+* high. That holds only if bit 4 reaches the DAC with its own weight.
 vburn burn  0     pwl(0 0 38u 0 38.001u 1)
 bf0   FUSE0 0     v = (1 - v(burn)) * v(CODE0)
 bf1   FUSE1 0     v = (1 - v(burn)) * v(CODE1)

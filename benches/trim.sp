@@ -66,11 +66,11 @@ echo "code = $code"
 * Trip points at the found code
 * --------------------------------------------------------------------------
 * Each trip is bracketed by a 1 mV sweep over +-150 mV, then interpolated at
-* mid-rail on a 0.1 mV sweep. Away from 1.2 V each sweep is nested in a
-* supply step from 1.2 V, and only its last pass is kept, because a cold
-* operating point at 1.32 V and -40 C failed to converge for one slow
-* sample. More than one output edge, or none, leaves the
-* trip out, so no offset is printed.
+* mid-rail on a 0.1 mV sweep. More than one output edge, or none, leaves
+* the trip out, so no offset is printed. Away from 1.2 V each sweep is
+* nested in a supply step from 1.2 V, and only its last pass is kept,
+* because a cold operating point at 1.32 V and -40 C failed to converge
+* for one slow sample.
 alterparam test = 0
 alterparam code = $code
 set supplies      = ( 1.0 1.2 1.32 )
