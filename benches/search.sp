@@ -1,8 +1,12 @@
-* search.sp    one trim search, inputs spread by {spread} about REF
+* search.sp    one trim search from set sources about REF
 
-.param vcm    = 0.55
-.param spread = 0
-.csparam vdd  = {vdd}
+.param vcm   = 0.55
+.param vp    = 0.55
+.param vn    = 0.55
+.param rp    = 10k
+.param rn    = 10k
+.param noise = 0
+.csparam vdd = {vdd}
 
 * ---------------------------------------------------------------------------
 * Supply, reference and loads
@@ -23,13 +27,13 @@ vrst  RST_N 0     pwl(0 0 1.1u 0 1.101u {vdd})
 vtest TEST  0     pwl(0 0 2.1u 0 2.101u {vdd})
 
 * ---------------------------------------------------------------------------
-* Inputs through 1 MOhm
+* Sources and reference
 * ---------------------------------------------------------------------------
-vinp  inps  0     {vcm+spread}
-vinn  inns  0     {vcm-spread}
+vinp  inps  0     {vp}
+vinn  inns  0     {vn}
 vref  refs  0     {vcm}
-rinp  inps  INP   1meg
-rinn  inns  INN   1meg
+rinp  inps  INP   {rp}
+rinn  inns  INN   {rn}
 rref  refs  REF   10k
 
 xdut  VDD VSS INP INN REF IBIAS OUT CLK RST_N TEST

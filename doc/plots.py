@@ -12,7 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-from matplotlib.ticker import NullFormatter, ScalarFormatter
+from matplotlib.ticker import MaxNLocator, NullFormatter, ScalarFormatter
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
@@ -52,6 +52,12 @@ def plain_ticks(axes, xticks, xlabels):
     axes.xaxis.set_minor_formatter(NullFormatter())
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
+    low, high = axes.dataLim.y0, axes.dataLim.y1
+    if axes.get_yscale() == "log" and high < 10 * low:
+        # A log axis inside one decade may have no major tick, so the y
+        # ticks are set at round values within the data.
+        ticks = [tick for tick in MaxNLocator(5).tick_values(low, high) if low <= tick <= high]
+        axes.set_yticks(ticks)
 
 
 def finish(axes, path, note):

@@ -5,25 +5,25 @@
 * analog core with trim and test inputs
 .subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
 xbias       VDD VSS IBIAS pbias pcasc nbias vg bias
-xpreamp     VDD VSS INP INN vg g1 g2 pbias pcasc outa g78 preamp
+xpreamp     VDD VSS wp wn vg g1 g2 pbias pcasc outa g78 preamp
 xtrimdac    VDD VSS pbias pcasc t0 t1 t2 t3 t4 t5 test_local g1 g2 trimdac
 xstage2     VDD VSS outa g78 out2 stage2
-xbuffer     VDD VSS out2 OUT buffer
-xtestswitch VDD VSS INP INN REF test_local testswitch
+xbuffer     VDD VSS out2 pbias nbias OUT buffer
+xtestswitch VDD VSS INP INN wp wn REF test_local testswitch
 
 * input wells to substrate, one diode for each drawn well of the preamp
 * (6.44 um by 11.61 um), because Magic does not extract the n-well junction
-xd1a        INP VSS ddnwpsub w=6.44u l=11.61u
-xd1b        INP VSS ddnwpsub w=6.44u l=11.61u
-xd2a        INN VSS ddnwpsub w=6.44u l=11.61u
-xd2b        INN VSS ddnwpsub w=6.44u l=11.61u
+xd1a        wp  VSS ddnwpsub w=6.44u l=11.61u
+xd1b        wp  VSS ddnwpsub w=6.44u l=11.61u
+xd2a        wn  VSS ddnwpsub w=6.44u l=11.61u
+xd2b        wn  VSS ddnwpsub w=6.44u l=11.61u
 
 * estimated wire loads
 xwbias       VSS IBIAS pbias pcasc nbias vg wireloads_bias
 xwstage2     VSS out2                      wireloads_stage2
 xwbuffer     VSS OUT                       wireloads_buffer
 xwtestswitch VSS REF test_local            wireloads_testswitch
-xwroutes     VSS INP INN outa g1 g2        wireloads_routes
+xwroutes     VSS INP INN wp wn outa g1 g2  wireloads_routes
 
 * digital inputs through kit buffers
 xbt0  t0         TRIM0 VDD VSS sg13g2_buf_1

@@ -42,9 +42,11 @@ ctest test_local VSS 8f     ; 50 um to the switch and DAC
 * --------------------------------------------------------------------------
 * routes to and between the drawn blocks
 * --------------------------------------------------------------------------
-.subckt wireloads_routes VSS INP INN outa g1 g2
-cinp  INP  VSS 15f      ; 100 um from the pin to the wells
-cinn  INN  VSS 15f
+.subckt wireloads_routes VSS INP INN wp wn outa g1 g2
+cinp  INP  VSS 12f      ; 80 um from the pin to the series switch
+cinn  INN  VSS 12f
+cwp   wp   VSS 3f       ; 20 um from the switch to the wells
+cwn   wn   VSS 3f
 couta outa VSS 5f       ; 30 um to stage 2
 cg1   g1   VSS 8f       ; 50 um from the DAC to the gate resistors
 cg2   g2   VSS 8f

@@ -205,6 +205,43 @@ class RippleOverdriveDeckTest(DeckTestCase):
         self.assertNoFigure(log, "min_overdrive_mv")
 
 # ---------------------------------------------------------------------------
+# supply.sp
+# ---------------------------------------------------------------------------
+
+
+class SupplyDeckTest(DeckTestCase):
+
+    def run_supply(self, standin):
+        status, log = simulate(bench_on_standin("supply.sp", standin), standin)
+        self.assertEqual(status, 0, log)
+        return log
+
+    def test_peak_at_the_trip(self):
+        log = self.run_supply("supply_bump.spice")
+        self.assertNoErrors(log)
+        self.assertAlmostEqual(self.figure(log, "trip_mv"), 3.0, delta=0.01)
+        self.assertAlmostEqual(self.figure(log, "sweep_peak_ua"), 60.0, delta=0.05)
+        self.assertAlmostEqual(self.figure(log, "sweep_peak_at_mv"), 3.0, delta=0.03)
+        self.assertAlmostEqual(self.figure(log, "held_ua"), 60.0, delta=0.05)
+        self.assertAlmostEqual(self.figure(log, "idd_ua"), 60.0, delta=0.05)
+        self.assertLess(self.figure(log, "rail_peak_ua"), 60.05)
+
+    def test_load_is_not_counted(self):
+        log = self.run_supply("supply_bump.spice")
+        self.assertLess(abs(self.figure(log, "sweep_load_ua")), 1e-3)
+
+    def test_points_between_the_rails_are_counted(self):
+        # 10 to 90 percent of a 0.5 mV tanh is 0.549 mV either side of the
+        # trip: 21 points of 0.05 mV in each of the two sweeps.
+        log = self.run_supply("supply_bump.spice")
+        self.assertEqual(self.figure(log, "mid_points"), 42)
+        self.assertLess(abs(self.figure(log, "regen_width_mv")), 0.01)
+
+    def test_stuck_output_voids_the_run(self):
+        status, log = simulate(bench_on_standin("supply.sp", "stuck.spice"), "stuck.spice")
+        self.assertTrue(any(line.startswith("Error") for line in log.splitlines()), log)
+
+# ---------------------------------------------------------------------------
 # trim.sp
 # ---------------------------------------------------------------------------
 
@@ -285,7 +322,7 @@ class TrimdacDeckTest(DeckTestCase):
 # a temporary copy of the files that they check for, with a dummy controller
 # build.
 
-TREE = ["benches/search.sh", "benches/search.sp", "benches/trim.sh", "benches/trim.sp",
+TREE = ["benches/search.sh", "benches/search.sp", "benches/noise.sp", "benches/trim.sh", "benches/trim.sp",
         "spice/riobulkcomp.spice", "spice/wireloads.spice", "spice/trim_controller.spice"]
 
 
@@ -345,22 +382,45 @@ class ScriptTestCase(unittest.TestCase):
 # ---------------------------------------------------------------------------
 
 
+NOISE = ["noise_gain = 7.59837", "noise_1meg_nv = 160.89", "noise_uv = 618.4"]
+
+
+def searches(codes):
+    names = ["at_ref", "apart_10k", "apart_100k", "apart_1meg", "divider", "noisy"]
+    pins = ["0", "200", "200", "199.999", "-549.99", "0"]
+    lines = []
+    for name, pin, code in zip(names, pins, codes):
+        lines += [f"{name}_pins_mv = {pin}", f"{name}_code = {code}"]
+    return lines
+
+
 class SearchScriptTest(ScriptTestCase):
 
     def search(self, case, status=None):
         return self.run_script("search.sh", CASES / "search" / case, status)
 
-    def test_code_down_by_three(self):
-        self.assertPasses(self.search("shift_down"), [
-            "at_ref_pins_mv = 0.0042", "at_ref_code = 33",
-            "apart_pins_mv = 199.996", "apart_code = 30",
-            "code_shift_lsb = 3"])
+    def test_worst_shift_down_and_noise_up(self):
+        self.assertPasses(self.search("shift_down"), NOISE + searches([33, 33, 32, 30, 31, 34]) + [
+            "code_shift_lsb = 3", "noise_shift_lsb = 1"])
 
-    def test_code_up_by_three(self):
-        self.assertPasses(self.search("shift_up"), [
-            "at_ref_pins_mv = 0.0042", "at_ref_code = 30",
-            "apart_pins_mv = 199.996", "apart_code = 33",
-            "code_shift_lsb = 3"])
+    def test_worst_shift_up_and_noise_down(self):
+        self.assertPasses(self.search("shift_up"), NOISE + searches([30, 31, 33, 30, 32, 29]) + [
+            "code_shift_lsb = 3", "noise_shift_lsb = 1"])
+
+    def test_divider_is_among_the_sources(self):
+        self.assertPasses(self.search("divider_worst"), NOISE + searches([32, 32, 32, 32, 37, 32]) + [
+            "code_shift_lsb = 5", "noise_shift_lsb = 0"])
+
+    def test_noise_search_has_the_noise_source(self):
+        result = self.search("shift_down")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        run = self.folder / "run"
+        noisy = (run / "noisy.sp").read_text()
+        self.assertIn("vnoise      wpn wp dc 0 trrandom(2 31n 0 {noise} 0)", noisy)
+        self.assertIn(".param noise = 618.4e-6", noisy)
+        self.assertNotIn("vnoise", (run / "at_ref.sp").read_text())
+        self.assertIn(".param vp    = 0", (run / "divider.sp").read_text())
+        self.assertIn(".param rp    = 1meg", (run / "apart_1meg.sp").read_text())
 
     def test_missing_code_fails(self):
         self.assertFails(self.search("missing_code"), "no single search_code line")
@@ -369,7 +429,10 @@ class SearchScriptTest(ScriptTestCase):
         self.assertFails(self.search("garbled_code"), "no single search_code line")
 
     def test_unfinished_search_fails(self):
-        self.assertFails(self.search("unfinished"), "search apart did not finish")
+        self.assertFails(self.search("unfinished"), "search divider did not finish")
+
+    def test_missing_noise_fails(self):
+        self.assertFails(self.search("missing_noise"), "no single noise_uv line")
 
     def test_ngspice_exit_status_fails(self):
         self.assertFails(self.search("shift_down", status=1), "ngspice failed")

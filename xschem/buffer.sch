@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ---------------------------------------------------------------------------
-* buffer.sch    output inverter
+* buffer.sch    regenerative output buffer
 * ---------------------------------------------------------------------------
 }
 G {}
@@ -8,28 +8,106 @@ K {}
 V {}
 S {}
 E {}
-T {buffer    output inverter} 0 -240 0 0 0.5 0.5 {}
+T {buffer    regenerative output buffer} -200 -420 0 0 0.5 0.5 {}
 
-N 0 -140 320 -140 {}
-N 0 140 320 140 {}
-C {devices/iopin.sym} 0 -140 0 1 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 140 0 1 {name=p2 lab=VSS}
+T {current-source inverter} 0 -360 0 0 0.3 0.3 {layer=4}
+T {keeper} 360 -360 0 0 0.3 0.3 {layer=4}
+T {inverters} 660 -360 0 0 0.3 0.3 {layer=4}
+T {1 uA from pbias, so out2
+resting at its trip costs
+no more than that} 180 -250 0 0 0.25 0.25 {layer=8}
+T {trips at about 1 uA} 180 190 0 0 0.25 0.25 {layer=8}
+T {an eighth of MAL, so x
+latches and out2 moves
+some 20 mV to flip it} 480 -250 0 0 0.25 0.25 {layer=8}
+T {drives the load
+inverter} 1060 -130 0 0 0.25 0.25 {layer=8}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MBP w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MBN w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-N 220 -140 220 -90 {}
-N 220 90 220 140 {}
-N 220 -60 300 -60 {}
-N 300 -60 300 -140 {}
-N 220 60 300 60 {}
-N 300 60 300 140 {}
+N -200 -300 1200 -300 {}
+N -200 300 1200 300 {}
+C {devices/iopin.sym} -200 -300 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 300 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 0 0 0 {name=p3 lab=out2}
+C {devices/ipin.sym} -200 -200 0 0 {name=p4 lab=pbias}
+C {devices/ipin.sym} -200 -120 0 0 {name=p5 lab=nbias}
+C {devices/opin.sym} 1200 0 0 0 {name=p6 lab=OUT}
 
-C {devices/ipin.sym} 0 0 0 0 {name=p3 lab=out2}
-N 0 0 140 0 {}
-N 140 -60 140 60 {}
-N 140 -60 180 -60 {}
-N 140 60 180 60 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MAL w=2u l=2u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MAN w=0.3u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 -300 120 -230 {}
+N 120 -170 120 170 {}
+N 120 230 120 300 {}
+N 120 -200 160 -200 {}
+N 160 -200 160 -300 {}
+N 120 200 160 200 {}
+N 160 200 160 300 {}
+N -200 -200 80 -200 {}
+N -200 0 40 0 {}
+N 40 0 40 200 {}
+N 40 200 80 200 {}
+N -200 -120 -140 -120 {}
+C {devices/lab_pin.sym} -140 -120 0 1 {name=l1 sig_type=std_logic lab=nbias}
+N 120 0 200 0 {}
+C {devices/lab_pin.sym} 200 0 0 1 {name=l2 sig_type=std_logic lab=x}
 
-C {devices/opin.sym} 400 0 0 0 {name=p4 lab=OUT}
-N 220 -30 220 30 {}
-N 220 0 400 0 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MKL w=0.5u l=4u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 0 {name=MKP w=0.15u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=MKN w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MKNL w=0.5u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 -300 420 -230 {}
+N 420 -170 420 -110 {}
+N 420 -50 420 50 {}
+N 420 110 420 170 {}
+N 420 230 420 300 {}
+N 420 -200 460 -200 {}
+N 460 -200 460 -300 {}
+N 420 -80 460 -80 {}
+N 460 -80 460 -200 {}
+N 420 80 460 80 {}
+N 460 80 460 200 {}
+N 420 200 460 200 {}
+N 460 200 460 300 {}
+N 360 -200 380 -200 {}
+C {devices/lab_pin.sym} 360 -200 0 0 {name=l3 sig_type=std_logic lab=pbias}
+N 360 200 380 200 {}
+C {devices/lab_pin.sym} 360 200 0 0 {name=l4 sig_type=std_logic lab=nbias}
+N 380 -80 360 -80 {}
+N 360 -80 360 80 {}
+N 360 80 380 80 {}
+N 320 0 360 0 {}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l5 sig_type=std_logic lab=y}
+N 420 0 500 0 {}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l6 sig_type=std_logic lab=x}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -80 0 0 {name=MYP w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MYN w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 -300 720 -110 {}
+N 720 -50 720 50 {}
+N 720 110 720 300 {}
+N 720 -80 760 -80 {}
+N 760 -80 760 -300 {}
+N 720 80 760 80 {}
+N 760 80 760 300 {}
+N 680 -80 660 -80 {}
+N 660 -80 660 80 {}
+N 660 80 680 80 {}
+N 620 0 660 0 {}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l7 sig_type=std_logic lab=x}
+N 720 0 800 0 {}
+C {devices/lab_pin.sym} 800 0 0 1 {name=l8 sig_type=std_logic lab=y}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -80 0 0 {name=MBP w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=MBN w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 -300 1020 -110 {}
+N 1020 -50 1020 50 {}
+N 1020 110 1020 300 {}
+N 1020 -80 1060 -80 {}
+N 1060 -80 1060 -300 {}
+N 1020 80 1060 80 {}
+N 1060 80 1060 300 {}
+N 980 -80 960 -80 {}
+N 960 -80 960 80 {}
+N 960 80 980 80 {}
+N 920 0 960 0 {}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l9 sig_type=std_logic lab=y}
+N 1020 0 1200 0 {}

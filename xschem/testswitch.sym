@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ---------------------------------------------------------------------------
-* testswitch.sym    input short to REF for trim
+* testswitch.sym    series input switches and well short to REF
 * ---------------------------------------------------------------------------
 }
 G {}
@@ -27,6 +27,12 @@ T {INP} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=INN dir=inout}
 T {INN} -75 74 0 0 0.2 0.2 {}
+L 4 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=WP dir=inout}
+T {WP} 75 54 0 1 0.2 0.2 {}
+L 4 100 80 80 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=WN dir=inout}
+T {WN} 75 74 0 1 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=REF dir=inout}
 T {REF} -75 94 0 0 0.2 0.2 {}
