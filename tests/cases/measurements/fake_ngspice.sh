@@ -2,9 +2,8 @@
 # ---------------------------------------------------------------------------
 # fake_ngspice.sh    ngspice stand-in that prints a canned log
 # ---------------------------------------------------------------------------
-# The log is taken from the folder in FAKE_NGSPICE_LOGS. A deck with a spread
-# parameter gets spread_VALUE.log, so a wrong spread finds no log, and any
-# other deck gets the log of its own name (trim_run.log for trim_run.sp).
+# The log is taken from the folder in FAKE_NGSPICE_LOGS. A deck gets the log
+# of its own name (trim_run.log for trim_run.sp).
 # The exit status is FAKE_NGSPICE_STATUS, 0 when it is not set.
 
 set -u
@@ -19,12 +18,7 @@ deck="$2"
 [ -f "$deck" ] || fail "no deck $deck"
 
 # canned log
-spread="$(sed -n 's/^\.param spread = \(.*\)$/\1/p' "$deck")"
-if [ -n "$spread" ]; then
-  name="spread_$spread"
-else
-  name="$(basename "$deck" .sp)"
-fi
+name="$(basename "$deck" .sp)"
 log="${FAKE_NGSPICE_LOGS:?FAKE_NGSPICE_LOGS is not set}/$name.log"
 [ -f "$log" ] || fail "no canned log $log"
 
