@@ -69,8 +69,8 @@ N -400 -140 -20 -140 {}
 N 480 -140 540 -140 {}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l5 sig_type=std_logic lab=INN}
 
-C {sg13g2_pr/rppd.sym} 120 -80 0 0 {name=RG1 w=1u l=24u model=rppd body=VSS spiceprefix=X b=0}
-C {sg13g2_pr/rppd.sym} 280 -80 0 0 {name=RG2 w=1u l=24u model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 120 -80 0 0 {name=RG1 w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 value=6.2k}
+C {sg13g2_pr/rppd.sym} 280 -80 0 0 {name=RG2 w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 value=6.2k}
 N 20 -140 120 -140 {}
 N 120 -140 120 -110 {}
 N 440 -140 280 -140 {}
