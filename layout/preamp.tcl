@@ -8,6 +8,28 @@ units microns
 load preamp
 
 # ---------------------------------------------------------------------------
+# Sizes
+# ---------------------------------------------------------------------------
+# M1 and M2 are two halves each of pair_nf fingers. A matched row reads
+# left to right with D for a dummy: A is M3, M5 or M7 and B is M4, M6 or
+# M8. Two fingers that share a drain make a unit, so each pattern holds
+# whole units and begins and ends on a source.
+
+set pair_w          10
+set pair_l          1
+set pair_nf         4
+set load_w          1
+set load_l          1
+set load_pattern    {D A A B B B B A A D}
+set mirror_w        2
+set mirror_pattern  {D A A B B B B A A D}
+set pmirror_w       2
+set pmirror_l       1
+set pmirror_pattern {D A A B B B B A A D}
+set clamp_w         4
+set clamp_l         0.5
+
+# ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
 # Every MOS is drawn with its gate contacts on top only and without vias,
@@ -68,11 +90,16 @@ proc pad_half {device} {
     return [expr {([dict get $device l] - 0.04) / 2.0}]
 }
 
-# Metal1 from the pad of finger j up to top
+# Metal1 from the pad of finger j up to top, 0.3 um wide above the pad so
+# that it couples little to its neighbours and to the buses it passes
 proc gate_stub {device j top} {
     set x [gate $device $j]
     set half [pad_half $device]
-    rect m1 [expr {$x - $half}] [pad_bottom $device] [expr {$x + $half}] $top
+    set y [expr {[pad_bottom $device] + 0.3}]
+    rect m1 [expr {$x - $half}] [pad_bottom $device] [expr {$x + $half}] [expr {min($y, $top)}]
+    if {$top > $y} {
+        rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
+    }
 }
 
 # Metal1 over every pad of the device, 0.3 um tall
@@ -128,6 +155,126 @@ proc port_label {name layer x y} {
     label $name center $layer
 }
 
+proc indices {first last {step 1}} {
+    set list {}
+    for {set k $first} {$k <= $last} {incr k $step} {
+        lappend list $k
+    }
+    return $list
+}
+
+# ---------------------------------------------------------------------------
+# Matched rows
+# ---------------------------------------------------------------------------
+
+# One device centred on xc, its fingers named by pattern
+proc row {name type xc bottom w l pattern} {
+    set nf [llength $pattern]
+    set width [expr {$nf * ($l + 0.38) + 0.3}]
+    set x [expr {$xc - $width / 2.0}]
+    if {$type eq "pmos"} {
+        set device [mos $name pmos [expr {$x - 0.31}] [expr {$bottom - 0.31}] $w $l $nf]
+    } else {
+        set device [mos $name nmos $x [expr {$bottom - 0.18}] $w $l $nf]
+    }
+    dict set device pattern $pattern
+    dict set device width $width
+    return $device
+}
+
+# Strips of one role: S for the rail, A or B for that device's drains
+proc row_strips {device role} {
+    set pattern [dict get $device pattern]
+    set strips {}
+    for {set k 0} {$k <= [llength $pattern]} {incr k} {
+        set left  [lindex $pattern [expr {$k - 1}]]
+        set right [lindex $pattern $k]
+        if {$k % 2 == 1 || $left in {"" D} || $right in {"" D}} {
+            set net S
+        } elseif {$left eq $right} {
+            set net $left
+        } else {
+            error "row pattern $pattern: fingers [expr {$k - 1}] and $k would share a drain"
+        }
+        if {$net eq $role} {
+            lappend strips $k
+        }
+    }
+    return $strips
+}
+
+proc row_gates {device role} {
+    set gates {}
+    set j 0
+    foreach finger [dict get $device pattern] {
+        if {$finger eq $role} {
+            lappend gates $j
+        }
+        incr j
+    }
+    return $gates
+}
+
+proc row_end {device} {
+    return [strip $device [llength [dict get $device pattern]]]
+}
+
+# End dummies: each gate pad joined to its outer strip above the diffusion
+proc tie_dummies {device} {
+    set last [expr {[llength [dict get $device pattern]] - 1}]
+    set half [pad_half $device]
+    set y0 [expr {[dict get $device bottom] + [dict get $device w] - 0.3}]
+    set pad [pad_bottom $device]
+    set y1 [expr {$pad + 0.3}]
+
+    set x [strip $device 0]
+    rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    rect m1 [expr {$x - 0.13}] $pad [expr {[gate $device 0] + $half}] $y1
+
+    set x [row_end $device]
+    rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    rect m1 [expr {[gate $device $last] - $half}] $pad [expr {$x + 0.13}] $y1
+}
+
+# NMOS row with A and B gates apart. Sources go down to a rail 1.2 um
+# below the diffusion, A drains to a bus over it and B drains to a bus
+# under it, so a 1 um finger needs only one bus across its strips. The
+# gate buses are gate_pitch apart, because d1 to d2 coupling counts twice
+# in the decision.
+proc route_split_row {device gate_pitch} {
+    set bottom    [dict get $device bottom]
+    set rail_y    [expr {$bottom - 1.2}]
+    set drain_a_y [expr {$bottom + [dict get $device w] / 2.0}]
+    set drain_b_y [expr {$bottom - 0.55}]
+    set gate_a_y  [expr {[pad_bottom $device] + 0.15}]
+    set gate_b_y  [expr {$gate_a_y + $gate_pitch}]
+
+    foreach k [row_strips $device S] {
+        strip_down $device $k [expr {$rail_y - 0.15}]
+    }
+    foreach k [row_strips $device B] {
+        strip_down $device $k [expr {$drain_b_y - 0.15}]
+    }
+    vias_on_strips $device [row_strips $device A] $drain_a_y
+    vias_on_strips $device [row_strips $device B] $drain_b_y
+
+    foreach j [row_gates $device A] {
+        gate_stub $device $j [expr {$gate_a_y + 0.15}]
+    }
+    foreach j [row_gates $device B] {
+        gate_stub $device $j [expr {$gate_b_y + 0.15}]
+    }
+    vias_on_gates $device [row_gates $device A] $gate_a_y
+    vias_on_gates $device [row_gates $device B] $gate_b_y
+    tie_dummies $device
+
+    foreach y [list $drain_a_y $drain_b_y $gate_a_y $gate_b_y] {
+        hbus m2 $y [strip $device 0] [row_end $device]
+    }
+    return [dict create rail $rail_y drain_a $drain_a_y drain_b $drain_b_y \
+                gate_a $gate_a_y gate_b $gate_b_y]
+}
+
 # ---------------------------------------------------------------------------
 # Input pair, D A B B A D
 # ---------------------------------------------------------------------------
@@ -136,11 +283,13 @@ proc port_label {name layer x y} {
 # are kept 1.9 um apart, because the deck asks 1.8 um (NW.b1) and derives
 # an nBuLay under every wide well, which this gap also clears.
 
-set pair_w   10
-set pair_nf  4
 set well_gap 1.9
-set half_well [expr {$pair_nf * 1.38 + 0.30 + 0.62}]
-set dummy_well [expr {1.38 + 0.30 + 0.62}]
+set pair_pitch [expr {$pair_l + 0.38}]
+set half_well [expr {$pair_nf * $pair_pitch + 0.30 + 0.62}]
+set dummy_well [expr {$pair_pitch + 0.30 + 0.62}]
+set pair_drains  [indices 0 $pair_nf 2]
+set pair_sources [indices 1 $pair_nf 2]
+set pair_gates   [indices 0 [expr {$pair_nf - 1}]]
 
 set b2_left [expr {$well_gap / 2.0}]
 set a2_left [expr {$b2_left + $half_well + $well_gap}]
@@ -149,12 +298,12 @@ set b1_left [expr {-$b2_left - $half_well}]
 set a1_left [expr {-$a2_left - $half_well}]
 set d1_left [expr {-$d2_left - $dummy_well}]
 
-set a1 [mos pair_a1 pmos $a1_left -0.31 $pair_w 1 $pair_nf]
-set b1 [mos pair_b1 pmos $b1_left -0.31 $pair_w 1 $pair_nf]
-set b2 [mos pair_b2 pmos $b2_left -0.31 $pair_w 1 $pair_nf]
-set a2 [mos pair_a2 pmos $a2_left -0.31 $pair_w 1 $pair_nf]
-set dummy_left [mos pair_dummy_left  pmos $d1_left -0.31 $pair_w 1 1]
-set dummy_right [mos pair_dummy_right pmos $d2_left -0.31 $pair_w 1 1]
+set a1 [mos pair_a1 pmos $a1_left -0.31 $pair_w $pair_l $pair_nf]
+set b1 [mos pair_b1 pmos $b1_left -0.31 $pair_w $pair_l $pair_nf]
+set b2 [mos pair_b2 pmos $b2_left -0.31 $pair_w $pair_l $pair_nf]
+set a2 [mos pair_a2 pmos $a2_left -0.31 $pair_w $pair_l $pair_nf]
+set dummy_left [mos pair_dummy_left  pmos $d1_left -0.31 $pair_w $pair_l 1]
+set dummy_right [mos pair_dummy_right pmos $d2_left -0.31 $pair_w $pair_l 1]
 
 # wells reach down over their ties
 set tap_y  -0.8
@@ -177,12 +326,12 @@ foreach y [list $d1_y $vs_y $d2_y] {
     hbus m2 $y $bus_left $bus_right
 }
 foreach half [list $a1 $a2] {
-    vias_on_strips $half {0 2 4} $d1_y
-    vias_on_strips $half {1 3} $vs_y
+    vias_on_strips $half $pair_drains $d1_y
+    vias_on_strips $half $pair_sources $vs_y
 }
 foreach half [list $b1 $b2] {
-    vias_on_strips $half {0 2 4} $d2_y
-    vias_on_strips $half {1 3} $vs_y
+    vias_on_strips $half $pair_drains $d2_y
+    vias_on_strips $half $pair_sources $vs_y
 }
 
 # gates, g1 on the lower bus and g2 on the upper one
@@ -190,13 +339,13 @@ set g1_y [expr {[pad_bottom $a1] + 0.15}]
 set g2_y [expr {$g1_y + 0.6}]
 foreach half [list $a1 $a2] {
     gate_bar $half
-    vias_on_gates $half {0 1 2 3} $g1_y
+    vias_on_gates $half $pair_gates $g1_y
 }
 foreach half [list $b1 $b2] {
     set half_pad [pad_half $half]
     rect m1 [expr {[gate $half 0] - $half_pad}] [pad_bottom $half] \
-            [expr {[gate $half 3] + $half_pad}] [expr {$g2_y + 0.15}]
-    vias_on_gates $half {0 1 2 3} $g2_y
+            [expr {[gate $half [expr {$pair_nf - 1}]] + $half_pad}] [expr {$g2_y + 0.15}]
+    vias_on_gates $half $pair_gates $g2_y
 }
 
 # INP ties joined below the wells, INN ties joined across the centre gap
@@ -206,11 +355,12 @@ foreach half [list $b1 $b2] {
 # 1.6 fF to VSS, where INN's short Metal1 adds 0.5 fF.
 set inp_y -1.75
 foreach half [list $a1 $a2] {
-    set x [expr {[strip $half 2]}]
+    set x [strip $half [expr {$pair_nf / 2}]]
     rect m1 [expr {$x - 0.15}] [expr {$inp_y - 0.15}] [expr {$x + 0.15}] [expr {$tap_y + 0.15}]
     via1 $x $inp_y
 }
-hbus m2 $inp_y [expr {[strip $a1 2] - 0.3}] [expr {[strip $a2 2] + 0.3}]
+hbus m2 $inp_y [expr {[strip $a1 [expr {$pair_nf / 2}]] - 0.3}] \
+               [expr {[strip $a2 [expr {$pair_nf / 2}]] + 0.3}]
 rect m1 [expr {$b1_left + $half_well - 0.5}] [expr {$tap_y - 0.15}] \
         [expr {$b2_left + 0.5}] [expr {$tap_y + 0.15}]
 
@@ -230,85 +380,104 @@ set pair_ring_x      [expr {$d2_left + $dummy_well + 0.9}]
 guard_ring -$pair_ring_x $pair_ring_bottom $pair_ring_x $pair_ring_top
 
 # ---------------------------------------------------------------------------
-# NMOS loads, x2 mirrors and clamp
+# NMOS loads and x2 mirrors
 # ---------------------------------------------------------------------------
-# M3 M4 share a source, M5 M6 M6 M5 share two, MK1 MK2 share outa.
+# M3 M4 in one row and M5 M6 in the row below, each common centroid and
+# ended by a VSS dummy, so no active finger meets a diffusion edge and both
+# halves sit at the same mean distance from the row ends and the ring. M5
+# and M6 take the same fingers and places as M3 and M4 at twice the width,
+# which sets the x2 ratio. A 1 um M5 finger was tried first: its 25 um row
+# added 4 fF to outa and slowed the decision from 21.3 to 25.6 ns at typ.
 
-set nmos_bottom -12.1
-set nmos_origin  [expr {$nmos_bottom - 0.18}]
-set loads  [mos loads  nmos -6.97 $nmos_origin 4 1 2]
-set mirror [mos mirror nmos -2.91 $nmos_origin 4 1 4]
-set clamp  [mos clamp  nmos  3.91 $nmos_origin 8 0.5 2]
+set gate_pitch    1.2
+set load_bottom   [expr {-4.5 - $gate_pitch}]
+set mirror_bottom [expr {$load_bottom - 2.0 - $mirror_w - $gate_pitch}]
+set loads  [row loads  nmos 0 $load_bottom   $load_w   $load_l $load_pattern]
+set mirror [row mirror nmos 0 $mirror_bottom $mirror_w $load_l $mirror_pattern]
+set load_bus   [route_split_row $loads  $gate_pitch]
+set mirror_bus [route_split_row $mirror $gate_pitch]
 
-set nmos_ring_bottom [expr {$nmos_bottom - 0.6}]
-guard_ring -7.6 $nmos_ring_bottom 6.6 $pair_ring_bottom
+set nmos_ring_x      [expr {[dict get $mirror width] / 2.0 + 0.63}]
+set nmos_ring_bottom [dict get $mirror_bus rail]
+guard_ring -$nmos_ring_x $nmos_ring_bottom $nmos_ring_x $pair_ring_bottom
 
-strip_down $loads 1 $nmos_ring_bottom
-strip_down $mirror 1 $nmos_ring_bottom
-strip_down $mirror 3 $nmos_ring_bottom
+# ---------------------------------------------------------------------------
+# Clamp
+# ---------------------------------------------------------------------------
+# MK1 MK2 MK1 MK2 in a ring of its own beside the mirrors, so that both
+# NMOS rows keep the same ring on either side. Its strips sit on the outa
+# and g78 buses of the M5 M6 row. The ring keeps clear of the M7 M8 well.
 
-set nmos_d1_y   [expr {$nmos_bottom + 0.7}]
-set nmos_d2_y   [expr {$nmos_bottom + 1.5}]
-set nmos_outa_y [expr {$nmos_bottom + 2.3}]
-set nmos_g78_y  [expr {$nmos_bottom + 3.1}]
-hbus m2 $nmos_d1_y   -7.0 -1.4
-hbus m2 $nmos_d2_y   -4.4  2.3
-hbus m2 $nmos_outa_y -3.0  5.2
-hbus m2 $nmos_g78_y  -0.3  6.1
-vias_on_strips $loads  {0}   $nmos_d1_y
-vias_on_strips $loads  {2}   $nmos_d2_y
-vias_on_strips $mirror {0 4} $nmos_outa_y
-vias_on_strips $clamp  {1}   $nmos_outa_y
-vias_on_strips $mirror {2}   $nmos_g78_y
-vias_on_strips $clamp  {0 2} $nmos_g78_y
+set clamp_bottom [expr {$mirror_bottom - 2.0}]
+set pmirror_well [expr {[llength $pmirror_pattern] * ($pmirror_l + 0.38) / 2.0 + 0.46}]
+set clamp_ring_left [expr {max($nmos_ring_x, $pmirror_well + 1.0)}]
+set clamp [mos clamp nmos [expr {$clamp_ring_left + 0.65}] [expr {$clamp_bottom - 0.18}] \
+               $clamp_w $clamp_l 4]
+set clamp_ring_x [expr {[strip $clamp 4] + 0.15 + 0.65}]
+guard_ring $clamp_ring_left [expr {$clamp_bottom - 0.6}] $clamp_ring_x $pair_ring_bottom
+hbus m1 [dict get $load_bus rail] -$nmos_ring_x $clamp_ring_left
 
-# gates of M3 M5 on d1, of M4 M6 on d2
-set gate_d1_y [expr {[pad_bottom $loads] + 0.15}]
-set gate_d2_y [expr {$gate_d1_y + 0.6}]
-gate_stub $loads 0 [expr {$gate_d1_y + 0.15}]
-gate_stub $mirror 0 [expr {$gate_d1_y + 0.15}]
-gate_stub $mirror 3 [expr {$gate_d1_y + 0.15}]
-gate_stub $loads 1 [expr {$gate_d2_y + 0.15}]
-gate_stub $mirror 1 [expr {$gate_d2_y + 0.15}]
-gate_stub $mirror 2 [expr {$gate_d2_y + 0.15}]
-vias_on_gates $loads {0} $gate_d1_y
-vias_on_gates $mirror {0 3} $gate_d1_y
-vias_on_gates $loads {1} $gate_d2_y
-vias_on_gates $mirror {1 2} $gate_d2_y
-hbus m2 $gate_d1_y -6.7 2.6
-hbus m2 $gate_d2_y -5.3 2.3
+set mirror_outa_y [dict get $mirror_bus drain_a]
+set mirror_g78_y  [dict get $mirror_bus drain_b]
+hbus m2 $mirror_outa_y [row_end $mirror] [expr {[strip $clamp 3] + 0.15}]
+hbus m2 $mirror_g78_y  [row_end $mirror] [expr {[strip $clamp 4] + 0.15}]
+vias_on_strips $clamp {1 3}   $mirror_outa_y
+vias_on_strips $clamp {0 2 4} $mirror_g78_y
 
-# clamp gates, MK1 on outa and MK2 on g78
+# gates, MK1 on outa and MK2 on g78
 set clamp_outa_y [expr {[pad_bottom $clamp] + 0.15}]
-set clamp_g78_y  [expr {$clamp_outa_y + 0.6}]
-gate_stub $clamp 0 [expr {$clamp_outa_y + 0.15}]
-gate_stub $clamp 1 [expr {$clamp_g78_y + 0.15}]
-vias_on_gates $clamp {0} $clamp_outa_y
-vias_on_gates $clamp {1} $clamp_g78_y
-hbus m2 $clamp_outa_y -1.3 4.8
-hbus m2 $clamp_g78_y   0.7 5.7
+set clamp_g78_y  [expr {$clamp_outa_y + $gate_pitch}]
+foreach j {0 2} {
+    gate_stub $clamp $j [expr {$clamp_outa_y + 0.15}]
+}
+foreach j {1 3} {
+    gate_stub $clamp $j [expr {$clamp_g78_y + 0.15}]
+}
+vias_on_gates $clamp {0 2} $clamp_outa_y
+vias_on_gates $clamp {1 3} $clamp_g78_y
+hbus m2 $clamp_outa_y [expr {[gate $clamp 0] - 0.3}] [expr {[gate $clamp 3] + 0.3}]
+hbus m2 $clamp_g78_y  [expr {[gate $clamp 0] - 0.3}] [expr {[gate $clamp 3] + 0.3}]
+
+set x [gate $clamp 1]
+strap $x $mirror_outa_y $clamp_outa_y
+via2 $x $mirror_outa_y
+via2 $x $clamp_outa_y
+set x [gate $clamp 2]
+strap $x $mirror_g78_y $clamp_g78_y
+via2 $x $mirror_g78_y
+via2 $x $clamp_g78_y
 
 # ---------------------------------------------------------------------------
-# PMOS mirror M7 M8 M8 M7
+# PMOS mirror
 # ---------------------------------------------------------------------------
 
-set pmirror_bottom -17.9
-set pmirror [mos pmirror pmos -3.22 [expr {$pmirror_bottom - 0.31}] 4 1 4]
+set pmirror_bottom [expr {$nmos_ring_bottom - 3.2}]
+set pmirror [row pmirror pmos 0 $pmirror_bottom $pmirror_w $pmirror_l $pmirror_pattern]
 set pmirror_tap_y [expr {$pmirror_bottom - 0.8}]
-rect nwell -3.22 [expr {$pmirror_bottom - 1.3}] 3.22 [expr {$pmirror_bottom + 4.31}]
-ntap -2.81 2.81 $pmirror_tap_y
-strip_down $pmirror 1 [expr {$pmirror_tap_y - 0.15}]
-strip_down $pmirror 3 [expr {$pmirror_tap_y - 0.15}]
+rect nwell -$pmirror_well [expr {$pmirror_bottom - 1.3}] \
+            $pmirror_well [expr {$pmirror_bottom + $pmirror_w + 0.31}]
+ntap [expr {-$pmirror_well + 0.41}] [expr {$pmirror_well - 0.41}] $pmirror_tap_y
+foreach k [row_strips $pmirror S] {
+    strip_down $pmirror $k [expr {$pmirror_tap_y - 0.15}]
+}
 
-set pmirror_g78_y  [expr {$pmirror_bottom + 1.0}]
-set pmirror_outa_y [expr {$pmirror_bottom + 2.5}]
-hbus m2 $pmirror_g78_y  -3.0 3.0
-hbus m2 $pmirror_outa_y -1.3 0.3
-vias_on_strips $pmirror {0 4} $pmirror_g78_y
-vias_on_strips $pmirror {2}   $pmirror_outa_y
-set pmirror_gate_y [gate_bar $pmirror]
-vias_on_gates $pmirror {0 1 2 3} $pmirror_gate_y
-hbus m2 $pmirror_gate_y -2.7 2.7
+set pmirror_g78_y  [expr {$pmirror_bottom + 0.5}]
+set pmirror_outa_y [expr {$pmirror_bottom + 1.5}]
+hbus m2 $pmirror_g78_y  [strip $pmirror 0] [row_end $pmirror]
+hbus m2 $pmirror_outa_y [strip $pmirror 0] [row_end $pmirror]
+vias_on_strips $pmirror [row_strips $pmirror A] $pmirror_g78_y
+vias_on_strips $pmirror [row_strips $pmirror B] $pmirror_outa_y
+
+# one gate bar over the active fingers, the dummies tied apart
+set pmirror_gates [lsort -integer [concat [row_gates $pmirror A] [row_gates $pmirror B]]]
+set half [pad_half $pmirror]
+set x0 [expr {[gate $pmirror [lindex $pmirror_gates 0]] - $half}]
+set x1 [expr {[gate $pmirror [lindex $pmirror_gates end]] + $half}]
+set pmirror_gate_y [expr {[pad_bottom $pmirror] + 0.15}]
+rect m1 $x0 [pad_bottom $pmirror] $x1 [expr {$pmirror_gate_y + 0.15}]
+vias_on_gates $pmirror $pmirror_gates $pmirror_gate_y
+hbus m2 $pmirror_gate_y $x0 $x1
+tie_dummies $pmirror
 
 # ---------------------------------------------------------------------------
 # Cascoded tail
@@ -370,32 +539,34 @@ strap 0.44 $vs_y $tail_vs_y
 via2 0.44 $vs_y
 via2 0.44 $tail_vs_y
 
-strap -1.7 $nmos_d1_y $d1_y
-via2 -1.7 $nmos_d1_y
-via2 -1.7 $gate_d1_y
-via2 -1.7 $d1_y
+# d1 and d2 down to both NMOS rows
+set d1_stops [list [dict get $mirror_bus gate_a] [dict get $load_bus drain_a] \
+                   [dict get $load_bus gate_a] $d1_y]
+strap -1.7 [lindex $d1_stops 0] $d1_y
+foreach y $d1_stops {
+    via2 -1.7 $y
+}
 
-strap 1.7 $nmos_d2_y $d2_y
-via2 1.7 $nmos_d2_y
-via2 1.7 $gate_d2_y
-via2 1.7 $d2_y
+set d2_stops [list [dict get $mirror_bus gate_b] [dict get $load_bus drain_b] \
+                   [dict get $load_bus gate_b] $d2_y]
+strap 1.7 [lindex $d2_stops 0] $d2_y
+foreach y $d2_stops {
+    via2 1.7 $y
+}
 
-# Extracted, outa carries 7.6 fF and g78 11.7 fF, 3.6 fF of it between the
-# two. Of the 3.1 fF from g78 to VDD, 1.4 fF is the M7 M8 gate area over
-# their well.
-strap -1.0 $pmirror_outa_y $clamp_outa_y
+# outa and g78 from the M5 M6 row down to the PMOS mirror
+strap -1.0 $pmirror_outa_y $mirror_outa_y
 via2 -1.0 $pmirror_outa_y
-via2 -1.0 $nmos_outa_y
-via2 -1.0 $clamp_outa_y
+via2 -1.0 $mirror_outa_y
 
-strap 1.0 $pmirror_g78_y $clamp_g78_y
+strap 1.0 $pmirror_g78_y $mirror_g78_y
 via2 1.0 $pmirror_g78_y
 via2 1.0 $pmirror_gate_y
-via2 1.0 $nmos_g78_y
-via2 1.0 $clamp_g78_y
+via2 1.0 $mirror_g78_y
 
 # VDD down both sides, through the dummies' ties
-rect m1 [expr {-$vdd_x - 0.3}] [expr {$pmirror_tap_y - 0.15}] -2.81 [expr {$pmirror_tap_y + 0.15}]
+rect m1 [expr {-$vdd_x - 0.3}] [expr {$pmirror_tap_y - 0.15}] [expr {-$pmirror_well + 0.41}] \
+        [expr {$pmirror_tap_y + 0.15}]
 rect m1 [expr {-$vdd_x - 0.3}] [expr {$tail_tap_y - 0.15}] [expr {$vdd_x + 0.3}] [expr {$tail_tap_y + 0.15}]
 strap -$vdd_x $pmirror_tap_y [expr {$tail_tap_y + 0.45}]
 strap  $vdd_x $tap_y   [expr {$tail_tap_y + 0.45}]
@@ -410,7 +581,7 @@ stack -$vdd_x $pmirror_tap_y
 # ---------------------------------------------------------------------------
 
 port_label VDD   m1 10.0 $tail_tap_y
-port_label VSS   m1 [strip $loads 1] [expr {$nmos_bottom - 0.3}]
+port_label VSS   m1 0.0 $nmos_ring_bottom
 port_label INP   m2 0.0 $inp_y
 port_label INN   m1 0.0 $tap_y
 port_label vg    m2 [expr {($rg1_x + $rg2_x) / 2.0}] [expr {$rg2_bottom + 0.4}]
@@ -418,8 +589,8 @@ port_label g1    m2 [expr {$pair_ring_x - 1.0}] $g1_y
 port_label g2    m2 [expr {$pair_ring_x - 1.0}] $g2_y
 port_label pbias m1 -11.0 $pbias_y
 port_label pcasc m1 0.0 $pcasc_y
-port_label outa  m3 -1.0 [expr {$nmos_ring_bottom - 1.2}]
-port_label g78   m3 1.0 [expr {$nmos_ring_bottom - 1.2}]
+port_label outa  m3 -1.0 [expr {$nmos_ring_bottom - 0.5}]
+port_label g78   m3 1.0 [expr {$nmos_ring_bottom - 0.5}]
 
 select top cell
 gds write preamp.gds
