@@ -575,3 +575,70 @@ stays within 6 mV (trim_yield_pct = 100), and the worst trimmed offset is
 The bench takes 3.0 to 3.8 minutes of one core for each corner, with two
 corners running at once. The trip sweeps take about 65 s and the
 transistor delay run about 70 s, and at typ the yield run adds 40 s.
+
+7. Repairs after the review of the drawn core
+=============================================
+
+Figures in this section are from ``signoff sim signoff/riobulkcomp.toml
+BENCH`` on the extracted preamp and trim DAC with the other blocks from
+their schematics, as in the rest of the project.
+
+7.1 Supply current through the trip
+-----------------------------------
+
+The supply bench was first swept through the trip in 0.05 mV steps on the
+design as it stood. At typ the macro's own current peaked at 77.5 uA with
+OUT at 0.55 V, and 14 of the sweep points left OUT between 10 % and 90 %
+of VDD. Out of the trip it is about 55 uA. The output inverter carried
+the difference, since stage 2 has a gain of only about 25 and holds out2
+near mid-rail over about 2 mV of input.
+
+Three buffers were tried.
+
+* An eighth of stage 2's load, switched on by OUT, gave 1.3 mV of
+  hysteresis at the input, but out2 still rested between 0.3 V and 0.6 V
+  on the high branch, and the peak was 76.3 uA.
+* An inverter starved at both ends by 0.5 uA from pbias and nbias, with a
+  keeper on its output, left 1.1 mV of width and 59.2 uA. Both halves
+  are limited over most of out2's range, so the keeper decides.
+* An NMOS input (MAN, 0.3u/0.5u) against a 1 uA source from pbias
+  (MAL), with a keeper of an eighth of that current on its output and two
+  inverters after it. The input device trips on an exponential, so out2
+  moves about 20 mV to flip the keeper. This is the design: 0.1 mV of
+  width at the input, no point between the rails, and 57.1 uA at the
+  worst point of the sweep at typ. MAL was first 0.5 uA, which slowed
+  the rising edge to 27.1 ns at typ. At 1 uA it is 24.7 ns.
+
+7.2 Series test switch
+----------------------
+
+In test mode the source current reached the well short through the
+shunt switches, so the wells ended up apart by the source's share of
+their 2.1 kOhm. The inputs now pass through a transmission gate each,
+open in test mode, and the wells are shorted to REF behind them. The
+gates carry the signal at 1.0 V, where both halves are weak near mid-range
+at ss and -40 C. At 0.13 um a 2u/4u gate measured 62 kOhm at 0.5 V
+there, because the short-channel thresholds are high. At 0.3 um the
+thresholds are lower, and the same widths give 1.6, 12.8, 17.3 and
+2.4 kOhm at 0.3, 0.5, 0.55 and 0.8 V (plain ngspice runs of the two
+devices at ss, 1.0 V and -40 C), and 0.9 to 2.4 kOhm at typ. The shunt
+switches carry only well leakage and are small.
+
+The series resistance adds to the source's in charging the wells, so the
+delay at slow_cold grew to 34.1 ns. The delay row holds, and the 30 ns
+stretch is missed at slow_cold. The well capacitance is the larger part
+of that product, and the lighter input pair cuts it.
+
+With the switch in place the search gives the same code from 10 kOhm,
+100 kOhm and 1 MOhm sources 100 mV either side of REF, and from INP on
+a 50 kOhm divider pulled to 0 V, as with both inputs at REF (code 31 at
+typ). With the INP switch left closed in test mode the 10 kOhm case moves
+8 codes and the divider 12.
+
+7.3 Noise source in the search
+------------------------------
+
+The seeded noise source first sat in series with the INP well in every
+search, at zero amplitude where no noise was wanted. The divider case
+then stopped at 3.75 us with 'timestep too small' at that source's
+branch. The source is now placed only in the noisy search.
