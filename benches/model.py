@@ -13,6 +13,11 @@ OVERDRIVES = (2, 5, 10, 20, 50)
 POINTS = 41   # outa - g78 from -0.5 V to 0.5 V
 LEVELS = 25   # out2 from 0 to vdd
 SOURCE_OHM = 10.0e3
+# edge times of the fixture and the drive deck
+KICK_EDGES = (20e-9, 120e-9)
+KICK_SETTLED = 95e-9
+SUPPLY_EDGE = 20e-9
+DRIVE_EDGES = (20.1e-9, 60.1e-9)
 # supply and temperature grid: name in the trips log, name in the model, value
 GRID_VDD = (("v1v0", "1v0", 1.0), ("v1v2", "1v2", 1.2), ("v1v32", "1v32", 1.32))
 GRID_TEMP = (("tm40", "m40c", -40.0), ("t27", "27c", 27.0), ("t105", "105c", 105.0))
@@ -162,11 +167,11 @@ def fit_preamp_dynamics(rows):
     well = [row[2] for row in rows]
     step = 0.1e-9
     edges = []
-    for start in (100e-9, 300e-9):
+    for start in KICK_EDGES:
         before = interpolate(times, current, start - 1e-9)
-        after = interpolate(times, current, start + 195e-9)
+        after = interpolate(times, current, start + KICK_SETTLED)
         well_before = interpolate(times, well, start - 1e-9)
-        well_after = interpolate(times, well, start + 195e-9)
+        well_after = interpolate(times, well, start + KICK_SETTLED)
         if abs(after - before) < 1e-9 or abs(well_after - well_before) < 1e-3:
             raise BenchError("the preamp step moved no current")
         samples = [start - 2e-9 + k * step for k in range(int(62e-9 / step))]
@@ -191,6 +196,51 @@ def fit_preamp_dynamics(rows):
 # ---------------------------------------------------------------------------
 # Parameters
 # ---------------------------------------------------------------------------
+
+def grid_parameters(folder):
+    """Well transconductance and mirror gm at each supply and temperature.
+
+    Each grid file holds the input at its trip and 10 mV either side, with
+    the gates steered by -40, 0 and 40 uA. The mirror devices carry the
+    tail current at balance, a quarter of the span between the steering
+    limits.
+    """
+    folder = pathlib.Path(folder)
+    params = {}
+    for supply, supply_name, _ in GRID_VDD:
+        for celsius, celsius_name, _ in GRID_TEMP:
+            name = f"{supply_name}_{celsius_name}"
+            path = folder / f"model_grid_{supply}_{celsius}.txt"
+            rows = columns(path, 2)
+            if len(rows) != 9:
+                raise BenchError(f"{path} holds {len(rows)} rows, not 9")
+            if any(rows[k][0] != rows[k % 3][0] for k in range(3, 9)) or rows[0][0] >= rows[2][0]:
+                raise BenchError(f"{path} is not three input sweeps")
+            centre = rows[3:6]
+            well_gain = slope([row[2] for row in centre], [row[1] for row in centre])
+            if well_gain <= 0.0:
+                raise BenchError(f"the preamp gain at {name} is not positive")
+            tail = abs(rows[7][1] - rows[1][1]) / 4
+            if tail <= 0.0:
+                raise BenchError(f"the steering at {name} moved no current")
+            params[f"well_gain_{name}_s"] = well_gain
+            for kind in ("nmos", "pmos"):
+                diode = columns(folder / f"model_{kind}_{celsius}.txt", 1)
+                params[f"{kind}_gm_{name}_s"] = diode_gm(diode, tail)
+    return params
+
+
+def diode_gm(rows, current):
+    """gm of a diode sweep (current, voltage) at the point nearest current."""
+    currents = [row[0] for row in rows]
+    volts = [row[1] for row in rows]
+    if not currents[1] <= current <= currents[-2]:
+        raise BenchError(f"{current * 1e6:.3g} uA is outside the diode sweep")
+    k = min(range(1, len(rows) - 1), key=lambda index: abs(currents[index] - current))
+    if volts[k + 1] == volts[k - 1]:
+        raise BenchError("the diode sweep does not move")
+    return abs((currents[k + 1] - currents[k - 1]) / (volts[k + 1] - volts[k - 1]))
+
 
 def parameters(folder, corner_vdd, corner_temp):
     folder = pathlib.Path(folder)
@@ -294,7 +344,7 @@ def parameters(folder, corner_vdd, corner_temp):
     swing = [row[3] for row in drive]
     half = corner_vdd / 2
     capacitances, buffer = [], []
-    for start, first in ((100.1e-9, 0.75), (200.1e-9, 0.25)):
+    for start, first in zip(DRIVE_EDGES, (0.75, 0.25)):
         begin = crossing(times, out2, first * corner_vdd, start)
         middle = crossing(times, out2, half, start)
         charge = 0.0
@@ -314,7 +364,7 @@ def parameters(folder, corner_vdd, corner_temp):
     times = [row[0] for row in supply]
     swing = [row[1] for row in supply]
     final = interpolate(times, swing, times[-1])
-    after = [(t, u) for t, u in zip(times, swing) if t >= 100e-9]
+    after = [(t, u) for t, u in zip(times, swing) if t >= SUPPLY_EDGE]
     peak_time, peak = max(after, key=lambda item: abs(item[1] - final))
     zero_index = min(range(len(outa)), key=lambda k: abs(outa[k][0]))
     outa_slope = slope([row[0] for row in outa[zero_index - 2:zero_index + 3]],
@@ -331,15 +381,9 @@ def parameters(folder, corner_vdd, corner_temp):
     params["ripple_decay_s"] = decay
     report["preamp_gain_to_outa"] = gain_to_outa
 
-    # mirror devices at the tail current
-    tail = (params["preamp_source_limit_a"] + params["preamp_sink_limit_a"]) / 4
-    for kind, name in (("nmos", "nmos_mirror_gm_s"), ("pmos", "pmos_mirror_gm_s")):
-        rows = columns(folder / f"model_{kind}.txt", 1)
-        currents = [row[0] for row in rows]
-        volts = [row[1] for row in rows]
-        k = min(range(1, len(rows) - 1), key=lambda index: abs(currents[index] - tail))
-        params[name] = abs((currents[k + 1] - currents[k - 1]) / (volts[k + 1] - volts[k - 1]))
-    report["tail_ua"] = tail * 1e6
+    report["tail_ua"] = (params["preamp_source_limit_a"] + params["preamp_sink_limit_a"]) / 4 * 1e6
+
+    params.update(grid_parameters(folder))
 
     params["time_step_s"] = 0.05e-9
     return params, report, corner_trip

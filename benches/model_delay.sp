@@ -1,12 +1,13 @@
 * --------------------------------------------------------------------------
 * model_delay.sp    delay of the core against overdrive, both edges
 * --------------------------------------------------------------------------
-* model.sh places this after the corner header and the cells. Every 200 ns
-* the input steps, through 10 kOhm with 1 ns edges, from 100 mV below the
-* trip to the overdrive above it (rising), on to 100 mV above, down to the
-* overdrive below (falling) and back to 100 mV below, for overdrives of
-* 2, 5, 10, 20 and 50 mV. The rising edges are at 0.2, 1.0, 1.8, 2.6 and
-* 3.4 us, the falling edges 0.4 us after each.
+* model.sh places this after the corner header and the cells. The input
+* steps through 10 kOhm with 1 ns edges, from 100 mV below the trip to the
+* overdrive above it (rising), on to 100 mV above, down to the overdrive
+* below (falling) and back to 100 mV below, for overdrives of 2, 5, 10, 20
+* and 50 mV. Each overdrive is held for 150 ns and each 100 mV level for
+* 100 ns. The rising edges are at 0.05, 0.55, 1.05, 1.55 and 2.05 us, the
+* falling edges 0.25 us after each.
 
 .param vcm  = 0.55
 .param trip = 0
@@ -24,16 +25,16 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 
 * inputs
 vinp  inps  0     dc {vcm} pwl(0 {t-far}
-+ 0.2u   {t-far}  0.201u {t+2m}   0.4u   {t+2m}   0.401u {t+far}
-+ 0.6u   {t+far}  0.601u {t-2m}   0.8u   {t-2m}   0.801u {t-far}
-+ 1.0u   {t-far}  1.001u {t+5m}   1.2u   {t+5m}   1.201u {t+far}
-+ 1.4u   {t+far}  1.401u {t-5m}   1.6u   {t-5m}   1.601u {t-far}
-+ 1.8u   {t-far}  1.801u {t+10m}  2.0u   {t+10m}  2.001u {t+far}
-+ 2.2u   {t+far}  2.201u {t-10m}  2.4u   {t-10m}  2.401u {t-far}
-+ 2.6u   {t-far}  2.601u {t+20m}  2.8u   {t+20m}  2.801u {t+far}
-+ 3.0u   {t+far}  3.001u {t-20m}  3.2u   {t-20m}  3.201u {t-far}
-+ 3.4u   {t-far}  3.401u {t+50m}  3.6u   {t+50m}  3.601u {t+far}
-+ 3.8u   {t+far}  3.801u {t-50m}  4.0u   {t-50m}  4.001u {t-far})
++ 0.05u {t-far}  0.051u {t+2m}  0.2u {t+2m}  0.201u {t+far}
++ 0.3u {t+far}  0.301u {t-2m}  0.45u {t-2m}  0.451u {t-far}
++ 0.55u {t-far}  0.551u {t+5m}  0.7u {t+5m}  0.701u {t+far}
++ 0.8u {t+far}  0.801u {t-5m}  0.95u {t-5m}  0.951u {t-far}
++ 1.05u {t-far}  1.051u {t+10m}  1.2u {t+10m}  1.201u {t+far}
++ 1.3u {t+far}  1.301u {t-10m}  1.45u {t-10m}  1.451u {t-far}
++ 1.55u {t-far}  1.551u {t+20m}  1.7u {t+20m}  1.701u {t+far}
++ 1.8u {t+far}  1.801u {t-20m}  1.95u {t-20m}  1.951u {t-far}
++ 2.05u {t-far}  2.051u {t+50m}  2.2u {t+50m}  2.201u {t+far}
++ 2.3u {t+far}  2.301u {t-50m}  2.45u {t-50m}  2.451u {t-far})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   10k
@@ -87,22 +88,23 @@ set half = "$&half"
 * Steps
 * --------------------------------------------------------------------------
 * Each delay runs from the source crossing the trip to OUT crossing
-* mid-rail. An edge whose output does not cross within its 200 ns window is
-* reported and prints no delay.
+* mid-rail. An edge whose output does not cross within its 150 ns window is
+* reported and prints no delay. The step stays at 0.25 ns, because a 1 ns
+* step shortened the 2 mV delay by 5 percent at typ.
 alterparam trip = $trip_v
 reset
 save OUT inps
-tran 0.25n 4.2u
+tran 0.25n 2.45u
 
 set overdrives = ( 2 5 10 20 50 )
 let index = 0
 foreach overdrive $overdrives
-  let rise_at = 0.2u + index * 0.8u
-  let fall_at = rise_at + 0.4u
+  let rise_at = 0.05u + index * 0.5u
+  let fall_at = rise_at + 0.25u
   let rise_from = rise_at - 5n
   let fall_from = fall_at - 5n
-  let rise_to   = rise_at + 200n
-  let fall_to   = fall_at + 200n
+  let rise_to   = rise_at + 150n
+  let fall_to   = fall_at + 150n
   meas tran out_before_rise max v(OUT) from=$&rise_from to=$&rise_at
   meas tran out_after_rise  max v(OUT) from=$&rise_at to=$&rise_to
   meas tran out_before_fall min v(OUT) from=$&fall_from to=$&fall_at

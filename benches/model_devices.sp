@@ -2,7 +2,7 @@
 * model_devices.sp    mirror devices as diodes, for their gm
 * --------------------------------------------------------------------------
 * The x2 mirror devices (M5, M6 and M7, M8 of the preamp), each alone as
-* a diode on a swept current.
+* a diode on a swept current, at each temperature of the grid.
 
 vdd   VDD   0     {vdd}
 inmos VDD   dn    dc 12u
@@ -12,12 +12,20 @@ xmp   dp    dp    VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2
 
 .control
 set num_threads = 1
-save v(dn) v(dp)
-dc inmos 2u 40u 0.5u
-wrdata model_nmos.txt v(dn)
-destroy all
-save v(dn) v(dp)
-dc ipmos 2u 40u 0.5u
-wrdata model_pmos.txt v(dp)
+set temps = ( -40 27 105 )
+set names = ( tm40 t27 t105 )
+
+foreach index 1 2 3
+  reset
+  option temp = $temps[$index]
+  destroy all
+  save v(dn)
+  dc inmos 2u 40u 0.5u
+  wrdata model_nmos_{$names[$index]}.txt v(dn)
+  destroy all
+  save v(dp)
+  dc ipmos 2u 40u 0.5u
+  wrdata model_pmos_{$names[$index]}.txt v(dp)
+end
 .endc
 .end

@@ -16,16 +16,16 @@
 .csparam vcm  = {vcm}
 .csparam trip = {trip}
 
-* supply and reference, with a supply edge of edge volts at 100 ns
-vdd   VDD   0     dc {vdd} pwl(0 {vdd} 100n {vdd} 100.5n {vdd + edge})
+* supply and reference, with a supply edge of edge volts at 20 ns
+vdd   VDD   0     dc {vdd} pwl(0 {vdd} 20n {vdd} 20.5n {vdd + edge})
 vss   VSS   0     0
 ibias IBIAS VSS   2u
 cib   IBIAS VSS   1p
 
 * inputs and reference through 10 kOhm, with steps of kick volts into the
-* trip at 100 ns and out of it at 300 ns
-vinp  inps  0     dc {vcm + trip} ac 0 pwl(0 {vcm + trip - kick} 100n {vcm + trip - kick}
-+                 101n {vcm + trip} 300n {vcm + trip} 301n {vcm + trip - kick})
+* trip at 20 ns and out of it at 120 ns
+vinp  inps  0     dc {vcm + trip} ac 0 pwl(0 {vcm + trip - kick} 20n {vcm + trip - kick}
++                 21n {vcm + trip} 120n {vcm + trip} 121n {vcm + trip - kick})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   10k

@@ -50,7 +50,34 @@ alter vinp ac = 0
 alterparam kick = 0.1
 reset
 save i(vdel) v(INP) v(INN)
-tran 0.1n 400n
+tran 0.1n 220n
 wrdata model_step_current.txt i(vdel) v(INP)-v(INN)
+destroy all
+
+* --------------------------------------------------------------------------
+* Supply and temperature grid
+* --------------------------------------------------------------------------
+* The transconductance and the steering limits at each point of the trips
+* deck's grid, for the share of the offset that the loads and mirrors make.
+* One nested sweep holds both: the input at the corner's trip and 10 mV
+* either side, inside, and no steering or 40 uA either way, outside. The
+* stops lie half a step beyond the last point, so that rounding drops no
+* point.
+alterparam kick = 0
+set supplies = ( 1.0 1.0 1.0 1.2 1.2 1.2 1.32 1.32 1.32 )
+set temps    = ( -40 27 105 -40 27 105 -40 27 105 )
+set names    = ( v1v0_tm40 v1v0_t27 v1v0_t105 v1v2_tm40 v1v2_t27 v1v2_t105 v1v32_tm40 v1v32_t27 v1v32_t105 )
+
+foreach index 1 2 3 4 5 6 7 8 9
+  alterparam vdd = $supplies[$index]
+  reset
+  option temp = $temps[$index]
+  destroy all
+  let low  = vcm + trip - 10m
+  let high = vcm + trip + 15m
+  save i(vdel) v(INP) v(INN)
+  dc vinp $&low $&high 10m isteer -40u 60u 40u
+  wrdata model_grid_{$names[$index]}.txt i(vdel) v(INP)-v(INN)
+end
 .endc
 .end

@@ -8,7 +8,7 @@ set num_threads = 1
 alterparam edge = 0.05
 reset
 save v(outa) v(g78)
-tran 0.1n 300n
+tran 0.1n 220n
 wrdata model_supply.txt v(outa)-v(g78)
 .endc
 .end

@@ -2,9 +2,10 @@
 // model_tb.sv    delay and trim yield runs of the comparator model
 // ---------------------------------------------------------------------------
 // +mode=delay runs the steps of model_delay.sp around +trip (V, source above
-// the common mode). +mode=yield draws +parts offsets with +seed, trims each
-// with the controller at 27 C and 1.2 V, and carries it over the supply and
-// temperature grid. +vdd and +temp set the corner for the delay run.
+// the common mode). +mode=yield draws +parts offsets with +seed, as a pair
+// share and a load share, trims each with the controller at 27 C and 1.2 V,
+// and carries it over the supply and temperature grid. +vdd and +temp set
+// the corner for the delay run.
 
 `timescale 1ns / 1ps
 
@@ -12,7 +13,9 @@ module model_tb;
 
   localparam real Common    = 0.55;
   localparam real Far       = 0.1;
-  localparam real Window    = 200.0;   // ns per step
+  localparam real Start     = 50.0;    // ns before the first edge
+  localparam real Window    = 150.0;   // ns at each overdrive
+  localparam real Hold      = 100.0;   // ns at 100 mV from the trip
   localparam real Edge      = 1.0;     // ns
   localparam real Limit     = 6.0e-3;  // V, trimmed offset
   localparam real HalfClock = 250.0;   // ns, 2 MHz
@@ -87,14 +90,14 @@ module model_tb;
     use_controller = 1'b0;
     test = 1'b0;
     inp  = Common + trip - Far;
-    #(Window);
+    #(Start);
     foreach (overdrives[k]) begin
       step_edge(Common + trip + overdrives[k] * 1.0e-3, 1'b1, overdrives[k]);
       ramp(Common + trip + Far);
-      #(Window - Edge);
+      #(Hold - Edge);
       step_edge(Common + trip - overdrives[k] * 1.0e-3, 1'b0, overdrives[k]);
       ramp(Common + trip - Far);
-      #(Window - Edge);
+      #(Hold - Edge);
     end
   endtask
 
@@ -105,7 +108,8 @@ module model_tb;
   task automatic run_yield(input int parts, input int seed);
     real supplies [3];
     real celsius [3];
-    real sigma, offset, trimmed, worst, part_worst;
+    real pair_sigma, load_sigma, pair, load, offset, trimmed, worst, part_worst;
+    real sum, square, spread;
     int  passed;
     supplies[0] = 1.0;
     supplies[1] = 1.2;
@@ -115,14 +119,31 @@ module model_tb;
     celsius[2]  = 105.0;
 
     use_controller = 1'b1;
-    sigma  = model.offset_sigma_v();
+    pair_sigma = model.pair_sigma_v();
+    load_sigma = model.load_sigma_v();
     passed = 0;
     worst  = 0.0;
-    $display("offset_sigma_mv = %.4f", sigma * 1.0e3);
+    sum    = 0.0;
+    square = 0.0;
+    $display("pair_sigma_mv = %.4f", pair_sigma * 1.0e3);
+    $display("load_sigma_mv = %.4f", load_sigma * 1.0e3);
+    $display("offset_sigma_mv = %.4f", model.offset_sigma_v() * 1.0e3);
+    foreach (supplies[i]) begin
+      foreach (celsius[j]) begin
+        $display("grid %.2f V %.0f C weight_scale %.4f load_scale %.4f", supplies[i], celsius[j],
+                 model.grid_lookup(model.WeightScale, supplies[i], celsius[j]),
+                 model.grid_lookup(model.LoadScale, supplies[i], celsius[j]));
+      end
+    end
 
     for (int part = 0; part < parts; part++) begin
-      offset = $dist_normal(seed, 0, $rtoi(sigma * 1.0e7)) * 1.0e-7;
-      model.offset_v = offset;
+      pair = $dist_normal(seed, 0, $rtoi(pair_sigma * 1.0e7)) * 1.0e-7;
+      load = $dist_normal(seed, 0, $rtoi(load_sigma * 1.0e7)) * 1.0e-7;
+      offset = pair + load;
+      sum    += offset;
+      square += offset * offset;
+      model.offset_pair_v = pair;
+      model.offset_load_v = load;
 
       // search at 27 C and 1.2 V
       test  = 1'b0;
@@ -151,10 +172,13 @@ module model_tb;
       end
       if (part_worst <= Limit) passed++;
       if (part_worst > worst) worst = part_worst;
-      $display("part %0d offset_mv %.4f code %0d trimmed_mv %.4f", part, offset * 1.0e3,
-               code, part_worst * 1.0e3);
+      $display("part %0d pair_mv %.4f load_mv %.4f code %0d trimmed_mv %.4f", part, pair * 1.0e3,
+               load * 1.0e3, code, part_worst * 1.0e3);
     end
 
+    // spread of the drawn offsets about their mean
+    spread = (parts > 1) ? (square - sum * sum / parts) / (parts - 1) : 0.0;
+    $display("untrimmed_sigma_mv = %.4f", $sqrt((spread > 0.0) ? spread : 0.0) * 1.0e3);
     $display("trim_worst_mv = %.4f", worst * 1.0e3);
     $display("trim_yield_pct = %.2f", 100.0 * passed / parts);
   endtask

@@ -8,10 +8,12 @@
 //
 // inp and inn are taken as sources that drive the wells through
 // source_resistance_ohm (10 kOhm, as in the benches). A file that sets it to
-// 0 drives the wells directly. The offset of the part (offset_v) may be
-// written by a testbench at any time, for example model.offset_v = 1.5e-3,
-// and trip_v() may be called to read the trimmed trip at another supply and
-// temperature.
+// 0 drives the wells directly. The offset of the part may be written by a
+// testbench at any time, as the pair's share (offset_pair_v) and the share
+// of the loads and mirrors (offset_load_v), or as a total (offset_v), which
+// is split between them in proportion to their variances. Each is taken at
+// 27 C and 1.2 V. trip_v() may be called to read the trimmed trip at another
+// supply and temperature.
 
 `timescale 1ns / 1ps
 
@@ -79,15 +81,19 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real ripple_step_v_per_v    = 41.0e-3;
   real ripple_decay_s         = 2.75e-9;
 
-  // mismatch referral
+  // mismatch referral, and the well transconductance and mirror gm over
+  // supply and temperature
   real pair_gm_over_gmb       = 5.34;
-  real nmos_mirror_gm_s       = 214.0e-6;
-  real pmos_mirror_gm_s       = 124.0e-6;
+  real well_gain_s [3][3];
+  real nmos_gm_s [3][3];
+  real pmos_gm_s [3][3];
 
   // integration
   real time_step_s            = 0.05e-9;
 
-  // part offset, drawn by a testbench
+  // part offset at 27 C and 1.2 V, written by a testbench
+  real offset_pair_v          = 0.0;
+  real offset_load_v          = 0.0;
   real offset_v               = 0.0;
 
   // -------------------------------------------------------------------------
@@ -101,54 +107,82 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   localparam real NmosMirrorUm2   = 8.0;    // M5, M6
   localparam real PmosMirrorUm2   = 8.0;    // M7, M8
 
-  // Input-referred sigma of the untrimmed offset. The pair's threshold
-  // difference reaches the input through gm/gmb. The loads and mirrors
+  // Input-referred sigmas of the untrimmed offset. The pair's threshold
+  // difference reaches the input through gm/gmb, as the trim correction
+  // does, so its share drifts with the trim weight. The loads and mirrors
   // change the current into outa by gm times their threshold difference,
-  // which reaches the input divided by the preamp transconductance.
-  function real offset_sigma_v();
-    real pair, load, mirror_n, mirror_p, current;
-    pair     = PmosMismatchVum / $sqrt(PairAreaUm2);
+  // which reaches the input divided by the well transconductance, so their
+  // share drifts with gm/gmb of those devices at each grid point.
+  function real pair_sigma_v();
+    return pair_gm_over_gmb * PmosMismatchVum / $sqrt(PairAreaUm2) * $sqrt(2.0);
+  endfunction
+
+  function real load_sigma_at(input int i, input int j);
+    real load, mirror_n, mirror_p, current;
     load     = NmosMismatchVum / $sqrt(LoadAreaUm2);
     mirror_n = NmosMismatchVum / $sqrt(NmosMirrorUm2);
     mirror_p = PmosMismatchVum / $sqrt(PmosMirrorUm2);
-    current  = nmos_mirror_gm_s ** 2 * 2.0 * (load ** 2 + mirror_n ** 2)
-             + pmos_mirror_gm_s ** 2 * 2.0 * mirror_p ** 2;
-    return $sqrt((pair_gm_over_gmb * pair) ** 2 * 2.0 + current / preamp_gain_s ** 2);
+    current  = nmos_gm_s[i][j] ** 2 * 2.0 * (load ** 2 + mirror_n ** 2)
+             + pmos_gm_s[i][j] ** 2 * 2.0 * mirror_p ** 2;
+    return $sqrt(current) / well_gain_s[i][j];
+  endfunction
+
+  // at 27 C and 1.2 V
+  function real load_sigma_v();
+    return load_sigma_at(1, 1);
+  endfunction
+
+  function real offset_sigma_v();
+    return $sqrt(pair_sigma_v() ** 2 + load_sigma_v() ** 2);
   endfunction
 
   // -------------------------------------------------------------------------
   // Trip point
   // -------------------------------------------------------------------------
 
-  // bilinear in supply and temperature, of the shift (0) or the scale (1)
-  function real grid_lookup(input bit scale, input real supply, input real celsius);
+  // Grids: the trip shift at code 32 (0), the weight scale (1) and the
+  // scale of the loads' share (2).
+  localparam int TripShift   = 0;
+  localparam int WeightScale = 1;
+  localparam int LoadScale   = 2;
+
+  function real grid_value(input int which, input int i, input int j);
+    case (which)
+      TripShift:   return trip_shift_v[i][j];
+      WeightScale: return weight_scale[i][j];
+      default:     return load_sigma_at(i, j) / load_sigma_at(1, 1);
+    endcase
+  endfunction
+
+  // bilinear in supply and temperature
+  function real grid_lookup(input int which, input real supply, input real celsius);
     int  i, j;
     real a, b;
-    real corner [2][2];
     i = (supply < grid_vdd[1]) ? 0 : 1;
     j = (celsius < grid_temp[1]) ? 0 : 1;
     a = (supply - grid_vdd[i]) / (grid_vdd[i + 1] - grid_vdd[i]);
     b = (celsius - grid_temp[j]) / (grid_temp[j + 1] - grid_temp[j]);
-    for (int x = 0; x < 2; x++) begin
-      for (int y = 0; y < 2; y++) begin
-        corner[x][y] = scale ? weight_scale[i + x][j + y] : trip_shift_v[i + x][j + y];
-      end
-    end
-    return corner[0][0] * (1.0 - a) * (1.0 - b) + corner[1][0] * a * (1.0 - b)
-         + corner[0][1] * (1.0 - a) * b + corner[1][1] * a * b;
+    return grid_value(which, i, j) * (1.0 - a) * (1.0 - b)
+         + grid_value(which, i + 1, j) * a * (1.0 - b)
+         + grid_value(which, i, j + 1) * (1.0 - a) * b
+         + grid_value(which, i + 1, j + 1) * a * b;
   endfunction
 
   // input-referred trip (INP - INN) at a code, test level, supply and temperature
   function real trip_v(input logic [5:0] code, input logic unit,
                        input real supply, input real celsius);
-    real correction;
+    real correction, pair, load, pair_part;
     correction = unit ? weight_test_v : 0.0;
     for (int k = 0; k < 6; k++) begin
       if (code[k]) correction += weight_v[k];
     end
     correction -= weight_v[5];
-    return offset_v + trip_mid_v + grid_lookup(1'b0, supply, celsius)
-         + grid_lookup(1'b1, supply, celsius) * correction;
+    pair_part = pair_sigma_v() ** 2 / offset_sigma_v() ** 2;
+    pair = offset_pair_v + pair_part * offset_v;
+    load = offset_load_v + (1.0 - pair_part) * offset_v;
+    return trip_mid_v + grid_lookup(TripShift, supply, celsius)
+         + grid_lookup(WeightScale, supply, celsius) * (correction + pair)
+         + grid_lookup(LoadScale, supply, celsius) * load;
   endfunction
 
   // -------------------------------------------------------------------------
@@ -204,8 +238,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     end
   endtask
 
-  // Typical weights, and a trip that does not move with supply or
-  // temperature.
+  // Typical weights, and a trip and offset shares that do not move with
+  // supply or temperature.
   task typical_grids();
     weight_v[0] = -2.21e-3;
     weight_v[1] = -4.42e-3;
@@ -223,6 +257,9 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       for (int j = 0; j < 3; j++) begin
         trip_shift_v[i][j] = 0.0;
         weight_scale[i][j] = 1.0;
+        well_gain_s[i][j]  = 56.6e-6;
+        nmos_gm_s[i][j]    = 214.0e-6;
+        pmos_gm_s[i][j]    = 124.0e-6;
       end
     end
   endtask
@@ -231,29 +268,60 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // Parameter file
   // -------------------------------------------------------------------------
 
-  // Grid entries are matched by whole names, because Icarus fails on
-  // names built by concatenation.
-  function automatic bit grid_entry(input string name, input real value);
-    if (name == "trip_shift_1v0_m40c_v") begin trip_shift_v[0][0] = value; return 1'b1; end
-    if (name == "trip_shift_1v0_27c_v") begin trip_shift_v[0][1] = value; return 1'b1; end
-    if (name == "trip_shift_1v0_105c_v") begin trip_shift_v[0][2] = value; return 1'b1; end
-    if (name == "trip_shift_1v2_m40c_v") begin trip_shift_v[1][0] = value; return 1'b1; end
-    if (name == "trip_shift_1v2_27c_v") begin trip_shift_v[1][1] = value; return 1'b1; end
-    if (name == "trip_shift_1v2_105c_v") begin trip_shift_v[1][2] = value; return 1'b1; end
-    if (name == "trip_shift_1v32_m40c_v") begin trip_shift_v[2][0] = value; return 1'b1; end
-    if (name == "trip_shift_1v32_27c_v") begin trip_shift_v[2][1] = value; return 1'b1; end
-    if (name == "trip_shift_1v32_105c_v") begin trip_shift_v[2][2] = value; return 1'b1; end
-    if (name == "weight_scale_1v0_m40c") begin weight_scale[0][0] = value; return 1'b1; end
-    if (name == "weight_scale_1v0_27c") begin weight_scale[0][1] = value; return 1'b1; end
-    if (name == "weight_scale_1v0_105c") begin weight_scale[0][2] = value; return 1'b1; end
-    if (name == "weight_scale_1v2_m40c") begin weight_scale[1][0] = value; return 1'b1; end
-    if (name == "weight_scale_1v2_27c") begin weight_scale[1][1] = value; return 1'b1; end
-    if (name == "weight_scale_1v2_105c") begin weight_scale[1][2] = value; return 1'b1; end
-    if (name == "weight_scale_1v32_m40c") begin weight_scale[2][0] = value; return 1'b1; end
-    if (name == "weight_scale_1v32_27c") begin weight_scale[2][1] = value; return 1'b1; end
-    if (name == "weight_scale_1v32_105c") begin weight_scale[2][2] = value; return 1'b1; end
-    return 1'b0;
+  // Grid entries such as weight_scale_1v0_m40c or nmos_gm_1v32_105c_s are
+  // matched piece by piece, because Icarus fails on names built by
+  // concatenation and on arrays of strings.
+  function automatic int supply_index(input string text);
+    if (text == "1v0") return 0;
+    if (text == "1v2") return 1;
+    if (text == "1v32") return 2;
+    return -1;
   endfunction
+
+  function automatic int temp_index(input string text);
+    if (text == "m40c") return 0;
+    if (text == "27c") return 1;
+    if (text == "105c") return 2;
+    return -1;
+  endfunction
+
+  task automatic grid_point(input string name, input string prefix, input string suffix,
+                            output bit found, output int i, output int j);
+    string point;
+    int    length, split;
+    found  = 1'b0;
+    i      = -1;
+    j      = -1;
+    length = name.len() - prefix.len() - suffix.len();
+    if (length < 3 || name.substr(0, prefix.len() - 1) != prefix) return;
+    if (suffix.len() > 0 && name.substr(name.len() - suffix.len(), name.len() - 1) != suffix) return;
+    point = name.substr(prefix.len(), prefix.len() + length - 1);
+    split = -1;
+    for (int k = 0; k < point.len(); k++) begin
+      if (split < 0 && point[k] == "_") split = k;
+    end
+    if (split < 1 || split > point.len() - 2) return;
+    i = supply_index(point.substr(0, split - 1));
+    j = temp_index(point.substr(split + 1, point.len() - 1));
+    found = i >= 0 && j >= 0;
+  endtask
+
+  task automatic grid_entry(input string name, input real value, output bit hit);
+    bit found;
+    int i, j;
+    hit = 1'b1;
+    grid_point(name, "trip_shift_", "_v", found, i, j);
+    if (found) begin trip_shift_v[i][j] = value; return; end
+    grid_point(name, "weight_scale_", "", found, i, j);
+    if (found) begin weight_scale[i][j] = value; return; end
+    grid_point(name, "well_gain_", "_s", found, i, j);
+    if (found) begin well_gain_s[i][j] = value; return; end
+    grid_point(name, "nmos_gm_", "_s", found, i, j);
+    if (found) begin nmos_gm_s[i][j] = value; return; end
+    grid_point(name, "pmos_gm_", "_s", found, i, j);
+    if (found) begin pmos_gm_s[i][j] = value; return; end
+    hit = 1'b0;
+  endtask
 
   // Indices of a table entry such as stage2_current_a_3_12. Icarus reads
   // underscores as digit separators in %d, so the digits are taken by hand.
@@ -337,8 +405,6 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       else if (name == "ripple_step_v_per_v") ripple_step_v_per_v = value;
       else if (name == "ripple_decay_s") ripple_decay_s = value;
       else if (name == "pair_gm_over_gmb") pair_gm_over_gmb = value;
-      else if (name == "nmos_mirror_gm_s") nmos_mirror_gm_s = value;
-      else if (name == "pmos_mirror_gm_s") pmos_mirror_gm_s = value;
       else if (name == "time_step_s") time_step_s = value;
       else begin
         table_index(name, "outa_current_a_", 1, hit, j, i);
@@ -347,16 +413,19 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
         end else begin
           table_index(name, "stage2_current_a_", 2, hit, j, i);
           if (hit) stage2_current_a[j][i] = value;
-          else if (!grid_entry(name, value)) begin
-            $fatal(1, "riobulkcomp_model: %s line %0d has the unknown name %s", path, line, name);
+          else begin
+            grid_entry(name, value, hit);
+            if (!hit) begin
+              $fatal(1, "riobulkcomp_model: %s line %0d has the unknown name %s", path, line, name);
+            end
           end
         end
       end
     end
     $fclose(file);
 
-    // every scalar, both tables and both grids
-    count = 35 + outa_table_points + stage2_table_points * stage2_out_points + 18;
+    // every scalar, both tables and the five grids
+    count = 33 + outa_table_points + stage2_table_points * stage2_out_points + 45;
     if (found != count) begin
       $fatal(1, "riobulkcomp_model: %s holds %0d values, %0d expected", path, found, count);
     end
@@ -394,17 +463,20 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real        trip_now;
   logic [5:0] trip_code;
   logic       trip_unit;
-  real        trip_vdd, trip_temp, trip_offset;
+  real        trip_vdd, trip_temp, trip_offset, trip_pair, trip_load;
   bit         trip_known = 1'b0;
 
   function real input_error();
     if (!trip_known || trim !== trip_code || test !== trip_unit || vdd != trip_vdd
-        || temp != trip_temp || offset_v != trip_offset) begin
+        || temp != trip_temp || offset_v != trip_offset || offset_pair_v != trip_pair
+        || offset_load_v != trip_load) begin
       trip_code   = trim;
       trip_unit   = test;
       trip_vdd    = vdd;
       trip_temp   = temp;
       trip_offset = offset_v;
+      trip_pair   = offset_pair_v;
+      trip_load   = offset_load_v;
       trip_now    = trip_v(trim, test, vdd, temp);
       trip_known  = 1'b1;
     end
@@ -532,7 +604,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     settle();
     forever begin
       run_until_quiet();
-      @(inp or inn or ref_v or vdd or temp or test or trim or offset_v);
+      @(inp or inn or ref_v or vdd or temp or test or trim or offset_v or offset_pair_v
+        or offset_load_v);
     end
   end
 

@@ -3,6 +3,7 @@
 # test_model.py    comparator model and model bench on known inputs
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import math
 import os
 import pathlib
@@ -14,6 +15,10 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 MODEL = ROOT / "model" / "riobulkcomp_model.sv"
+
+# mismatch of the model's devices, from the kit's coefficients and areas
+PAIR_SIGMA = 2.2e-3 / math.sqrt(80.0) * math.sqrt(2.0)
+LOAD_MISMATCH = math.sqrt(2.0 * ((3.9e-3 / 2.0) ** 2 + (3.9e-3 / math.sqrt(8.0)) ** 2))
 
 
 def figure(text, name):
@@ -39,8 +44,10 @@ class ModelTest(unittest.TestCase):
         cls.folder = tempfile.TemporaryDirectory()
         folder = pathlib.Path(cls.folder.name)
         cls.step_program = folder / "step.vvp"
+        cls.split_program = folder / "split.vvp"
         cls.bench = folder / "bench.vvp"
         for output, sources in ((cls.step_program, [MODEL, CASES / "step_tb.sv"]),
+                                (cls.split_program, [MODEL, CASES / "split_tb.sv"]),
                                 (cls.bench, [MODEL, ROOT / "rtl" / "trim_controller.sv",
                                              ROOT / "benches" / "model_tb.sv"])):
             result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(s) for s in sources],
@@ -112,7 +119,9 @@ class ModelTest(unittest.TestCase):
 
     def test_bad_parameter_files_stop_the_model(self):
         for params, message in (("garbled_value.params", "does not parse"),
-                                ("missing_line.params", "61 values, 62 expected"),
+                                ("missing_line.params", "86 values, 87 expected"),
+                                ("missing_grid.params", "86 values, 87 expected"),
+                                ("garbled_grid.params", "unknown name nmos_gm_1v0_106c_s"),
                                 ("unknown_name.params", "unknown name outa_capacitance"),
                                 ("no_such.params", "cannot open")):
             result = self.run_vvp(self.step_program, f"+model_params={CASES / params}", "+step=0.01")
@@ -124,6 +133,78 @@ class ModelTest(unittest.TestCase):
         result = self.run_vvp(self.step_program, "+step=0.01")
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(figure(result.stdout, "out_after"), 1)
+
+    # load_drift.params: weights of 1 mV per LSB, no PMOS mirror gm, the
+    # NMOS gm 20 percent up and the weights 10 percent up at 105 C. Code 42
+    # cancels 10 mV at 27 C.
+    def split(self, *arguments):
+        result = self.run_vvp(self.split_program, f"+model_params={CASES / 'load_drift.params'}",
+                              *arguments)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        return result.stdout
+
+    def test_sigmas_follow_the_coefficients(self):
+        log = self.split()
+        self.assertAlmostEqual(figure(log, "pair_sigma_v"), 5.0 * PAIR_SIGMA, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "load_sigma_v"), 100e-6 * LOAD_MISMATCH / 50e-6, delta=1e-9)
+
+    def test_load_share_drifts_with_its_gm_over_gmb(self):
+        log = self.split("+load=0.01", "+code=42")
+        self.assertAlmostEqual(figure(log, "trip_1v2_27c_v"), 0.0, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_1v2_m40c_v"), 0.0, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_1v2_105c_v"), 1.0e-3, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_1v0_105c_v"), 1.0e-3, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_1v2_66c_v"), 0.5e-3, delta=1e-9)
+
+    def test_pair_share_drifts_with_the_weight(self):
+        log = self.split("+pair=0.01", "+code=42")
+        self.assertAlmostEqual(figure(log, "trip_1v2_105c_v"), 0.0, delta=1e-9)
+        log = self.split("+pair=0.01", "+code=32")
+        self.assertAlmostEqual(figure(log, "trip_1v2_105c_v"), 11.0e-3, delta=1e-9)
+
+    def test_total_offset_is_split_by_variance(self):
+        pair = (5.0 * PAIR_SIGMA) ** 2
+        load = (100e-6 * LOAD_MISMATCH / 50e-6) ** 2
+        share = pair / (pair + load)
+        log = self.split("+total=0.01", "+code=42")
+        expected = 1.1 * (-0.01 + share * 0.01) + 1.2 * (1.0 - share) * 0.01
+        self.assertAlmostEqual(figure(log, "trip_1v2_105c_v"), expected, delta=1e-9)
+        self.assertAlmostEqual(figure(log, "trip_1v2_27c_v"), 0.0, delta=1e-9)
+
+    # With the NMOS gm doubled at 105 C the load share doubles there, so a
+    # part trimmed at 27 C keeps its whole load share, within an LSB.
+    def yield_run(self, params):
+        result = self.run_vvp(self.bench, "+mode=yield", f"+model_params={CASES / params}",
+                              "+parts=20", "+seed=5")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        parts = []
+        for line in result.stdout.splitlines():
+            if line.startswith("part "):
+                fields = line.split()
+                parts.append((float(fields[3]), float(fields[5]), float(fields[9])))
+        self.assertEqual(len(parts), 20)
+        return result.stdout, parts
+
+    def test_yield_carries_the_load_drift(self):
+        log, parts = self.yield_run("load_doubling.params")
+        for pair, load, trimmed in parts:
+            self.assertAlmostEqual(trimmed, abs(load), delta=1.0)
+        failed = sum(1 for _, _, trimmed in parts if trimmed > 6.0)
+        self.assertGreater(failed, 0)
+        self.assertAlmostEqual(figure(log, "trim_yield_pct"), 100.0 * (20 - failed) / 20, delta=1e-6)
+
+    def test_yield_without_drift_and_the_drawn_sigma(self):
+        log, parts = self.yield_run("linear.params")
+        for _, _, trimmed in parts:
+            self.assertLessEqual(trimmed, 1.0)
+        self.assertEqual(figure(log, "trim_yield_pct"), 100.0)
+        totals = [pair + load for pair, load, _ in parts]
+        mean = sum(totals) / len(totals)
+        sigma = math.sqrt(sum((t - mean) ** 2 for t in totals) / (len(totals) - 1))
+        self.assertAlmostEqual(figure(log, "untrimmed_sigma_mv"), sigma, delta=1e-3)
+        mirror = 2.0 * (2.2e-3 / math.sqrt(8.0)) ** 2
+        load = 100e-6 * math.sqrt(LOAD_MISMATCH ** 2 + mirror) / 50e-6
+        self.assertAlmostEqual(figure(log, "load_sigma_mv"), 1e3 * load, delta=1e-3)
 
 # ---------------------------------------------------------------------------
 # Bench measurement code
@@ -166,6 +247,90 @@ class CompareTest(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
             self.assertIn("no trip_c0_v1v32_tm40", result.stderr)
             self.assertFalse((pathlib.Path(folder) / "model.params").exists())
+
+
+# ---------------------------------------------------------------------------
+# Grid parameters
+# ---------------------------------------------------------------------------
+
+
+def load_bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class GridTest(unittest.TestCase):
+
+    SUPPLIES = ("v1v0", "v1v2", "v1v32")
+    TEMPS = ("tm40", "t27", "t105")
+
+    # A well gain of (10 + 2 i + j) uS and a tail of (10 + j) uA at supply i
+    # and temperature j, and diodes of exactly 100 uS (NMOS) and 50 uS
+    # (PMOS) times (1 + j). Each grid file is three input sweeps at
+    # -40, 0 and 40 uA of steering, as ngspice writes a nested sweep.
+    def write(self, folder):
+        for i, supply in enumerate(self.SUPPLIES):
+            for j, celsius in enumerate(self.TEMPS):
+                gain = (10 + 2 * i + j) * 1e-6
+                tail = (10 + j) * 1e-6
+                rows = []
+                for steer in (-1, 0, 1):
+                    for k in (-1, 0, 1):
+                        current = 2 * tail * steer + (gain * k * 10e-3 if steer == 0 else 0.0)
+                        rows.append(f"{0.55 + k * 10e-3:.6e} {current:.6e} "
+                                    f"{0.55 + k * 10e-3:.6e} {k * 10e-3:.6e}")
+                (folder / f"model_grid_{supply}_{celsius}.txt").write_text("\n".join(rows) + "\n")
+        for j, celsius in enumerate(self.TEMPS):
+            for kind, gm in (("nmos", 100e-6), ("pmos", 50e-6)):
+                rows = [f"{(2 + k * 0.5) * 1e-6:.6e} {0.3 + (2 + k * 0.5) * 1e-6 / (gm * (1 + j)):.9e}"
+                        for k in range(77)]
+                (folder / f"model_{kind}_{celsius}.txt").write_text("\n".join(rows) + "\n")
+
+    def setUp(self):
+        self.bench = load_bench_module()
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = pathlib.Path(folder.name)
+        self.write(self.folder)
+
+    def test_known_grid(self):
+        params = self.bench.grid_parameters(self.folder)
+        self.assertEqual(len(params), 27)
+        for i, supply in enumerate(("1v0", "1v2", "1v32")):
+            for j, celsius in enumerate(("m40c", "27c", "105c")):
+                name = f"{supply}_{celsius}"
+                self.assertAlmostEqual(params[f"well_gain_{name}_s"], (10 + 2 * i + j) * 1e-6, delta=1e-12)
+                self.assertAlmostEqual(params[f"nmos_gm_{name}_s"], 100e-6 * (1 + j), delta=1e-10)
+                self.assertAlmostEqual(params[f"pmos_gm_{name}_s"], 50e-6 * (1 + j), delta=1e-10)
+
+    def test_missing_grid_file_fails(self):
+        (self.folder / "model_grid_v1v32_t105.txt").unlink()
+        with self.assertRaisesRegex(self.bench.BenchError, "missing data .*model_grid_v1v32_t105"):
+            self.bench.grid_parameters(self.folder)
+
+    def test_garbled_grid_file_fails(self):
+        path = self.folder / "model_grid_v1v0_tm40.txt"
+        lines = path.read_text().splitlines()
+        lines[5] = lines[5].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(self.bench.BenchError, "line 6 does not parse"):
+            self.bench.grid_parameters(self.folder)
+
+    def test_short_grid_file_fails(self):
+        path = self.folder / "model_grid_v1v2_t27.txt"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:6]) + "\n")
+        with self.assertRaisesRegex(self.bench.BenchError, "holds 6 rows, not 9"):
+            self.bench.grid_parameters(self.folder)
+
+    def test_tail_outside_the_diode_sweep_fails(self):
+        path = self.folder / "model_nmos_t105.txt"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:10]) + "\n")
+        with self.assertRaisesRegex(self.bench.BenchError, "outside the diode sweep"):
+            self.bench.grid_parameters(self.folder)
 
 
 # The script takes the working folder as the repository root, so it runs in
