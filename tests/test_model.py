@@ -391,6 +391,24 @@ class ScriptTest(unittest.TestCase):
     def test_ngspice_exit_status_fails(self):
         self.assertFails(self.run_script("trips_error", status=1), "ngspice failed on model_trips")
 
+    def test_core_without_a_probed_net_fails(self):
+        top = self.root / "spice" / "riobulkcomp.spice"
+        text = top.read_text()
+        core = text[text.index(".subckt riobulkcomp_core "):text.index(".ends", text.index(".subckt riobulkcomp_core "))]
+        top.write_text(text.replace(core, core.replace(" out2 ", " out3 ")))
+        self.assertFails(self.run_script("trips_short"), "the core has no net out2")
+
+    # A port list continued on a second line keeps its order in the probe.
+    def test_continued_core_header(self):
+        top = self.root / "spice" / "riobulkcomp.spice"
+        text = top.read_text()
+        header = next(line for line in text.splitlines() if line.startswith(".subckt riobulkcomp_core "))
+        top.write_text(text.replace(header, header.replace(" TRIM0 ", "\n+ TRIM0 ")))
+        self.assertFails(self.run_script("trips_short"), "not 26 trips")
+        probe = (self.folder / "run" / "model_probe.spice").read_text().splitlines()[0]
+        self.assertEqual(probe.split(), header.replace("riobulkcomp_core", "riobulkcomp_probe").split()
+                         + ["outa", "g78", "out2", "g1", "g2", "dac_test"])
+
     def test_missing_deck_fails(self):
         (self.root / "benches" / "model_drive.sp").unlink()
         self.assertFails(self.run_script("trips_error"), "missing benches/model_drive.sp")
