@@ -14,8 +14,8 @@ POINTS = 41   # outa - g78 from -0.5 V to 0.5 V
 LEVELS = 25   # out2 from 0 to vdd
 SOURCE_OHM = 10.0e3
 # edge times of the fixture and the drive deck
-KICK_EDGES = (20e-9, 120e-9)
-KICK_SETTLED = 95e-9
+KICK_EDGES = (100e-9, 300e-9)
+KICK_SETTLED = 195e-9
 SUPPLY_EDGE = 20e-9
 DRIVE_EDGES = (20.1e-9, 60.1e-9)
 # supply and temperature grid: name in the trips log, name in the model, value

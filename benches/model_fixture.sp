@@ -23,9 +23,9 @@ ibias IBIAS VSS   2u
 cib   IBIAS VSS   1p
 
 * inputs and reference through 10 kOhm, with steps of kick volts into the
-* trip at 20 ns and out of it at 120 ns
-vinp  inps  0     dc {vcm + trip} ac 0 pwl(0 {vcm + trip - kick} 20n {vcm + trip - kick}
-+                 21n {vcm + trip} 120n {vcm + trip} 121n {vcm + trip - kick})
+* trip at 100 ns and out of it at 300 ns
+vinp  inps  0     dc {vcm + trip} ac 0 pwl(0 {vcm + trip - kick} 100n {vcm + trip - kick}
++                 101n {vcm + trip} 300n {vcm + trip} 301n {vcm + trip - kick})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   10k

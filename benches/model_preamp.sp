@@ -46,11 +46,14 @@ echo "well_tau_ns = $&tau_ns"
 destroy all
 alter vinp ac = 0
 
-* current step response to 100 mV steps into the trip
+* current step response to 100 mV steps into the trip. The current takes
+* more than 100 ns to settle to its last percent after the step out of the
+* trip, and the fitted zero moved by 1 percent when the steps were brought
+* forward to 20 ns and 120 ns, so they stay at 100 ns and 300 ns.
 alterparam kick = 0.1
 reset
 save i(vdel) v(INP) v(INN)
-tran 0.1n 220n
+tran 0.1n 400n
 wrdata model_step_current.txt i(vdel) v(INP)-v(INN)
 destroy all
 
