@@ -16,8 +16,8 @@
 .csparam vcm  = {vcm}
 .csparam trip = {trip}
 
-* supply and reference, with a supply edge of edge volts at 100 ns
-vdd   VDD   0     dc {vdd} pwl(0 {vdd} 100n {vdd} 100.5n {vdd + edge})
+* supply and reference, with a supply edge of edge volts at 20 ns
+vdd   VDD   0     dc {vdd} pwl(0 {vdd} 20n {vdd} 20.5n {vdd + edge})
 vss   VSS   0     0
 ibias IBIAS VSS   2u
 cib   IBIAS VSS   1p
