@@ -343,8 +343,17 @@ def parameters(folder, corner_vdd, corner_temp):
     output = [row[2] for row in drive]
     swing = [row[3] for row in drive]
     half = corner_vdd / 2
+    thresholds = figures(folder / "model_buffer.log")
+    params["buffer_up_v"] = need(thresholds, "buffer_up_v", folder / "model_buffer.log")
+    params["buffer_down_v"] = need(thresholds, "buffer_down_v", folder / "model_buffer.log")
+    if not 0.0 < params["buffer_down_v"] <= params["buffer_up_v"] < corner_vdd:
+        raise BenchError("the buffer thresholds are out of order")
+
+    # The first edge takes out2 down through buffer_down_v, the second up
+    # through buffer_up_v, and the buffer delay runs from there.
     capacitances, buffer = [], []
-    for start, first in zip(DRIVE_EDGES, (0.75, 0.25)):
+    for start, first, flip in zip(DRIVE_EDGES, (0.75, 0.25),
+                                  (params["buffer_down_v"], params["buffer_up_v"])):
         begin = crossing(times, out2, first * corner_vdd, start)
         middle = crossing(times, out2, half, start)
         charge = 0.0
@@ -353,11 +362,21 @@ def parameters(folder, corner_vdd, corner_temp):
                 step = times[k] - max(times[k - 1], begin)
                 charge += stage2_current(swing[k], out2[k]) * step
         capacitances.append(charge / (half - first * corner_vdd))
-        buffer.append(crossing(times, output, half, start) - middle)
+        buffer.append(crossing(times, output, half, start) - crossing(times, out2, flip, start))
     if min(capacitances) <= 0.0:
         raise BenchError("out2 charge has the wrong sign")
     params["out2_capacitance_f"] = sum(capacitances) / 2
     params["buffer_delay_s"] = max(sum(buffer) / 2, 0.0)
+
+    # The ramp delay beyond the step delay, times the ramp's rate, gives the
+    # buffer's delay at any slower rate of out2.
+    rate = need(thresholds, "buffer_rate_v_per_ns", folder / "model_buffer.log") * 1e9
+    ramp = need(thresholds, "buffer_ramp_ns", folder / "model_buffer.log") * 1e-9
+    params["buffer_ramp_v"] = max(ramp - params["buffer_delay_s"], 0.0) * rate
+
+    # test mode
+    params["test_feedthrough"] = need(figures(folder / "model_switch.log"), "switch_feedthrough",
+                                      folder / "model_switch.log")
 
     # supply edge
     supply = columns(folder / "model_supply.txt", 1)
@@ -438,6 +457,10 @@ def main(arguments):
             print(f"model_pole_ns = {params['preamp_pole_s'] * 1e9:.6g}")
             print(f"model_lag_ns = {params['preamp_lag_s'] * 1e9:.6g}")
             print(f"model_buffer_ns = {params['buffer_delay_s'] * 1e9:.6g}")
+            print(f"model_buffer_up_v = {params['buffer_up_v']:.6g}")
+            print(f"model_buffer_down_v = {params['buffer_down_v']:.6g}")
+            print(f"model_buffer_ramp_mv = {params['buffer_ramp_v'] * 1e3:.6g}")
+            print(f"model_test_feedthrough = {params['test_feedthrough']:.6g}")
             print(f"model_ripple_mv_per_v = {params['ripple_step_v_per_v'] * 1e3:.6g}")
             for bit in range(6):
                 print(f"model_weight_bit{bit}_mv = {params[f'weight_bit{bit}_v'] * 1e3:.6g}")

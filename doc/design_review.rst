@@ -64,6 +64,49 @@ says otherwise.
                    worst-case ones at 1.32 V)                   ss_bcs_hot, 51.2 mV
    ====  ========  ===========================================  ==============================================  ===============================
 
+Review of the drawn core
+------------------------
+
+The landed design was read again with the preamp and the trim DAC
+extracted (U1 to U5), and the plan for the modes and the whole drawn
+macro was read before any of it was built (V1 to V5). The findings that
+bear on the design as it stands are below. V1 to V3 belong to the
+hysteresis and power-down modes, which are not built yet.
+
+.. table:: Findings on the drawn core and their coverage.
+
+   ====  ========  ===========================================  ==============================================  ===============================
+   Id    Severity  Failing case                                 Fix                                             Covered by
+   ====  ========  ===========================================  ==============================================  ===============================
+   U1    high      INP swept through the trip at typ, code 32:  Regenerative buffer: an NMOS input against 1    supply bench, rows
+                   the supply current peaked at 77.5 uA with    uA from pbias, a keeper of an eighth of that    supply_current (at its peak),
+                   OUT at 0.55 V, and the supply bench saw      and two inverters. The sweep finds no point     output_rails and
+                   only the two rail states                     between the rails, the peak is 57.1 uA, and     regeneration_width; the load's
+                                                                the width it adds is 0.1 mV at the input        current is printed
+   U2    high      TEST high, 10 kOhm sources 100 mV either     Series transmission gate (2u/4u at 0.3 um)      search bench, row
+                   side of REF: 34.5 mV between the wells; a    between each pin and its well, open in test     search_switch over 10 kOhm,
+                   source at 0 V: 42 mV; the model took the     mode, with the wells shorted to REF behind it.  100 kOhm, 1 MOhm and a 50 kOhm
+                   difference as zero                           Every source case finds the code found at REF.  divider at 0 V; fault
+                                                                The model's test mode carries the residual      series_switch_closed; model
+                                                                measured by a block run                         bench's switch deck
+   U3    medium    model_trim_yield had no bound, and the       The offset is split into the pair's share,      row model_yield (at least
+                   model held a part's offset constant over     which follows the trim weight, and the loads'   99 %); fault
+                   supply and temperature                       share, scaled by gm/gmb from block runs at      dac_top_bits_swapped_yield
+                                                                each supply and temperature                     (68.5 %)
+   U4    medium    Mirror rows without end dummies and M3/M4    Every mirror row is common centroid (DAABBBBAAD  LVS and preamp_gain in the
+                   as a plain AB pair, about 7 mV systematic    for M3/M4 and M7/M8) with a dummy at each end;  preamp's configuration; every
+                   for a 2 percent stress error                 the clamp has a ring of its own                 row on the extracted core
+   U5    medium    The transient benches are noiseless, but     Input-referred noise from .noise at the trip    search bench: rows input_noise
+                   the search decides residuals of a fraction   (1 kHz to 16 MHz), and a search with seeded     (printed) and search_noise
+                   of an LSB                                    noise of that rms in series with the INP well
+   V4    high      A wide shunt switch cannot serve, and a      Series gate at 0.3 um, where the thresholds     rows delay, common_mode and
+                   series gate at 0.13 um measured 62 kOhm at   are lower: 17.3 kOhm at 0.55 V at ss, 1.0 V     input_current with the switch
+                   0.5 V at ss, 1.0 V and -40 C                 and -40 C. Its resistance and capacitance are   in place; crossings rerun
+                                                                in every bench, since it is in the schematic
+   V5    medium    CI took 35 min 44 s against an aim of 30     The longest benches are faster with every row,  README's CPU table; .ci/run
+                   minutes                                      corner and sample kept                          on a clean clone
+   ====  ========  ===========================================  ==============================================  ===============================
+
 2. Status
 =========
 

@@ -23,7 +23,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   input  real        ref_v,  // V, test reference
   input  real        vdd,    // V
   input  real        temp,   // C
-  input  logic       test,   // 1 closes the test switch (inputs taken as ref_v) and adds the test unit
+  input  logic       test,   // 1 isolates the pins, shorts the wells to ref_v and adds the test unit
   input  logic [5:0] trim,   // trim code from the controller
   output logic       out     // comparator output
 );
@@ -65,6 +65,14 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real stage2_current_a [TableSize][TableSize];
   real out2_capacitance_f     = 13.0e-15;
   real buffer_delay_s         = 0.23e-9;
+
+  // out2 levels at which the regenerative buffer flips, rising and falling
+  real buffer_up_v            = 0.6;
+  real buffer_down_v          = 0.6;
+  real buffer_ramp_v          = 0.0;    // extra delay times out2's rate
+
+  // share of the pins' difference left between the wells in test mode
+  real test_feedthrough       = 0.0;
 
   // trip at code 32, test low, 27 C and 1.2 V, and the trim weights
   real trip_mid_v             = -2.43e-3;
@@ -394,6 +402,10 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       else if (name == "stage2_out_points") stage2_out_points = $rtoi(value);
       else if (name == "out2_capacitance_f") out2_capacitance_f = value;
       else if (name == "buffer_delay_s") buffer_delay_s = value;
+      else if (name == "buffer_up_v") buffer_up_v = value;
+      else if (name == "buffer_down_v") buffer_down_v = value;
+      else if (name == "buffer_ramp_v") buffer_ramp_v = value;
+      else if (name == "test_feedthrough") test_feedthrough = value;
       else if (name == "trip_mid_v") trip_mid_v = value;
       else if (name == "weight_bit0_v") weight_v[0] = value;
       else if (name == "weight_bit1_v") weight_v[1] = value;
@@ -425,7 +437,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     $fclose(file);
 
     // every scalar, both tables and the five grids
-    count = 33 + outa_table_points + stage2_table_points * stage2_out_points + 45;
+    count = 37 + outa_table_points + stage2_table_points * stage2_out_points + 45;
     if (found != count) begin
       $fatal(1, "riobulkcomp_model: %s holds %0d values, %0d expected", path, found, count);
     end
@@ -446,7 +458,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real swing;       // outa - g78, V
   real level;       // out2, V
   real supply_lp;   // supply seen by the slow nodes, V
-  logic decision;   // buffer input side, 1 when out2 is below mid-rail
+  logic decision;   // buffer input side, 1 when out2 has fallen through the buffer
   logic pending;
   real  pending_at;
 
@@ -455,7 +467,12 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   endfunction
 
   function real source_difference();
-    return test ? 0.0 : inp - inn;
+    return test ? test_feedthrough * (inp - inn) : inp - inn;
+  endfunction
+
+  // The buffer latches, so out2 must pass the far threshold to flip it.
+  function logic buffer_side(input real out2, input logic present);
+    return present ? (out2 <= buffer_up_v) : (out2 < buffer_down_v);
   endfunction
 
   // The trip is kept until the code, test, supply, temperature or offset
@@ -521,7 +538,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   task settle();
     settle_nodes();
-    decision = level < 0.5 * vdd;
+    decision = level < 0.5 * (buffer_up_v + buffer_down_v);
     pending  = decision;
     out      = decision;
   endtask
@@ -578,17 +595,23 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   task run_until_quiet();
     bit moving;
+    real previous, rate, ramp;
     moving = 1'b1;
     while (moving || pending != out) begin
       #(time_step_s * 1.0e9);
+      previous = level;
       if (moving) begin
         moving = step(time_step_s);
         if (!moving) settle_nodes();
       end
-      decision = level < 0.5 * vdd;
+      decision = buffer_side(level, pending);
       if (decision != pending) begin
+        // A slow out2 leaves the buffer's first node little current, so
+        // its delay grows as out2's rate falls, up to 20 ns.
+        rate = magnitude(level - previous) / time_step_s;
+        ramp = (rate > buffer_ramp_v / 20.0e-9) ? buffer_ramp_v / rate : 20.0e-9;
         pending    = decision;
-        pending_at = $realtime + buffer_delay_s * 1.0e9;
+        pending_at = $realtime + (buffer_delay_s + ramp) * 1.0e9;
       end
       if (pending != out && $realtime >= pending_at - 1.0e-6) out = pending;
     end

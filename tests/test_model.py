@@ -45,9 +45,11 @@ class ModelTest(unittest.TestCase):
         folder = pathlib.Path(cls.folder.name)
         cls.step_program = folder / "step.vvp"
         cls.split_program = folder / "split.vvp"
+        cls.test_mode_program = folder / "test_mode.vvp"
         cls.bench = folder / "bench.vvp"
         for output, sources in ((cls.step_program, [MODEL, CASES / "step_tb.sv"]),
                                 (cls.split_program, [MODEL, CASES / "split_tb.sv"]),
+                                (cls.test_mode_program, [MODEL, CASES / "test_mode_tb.sv"]),
                                 (cls.bench, [MODEL, ROOT / "rtl" / "trim_controller.sv",
                                              ROOT / "benches" / "model_tb.sv"])):
             result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(s) for s in sources],
@@ -117,10 +119,21 @@ class ModelTest(unittest.TestCase):
         fall = figure(result.stdout, "model_fall_50mv_ns")
         self.assertAlmostEqual(rise, fall, delta=0.05 * fall)
 
+    # In test mode the wells see the pins' difference times the feedthrough:
+    # all of it at 1, none at 0, where the bare test trip of 0.5 mV is never
+    # reached.
+    def test_test_mode_follows_the_feedthrough(self):
+        for params, above in (("feedthrough.params", 1), ("linear.params", 0)):
+            result = self.run_vvp(self.test_mode_program, f"+model_params={CASES / params}")
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            self.assertAlmostEqual(figure(result.stdout, "test_trip_v"), 0.5e-3, delta=1e-9)
+            self.assertEqual(figure(result.stdout, "out_below"), 0, params)
+            self.assertEqual(figure(result.stdout, "out_above"), above, params)
+
     def test_bad_parameter_files_stop_the_model(self):
         for params, message in (("garbled_value.params", "does not parse"),
-                                ("missing_line.params", "86 values, 87 expected"),
-                                ("missing_grid.params", "86 values, 87 expected"),
+                                ("missing_line.params", "90 values, 91 expected"),
+                                ("missing_grid.params", "90 values, 91 expected"),
                                 ("garbled_grid.params", "unknown name nmos_gm_1v0_106c_s"),
                                 ("unknown_name.params", "unknown name outa_capacitance"),
                                 ("no_such.params", "cannot open")):
@@ -338,7 +351,8 @@ class GridTest(unittest.TestCase):
 TREE = ["benches/model.sh", "benches/model.py", "benches/model_tb.sv", "model/riobulkcomp_model.sv",
         "rtl/trim_controller.sv", "spice/riobulkcomp.spice", "spice/wireloads.spice"] + [
         f"benches/model_{deck}.sp" for deck in
-        ("fixture", "trips", "preamp", "stage2", "outa", "drive", "supply", "devices", "delay")]
+        ("fixture", "trips", "preamp", "stage2", "outa", "drive", "supply", "buffer", "switch",
+         "devices", "delay")]
 
 
 class ScriptTest(unittest.TestCase):
