@@ -60,10 +60,12 @@ fi
 number='-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?'
 offset="$(grep -E "^offset_mv = $number\$" "$log")"
 code="$(grep -E '^code = [0-9]+$' "$log")"
+untrimmed="$(grep -E "^untrimmed_mv = $number\$" "$log")"
 trips="$(grep -E "^trip_[0-9a-z]+_m?[0-9]+c_mv = $number\$" "$log")"
 
 [ "$(printf '%s\n' "$offset" | grep -c .)" -eq 1 ] || fail "no single offset_mv line (see $log)"
 [ "$(printf '%s\n' "$code" | grep -c .)" -eq 1 ] || fail "no single code line (see $log)"
+[ "$(printf '%s\n' "$untrimmed" | grep -c .)" -eq 1 ] || fail "no single untrimmed_mv line (see $log)"
 [ "$(printf '%s\n' "$trips" | grep -c .)" -eq 9 ] || fail "not nine trip points (see $log)"
 
-printf '%s\n' "$code" "$trips" "$offset"
+printf '%s\n' "$code" "$untrimmed" "$trips" "$offset"

@@ -160,6 +160,13 @@ class CommonModeDeckTest(DeckTestCase):
         self.assertAlmostEqual(self.figure(log, "trip_mv"), 3.0, delta=0.1)
         self.assertEqual(self.figure(log, "errors"), 0)
 
+    def test_edges_inside_the_short_holds(self):
+        log = self.run_commonmode("rise40_fall25.spice")
+        self.assertNoErrors(log)
+        self.assertAlmostEqual(self.figure(log, "rise_ns"), 40.0, delta=0.5)
+        self.assertAlmostEqual(self.figure(log, "fall_ns"), 25.0, delta=0.5)
+        self.assertEqual(self.figure(log, "errors"), 0)
+
     def test_inverted_output_is_wrong_four_times(self):
         log = self.run_commonmode("inverted.spice")
         self.assertEqual(self.figure(log, "errors"), 4)
@@ -209,25 +216,26 @@ class RippleOverdriveDeckTest(DeckTestCase):
 # ---------------------------------------------------------------------------
 
 
-def expected_trips(supply_slope, temperature_slope):
+def expected_trips(supply_slope, temperature_slope, step=0.2):
     """Trip points in mV of a trim stand-in at code 37, in the deck's order."""
     trips = {}
-    for vdd, label in ((1.0, "1v0"), (1.2, "1v2"), (1.32, "1v32")):
-        for celsius in (-40, 27, 105):
+    for celsius in (-40, 27, 105):
+        for vdd, label in ((1.0, "1v0"), (1.2, "1v2"), (1.32, "1v32")):
             temperature = f"m{-celsius}" if celsius < 0 else str(celsius)
             trips[f"trip_{label}_{temperature}c_mv"] = (
-                0.1 + supply_slope * (vdd - 1.2) + temperature_slope * (celsius - 27))
+                0.5 * step + supply_slope * (vdd - 1.2) + temperature_slope * (celsius - 27))
     return trips
 
 
 class TrimDeckTest(DeckTestCase):
 
-    def check_trim(self, standin, trips):
+    def check_trim(self, standin, trips, untrimmed):
         status, log = simulate(trim_on_standin(standin), standin)
         self.assertEqual(status, 0, log)
         self.assertNoErrors(log)
         self.assertNotIn("trim: ", log)
         self.assertEqual(self.figure(log, "code"), 37)
+        self.assertAlmostEqual(self.figure(log, "untrimmed_mv"), untrimmed, delta=0.01)
 
         printed = [line.split(" = ")[0] for line in log.splitlines() if line.startswith("trip_")]
         self.assertEqual(printed, list(trips))
@@ -239,11 +247,15 @@ class TrimDeckTest(DeckTestCase):
 
     def test_worst_trip_first_and_negative(self):
         # -4.58 mV at 1.0 V and -40 C, against +4.42 mV at 1.32 V and 105 C
-        self.check_trim("trim_cold_low.spice", expected_trips(10.0, 0.04))
+        self.check_trim("trim_cold_low.spice", expected_trips(10.0, 0.04), 1.1)
 
     def test_worst_trip_last_and_positive(self):
         # +4.60 mV at 1.32 V and 105 C, against -4.25 mV at 1.0 V and -40 C
-        self.check_trim("trim_hot_high.spice", expected_trips(5.0, 0.05))
+        self.check_trim("trim_hot_high.spice", expected_trips(5.0, 0.05), 1.1)
+
+    def test_trips_outside_the_window(self):
+        # +55 mV untrimmed, -15.1 mV at -40 C and +28.4 mV at 105 C
+        self.check_trim("trim_coarse_dac.spice", expected_trips(0.0, 0.3, step=10.0), 55.0)
 
     def test_stuck_output_gives_no_offset(self):
         status, log = simulate(trim_on_standin("stuck.spice"), "stuck.spice")
@@ -380,9 +392,9 @@ class SearchScriptTest(ScriptTestCase):
 
 
 NINE_TRIPS = [
-    "trip_1v0_m40c_mv = -4.57987", "trip_1v0_27c_mv = -1.9", "trip_1v0_105c_mv = 1.22013",
-    "trip_1v2_m40c_mv = -2.57987", "trip_1v2_27c_mv = 0.1", "trip_1v2_105c_mv = 3.22013",
-    "trip_1v32_m40c_mv = -1.37987", "trip_1v32_27c_mv = 1.3", "trip_1v32_105c_mv = 4.42013",
+    "trip_1v0_m40c_mv = -4.57987", "trip_1v2_m40c_mv = -2.57987", "trip_1v32_m40c_mv = -1.37987",
+    "trip_1v0_27c_mv = -1.9", "trip_1v2_27c_mv = 0.1", "trip_1v32_27c_mv = 1.3",
+    "trip_1v0_105c_mv = 1.22013", "trip_1v2_105c_mv = 3.22013", "trip_1v32_105c_mv = 4.42013",
 ]
 
 
@@ -393,7 +405,7 @@ class TrimScriptTest(ScriptTestCase):
 
     def test_nine_trips_pass(self):
         self.assertPasses(self.trim("nine_trips"),
-                          ["code = 37"] + NINE_TRIPS + ["offset_mv = 4.57987"])
+                          ["code = 37", "untrimmed_mv = 1.1"] + NINE_TRIPS + ["offset_mv = 4.57987"])
 
     def test_eight_trips_fail(self):
         self.assertFails(self.trim("eight_trips"), "not nine trip points")
@@ -411,10 +423,16 @@ class TrimScriptTest(ScriptTestCase):
     def test_tiny_trip_in_ngspice_format_passes(self):
         trips = [line.replace("= 0.1", "= 5E-05") for line in NINE_TRIPS]
         self.assertPasses(self.trim("tiny_trip"),
-                          ["code = 37"] + trips + ["offset_mv = 4.57987"])
+                          ["code = 37", "untrimmed_mv = 1.1"] + trips + ["offset_mv = 4.57987"])
 
     def test_doubled_point_offset_fails(self):
         self.assertFails(self.trim("doubled_point"), "no single offset_mv line")
+
+    def test_missing_untrimmed_fails(self):
+        self.assertFails(self.trim("missing_untrimmed"), "no single untrimmed_mv line")
+
+    def test_garbled_untrimmed_fails(self):
+        self.assertFails(self.trim("garbled_untrimmed"), "no single untrimmed_mv line")
 
 
 if __name__ == "__main__":
