@@ -7,10 +7,10 @@
 .param vhigh   = {vripple + 50m}
 
 * supply with 25 MHz ripple
-* The trapezoid is entered at its centre at 1 us and repeats every 40 ns. The supply holds vripple
+* The trapezoid is entered at its centre at 0.3 us and repeats every 40 ns. The supply holds vripple
 * before that, which is also the level that the DC sweeps see.
-vdd   VDD   0     pwl(0 {vripple}  1u {vripple}  1.0005u {vhigh}  1.0195u {vhigh}
-+                     1.0205u {vlow}  1.0395u {vlow}  1.04u {vripple}) r=1u
+vdd   VDD   0     pwl(0 {vripple}  0.3u {vripple}  0.3005u {vhigh}  0.3195u {vhigh}
++                     0.3205u {vlow}  0.3395u {vlow}  0.34u {vripple}) r=0.3u
 vss   VSS   0     0
 ibias IBIAS VSS   2u
 cib   IBIAS VSS   1p
@@ -52,10 +52,10 @@ let trip_mv = 1e3 * (trip_v - 0.55)
 echo "trip_mv = $&trip_mv"
 
 * 5 mV above the trip, OUT high
-* Points before 1 us are not kept, because only the 40 ripple cycles are judged.
+* Points before 0.3 us are not kept, because only the 40 ripple cycles are judged.
 let vin_high = $trip + 5m
 alter vinp dc = $&vin_high
-tran 0.1n 2.6u 1u 0.2n
+tran 0.1n 1.9u 0.3u 0.5n
 let high_mv = 1e3 * vecmin(v(OUT) - 0.5 * v(VDD))
 set high = "$&high_mv"
 echo "high_margin_mv = $&high_mv"
@@ -63,7 +63,7 @@ echo "high_margin_mv = $&high_mv"
 * 5 mV below the trip, OUT low
 let vin_low = $trip - 5m
 alter vinp dc = $&vin_low
-tran 0.1n 2.6u 1u 0.2n
+tran 0.1n 1.9u 0.3u 0.5n
 let low_mv = 1e3 * vecmin(0.5 * v(VDD) - v(OUT))
 echo "low_margin_mv = $&low_mv"
 
