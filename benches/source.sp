@@ -23,11 +23,12 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 * ---------------------------------------------------------------------------
 * Inputs through the source resistance, 1 ns edges
 * ---------------------------------------------------------------------------
-* The steps are 8 us apart, so that 1 MOhm into the well settles before the
-* next one.
-vinp  inps  0     dc {vcm} ac 1 pwl(0 {vcm+trip-far} 2u {vcm+trip-far} 2.001u {vcm+trip+near}
-+                             10u {vcm+trip+near} 10.001u {vcm+trip+far}
-+                             12u {vcm+trip+far} 12.001u {vcm+trip-near})
+* Each level after the first is held at least 2 us, about seven time
+* constants of 1 MOhm into the well, so that the well settles before the
+* next step.
+vinp  inps  0     dc {vcm} ac 1 pwl(0 {vcm+trip-far} 1u {vcm+trip-far} 1.001u {vcm+trip+near}
++                             4u {vcm+trip+near} 4.001u {vcm+trip+far}
++                             6u {vcm+trip+far} 6.001u {vcm+trip-near})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   {rsource}
@@ -83,9 +84,9 @@ save OUT inps
 foreach resistance 10k 30k 100k 300k 1meg
   alterparam rsource = $resistance
   reset
-  tran 0.5n 14u
-  meas tran rise_s trig v(inps) val=$edge td=1.9u cross=1 targ v(OUT) val=$half td=1.9u rise=1
-  meas tran fall_s trig v(inps) val=$edge td=11.9u cross=1 targ v(OUT) val=$half td=11.9u fall=1
+  tran 0.5n 8u
+  meas tran rise_s trig v(inps) val=$edge td=0.9u cross=1 targ v(OUT) val=$half td=0.9u rise=1
+  meas tran fall_s trig v(inps) val=$edge td=5.9u cross=1 targ v(OUT) val=$half td=5.9u fall=1
   let delay_ns = 1e9 * max(rise_s, fall_s)
   echo "delay_{$resistance}_ns = $&delay_ns"
   destroy all
