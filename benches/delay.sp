@@ -94,7 +94,7 @@ set half = "$&half"
 alterparam trip = $trip_v
 reset
 save OUT inps
-tran 0.5n 8u
+tran 0.2n 8u
 meas tran before_rise max v(OUT) from=0.5u to=0.99u
 meas tran after_rise  max v(OUT) from=1.001u to=4u
 meas tran before_fall min v(OUT) from=5.5u to=5.99u

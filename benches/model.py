@@ -368,12 +368,6 @@ def parameters(folder, corner_vdd, corner_temp):
     params["out2_capacitance_f"] = sum(capacitances) / 2
     params["buffer_delay_s"] = max(sum(buffer) / 2, 0.0)
 
-    # The ramp delay beyond the step delay, times the ramp's rate, gives the
-    # buffer's delay at any slower rate of out2.
-    rate = need(thresholds, "buffer_rate_v_per_ns", folder / "model_buffer.log") * 1e9
-    ramp = need(thresholds, "buffer_ramp_ns", folder / "model_buffer.log") * 1e-9
-    params["buffer_ramp_v"] = max(ramp - params["buffer_delay_s"], 0.0) * rate
-
     # test mode
     params["test_feedthrough"] = need(figures(folder / "model_switch.log"), "switch_feedthrough",
                                       folder / "model_switch.log")
@@ -459,7 +453,6 @@ def main(arguments):
             print(f"model_buffer_ns = {params['buffer_delay_s'] * 1e9:.6g}")
             print(f"model_buffer_up_v = {params['buffer_up_v']:.6g}")
             print(f"model_buffer_down_v = {params['buffer_down_v']:.6g}")
-            print(f"model_buffer_ramp_mv = {params['buffer_ramp_v'] * 1e3:.6g}")
             print(f"model_test_feedthrough = {params['test_feedthrough']:.6g}")
             print(f"model_ripple_mv_per_v = {params['ripple_step_v_per_v'] * 1e3:.6g}")
             for bit in range(6):

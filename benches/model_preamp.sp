@@ -36,11 +36,12 @@ dc isteer -40u 40u 1u
 wrdata model_steer.txt i(vdel) v(g1)-v(g2)
 destroy all
 
-* well transfer, single-ended drive as in the benches
-save v(INP) v(INN)
+* well transfer, single-ended drive as in the benches. It is read at the
+* wells, behind the series test switches.
+save v(xdut.wp) v(xdut.wn)
 alter vinp ac = 1
 ac lin 1 10meg 10meg
-let transfer = 1 / (v(INP) - v(INN))
+let transfer = 1 / (v(xdut.wp) - v(xdut.wn))
 let tau_ns = 1e9 * imag(transfer) / (2 * pi * 10e6)
 echo "well_tau_ns = $&tau_ns"
 destroy all
@@ -52,9 +53,9 @@ alter vinp ac = 0
 * forward to 20 ns and 120 ns, so they stay at 100 ns and 300 ns.
 alterparam kick = 0.1
 reset
-save i(vdel) v(INP) v(INN)
+save i(vdel) v(xdut.wp) v(xdut.wn)
 tran 0.1n 400n
-wrdata model_step_current.txt i(vdel) v(INP)-v(INN)
+wrdata model_step_current.txt i(vdel) v(xdut.wp)-v(xdut.wn)
 destroy all
 
 * --------------------------------------------------------------------------

@@ -10,9 +10,10 @@ loop of a buck converter, on IHP SG13G2 with sg13_lv devices. The inputs
 drive the n-wells of a PMOS pair whose gates sit at a fixed bias, so the
 input range does not depend on the threshold at 1.0 V. NMOS mirror loads
 fold the pair into one clamped node (outa), which drives a PMOS
-common-source stage and an inverter. A 6-bit current DAC steers current
-into two resistors at the pair's gates to cancel the offset. In test mode
-a transmission-gate switch shorts both inputs to REF, and the trim
+common-source stage and a latching buffer. A 6-bit current DAC steers
+current into two resistors at the pair's gates to cancel the offset. Each
+input reaches its well through a series transmission gate. In test mode
+the gates open and the wells are shorted to REF behind them, and the trim
 controller finds the code by successive approximation.
 
 2. Block diagram
@@ -28,13 +29,16 @@ schematics.
                                          |
       TRIM[5:0] --[trimdac]--> g1, g2 --6.2k--6.2k-- vg
                                 |    |
-      INP (well) ---------|M1 (g1)  M2 (g2)|--- INN (well)     REF
-                           d1            d2                     |
-                           M3,M5        M4,M6 -> M7, M8   [testswitch]-- INP, INN
-                              \          /                      |
-                               outa --[clamp to g78]           TEST
+      wp (well) ----------|M1 (g1)  M2 (g2)|--- wn (well)
+                           d1            d2
+                           M3,M5        M4,M6 -> M7, M8
+                              \          /
+                               outa --[clamp to g78]
                                  |
-                   [stage2, load from a replica at g78] -- out2 -- [buffer] -- OUT
+                   [stage2, load from a replica at g78] -- out2 -- [buffer, latching] -- OUT
+
+    INP --[series gate]-- wp       wn --[series gate]-- INN
+                 wp, wn --[shorted to REF while TEST is high]-- REF      (testswitch)
 
     CLK RST_N TEST FUSE[5:0] --[trim_controller]-- TRIM[5:0], CODE[5:0], DONE
 
@@ -45,21 +49,21 @@ The macro has the ports listed below.
 
 .. table:: Ports.
 
-   ===========  =========  ====================================================
+   ===========  =========  ==================================================================
    Port         Direction  Function
-   ===========  =========  ====================================================
+   ===========  =========  ==================================================================
    VDD, VSS     supply     1.0 V to 1.32 V, ground
-   INP, INN     in         n-wells of the input pair, 0.3 V to 0.8 V
+   INP, INN     in         n-wells of the input pair through series gates, 0.3 V to 0.8 V
    REF          in         reference for the search, 0.3 V to 0.8 V
    IBIAS        in         2 uA sunk from the pin by an external source
    OUT          out        high when INP is above INN plus the trimmed offset
    CLK          in         controller clock, 2 MHz
    RST_N        in         asynchronous reset of the controller, active low
-   TEST         in         closes the test switch and starts a search
+   TEST         in         isolates the inputs, shorts the wells to REF and starts a search
    FUSE[5:0]    in         burned trim code, used while TEST is low
    CODE[5:0]    out        code found by the last search
    DONE         out        CODE is valid
-   ===========  =========  ====================================================
+   ===========  =========  ==================================================================
 
 4. Characteristics
 ==================
@@ -128,14 +132,27 @@ transistors and the model side by side at each corner.
 The search is run at 27 C and 1.2 V with the 2 MHz clock running.
 
 1. Release RST_N.
-2. Raise TEST. The switch shorts INP and INN to REF, so the converter's
-   divider may stay connected.
+2. Raise TEST. The series gates isolate INP and INN, and the wells are
+   shorted to REF behind them.
 3. Wait 44 clock periods (22 us) and read CODE when DONE is high.
 4. Lower TEST and burn CODE into the fuses that drive FUSE[5:0].
 
 With TEST low the trim follows FUSE without a clock. One unit of the DAC
 is added to one side while TEST is high, so the search residual is
 centred within half an LSB (about 1 mV) once TEST falls.
+
+The converter's feedback divider may stay connected within the source
+conditions below. The search finds the code that it finds with both
+inputs at REF, within 1 LSB, from sources of 10 kOhm, 100 kOhm and
+1 MOhm at REF plus and minus 100 mV, and with INP pulled to 0 V through
+50 kOhm and INN at REF through 50 kOhm (search bench, typ, extracted
+core). Other sources were not run.
+
+The search decides residuals of a fraction of an LSB, so its last bit
+is partly set by noise. The input-referred noise at the trip is
+estimated by an ngspice .noise analysis, since the transient runs are
+noiseless. A search with seeded Gaussian noise of that rms in series
+with the INP well finds the same code within 1 LSB.
 
 6. Chip-level model
 ===================
@@ -158,14 +175,20 @@ delay with the transistors over 2 mV to 50 mV of overdrive, both edges.
    Worst delay error (%)           14.3      8.4         13.7       10.0       20
    ==============================  ========  ==========  =========  =========  ==========
 
-The trim yield is found at typ. The model computes the offset spread from
-the device areas and the kit's threshold mismatch coefficients (2.2 mV um
-for PMOS and 3.9 mV um for NMOS), referred to the input through each
-device's gm against the pair's gmb. This gives a sigma of 13.1 mV, most
-of it from the NMOS loads and mirrors. 200 offsets drawn from it with a
-fixed seed are each trimmed by the controller RTL against the model at
-27 C and 1.2 V, and then carried over 1.0 V to 1.32 V and -40 C to
-105 C. 100 % of them stay within 6 mV.
+The model takes a part's offset as two shares. The pair's share follows
+the trim weight over supply and temperature, and the loads' and mirrors'
+share follows their gm over the well transconductance, both from block
+runs at each point of the supply and temperature grid. The spread of each
+share comes from the device areas and the kit's threshold mismatch
+coefficients (2.2 mV um for PMOS and 3.9 mV um for NMOS). The trim yield
+is found at typ: 200 offsets drawn with a fixed seed are each trimmed by
+the controller RTL against the model at 27 C and 1.2 V, and each trimmed
+part is judged by its worst trip over 1.0 V to 1.32 V and -40 C to
+105 C.
+
+In test mode the model's wells see the pins' difference times the
+feedthrough that a block run measures with TEST high, and the buffer
+flips at the two out2 levels that another block run measures.
 
 7. Area
 =======
@@ -182,7 +205,7 @@ drawn yet.
    ===============  ==========  ==================================================
    Block            Area        Contents
    ===============  ==========  ==================================================
-   preamp           1728 um2    pair in four wells (ABBA) with dummies, loads, clamp
+   preamp           1608 um2    pair in four wells (ABBA), mirrors in ABBA rows with end dummies, clamp
    trimdac          7966 um2    64 units in common centroid, 44 dummies, switches
    trim_controller  2629 um2    152 cells, in a 111 um by 111 um die of its own
    ===============  ==========  ==================================================

@@ -367,6 +367,34 @@ outa and g78.
    ff_wcs_hot    19.1        72.5         634          56.8          2.30
    ============  ==========  ===========  ===========  ============  ===========
 
+The crossings were run a third time after the repairs of section 7,
+with the regenerative buffer and the series test switch in place and the
+supply bench sweeping through the trip (``signoff sim
+crossings/crossings.toml`` with the same benches and corners at -j 2,
+extracted preamp and trim DAC). Every decision of the function and
+commonmode benches was right at every crossing, OUT never rested between
+10 % and 90 % of VDD in the supply sweeps, and the buffer's width at the
+input was 0.1 mV to 0.2 mV.
+
+.. table:: Crossings on the extracted core with the series switch.
+
+   ============  ==========  ===========  ===========  ============  ===========
+   Corner        Delay (ns)  Range (mV)   Ripple (mV)  Supply (uA)   Input (nA)
+   ============  ==========  ===========  ===========  ============  ===========
+   ff_hot_low    25.1        60.4         500          58.5          2.38
+   sf_cold_low   26.0        73.0         500          55.7          0.037
+   fs_cold_low   25.1        68.1         500          53.5          0.133
+   ss_bcs_cold   35.7        58.2         500          54.1          0.012
+   ss_bcs_hot    33.7        51.2         500          54.8          2.14
+   ff_wcs_hot    23.6        72.6         635          70.0          2.34
+   ============  ==========  ===========  ===========  ============  ===========
+
+The delay grew by 4 ns to 12 ns, most at ss with best-case passives,
+where the series switch is weakest. The supply figures are now the peak
+through the trip at each crossing's own supply. At ff_wcs_hot (1.32 V)
+it is 70.0 uA. The supply row is specified at typ alone, where it is
+57.1 uA.
+
 6. Comparator model
 ===================
 
@@ -601,13 +629,14 @@ Three buffers were tried.
 * An inverter starved at both ends by 0.5 uA from pbias and nbias, with a
   keeper on its output, left 1.1 mV of width and 59.2 uA. Both halves
   are limited over most of out2's range, so the keeper decides.
-* An NMOS input (MAN, 0.3u/0.5u) against a 1 uA source from pbias
-  (MAL), with a keeper of an eighth of that current on its output and two
-  inverters after it. The input device trips on an exponential, so out2
-  moves about 20 mV to flip the keeper. This is the design: 0.1 mV of
-  width at the input, no point between the rails, and 57.1 uA at the
-  worst point of the sweep at typ. MAL was first 0.5 uA, which slowed
-  the rising edge to 27.1 ns at typ. At 1 uA it is 24.7 ns.
+* An NMOS input (MAN) against a 1 uA source from pbias (MAL), with a
+  keeper of an eighth of that current on its output and two inverters
+  after it. The keeper holds the first node at a rail, so out2 must move
+  some tens of millivolts to flip it. This is the design. At 0.3u/0.5u
+  it gave 0.1 mV of width at the input, no point between the rails, and
+  57.1 uA at the worst point of the sweep at typ. MAL was first 0.5 uA,
+  which slowed the rising edge to 27.1 ns at typ. At 1 uA it is 24.7 ns.
+  MAN was later lengthened to 0.15u/2u (section 7.4).
 
 7.2 Series test switch
 ----------------------
@@ -642,3 +671,102 @@ The seeded noise source first sat in series with the INP well in every
 search, at zero amplitude where no noise was wanted. The divider case
 then stopped at 3.75 us with 'timestep too small' at that source's
 branch. The source is now placed only in the noisy search.
+
+7.4 Buffer threshold
+--------------------
+
+The buffer's first stage trips where MAN carries MAL's 1 uA. At
+0.3u/0.5u that was 0.36 V to 0.48 V on out2 over the corners, against the
+mid-rail of the inverter before it. The first model run after the change
+missed model_delay by far (67.8 % at typ), because the model still
+decided at mid-rail. The model now takes the two levels at which the
+buffer flips from a block run (out2 forced and swept both ways), and
+offsets its preamp drive so that its own tables put out2 on the falling
+level at zero input error, since the static trip is defined there. The
+worst error was then 20.6 % at slow_hot.
+
+Two further changes were tried on the model side against the same
+transistor runs (the model rerun from the saved parameters). A delay
+term that grows as out2's rate falls, fitted to a slow ramp of out2,
+made the model slower than the transistors at every corner (24.5 % at
+typ), so it was dropped. The well's time constant was first read at the
+pins, where the series switch hides behind the pin capacitance, and the
+model was 21 % fast at slow_cold. It is now read at the wells.
+
+MAN was then made 0.15u/2u, which puts the levels at 0.39 V to 0.61 V,
+near mid-rail as before. The worst error of the model against the
+transistors is then 18.1 % at slow_cold, on the falling edges, with the
+rising edges within 1 %. The wider, slower first stage widens the
+buffer's hysteresis at the input from 0.1 mV to 0.2 mV to 0.4 mV.
+
+7.5 Delay bench step
+--------------------
+
+With the delay bench's transient step at 0.5 ns, the fast_hot run
+stopped with 'timestep too small' at the INP well junction 28 ns after
+the first input step. It ran at 0.4 ns and at 0.2 ns, with 27.40 ns and
+27.48 ns. The step is back at 0.2 ns, where the bench has always run.
+
+7.6 Preamp mirror layout
+------------------------
+
+The M5/M6 and M7/M8 rows had no end dummies, so the M5 and M7 fingers
+sat at diffusion edges, and M3/M4 were a plain AB pair. Magic writes no
+stress parameters, so no extracted run could see the systematic offset
+that follows, about 7 mV for a 2 % error. Every mirror row is now common
+centroid and ends in a dummy on its rail, so no active finger meets a
+diffusion edge and the dummies drop out of LVS.
+
+.. table:: Mirror rows of the preamp.
+
+   ======  ========================================  ===================
+   Row     Pattern                                   Fingers
+   ======  ========================================  ===================
+   M3/M4   D A A B B B B A A D                       1 um, VSS dummies
+   M5/M6   same fingers and places as M3/M4          2 um, VSS dummies
+   M7/M8   D A A B B B B A A D                       2 um, VDD dummies
+   ======  ========================================  ===================
+
+The clamp has a guard ring of its own beside the NMOS rows, so both NMOS
+rows see the same ring on each side. A first cut drew M5/M6 from the
+same 1 um finger as M3/M4, in a 25 um row. It slowed the decision from
+21.3 ns to 26.0 ns at typ, because the coupling from d1 to d2 rose from
+2.9 fF to 8.9 fF and outa gained 4 fF. A wider gate-bus pitch brought it
+to 25.6 ns at typ and 29.1 ns at slow_hot. Drawing M5/M6 at 2 um in a
+14 um row gave 22.3 ns at typ and 25.5 ns at slow_hot (before the repairs
+of sections 7.1 and 7.2), and the preamp's area fell from 1727.5 um2 to
+1607.5 um2. The x2 ratio of M5/M6 comes from finger width, so a
+narrow-width error falls on both halves alike and changes gain, not
+offset.
+
+7.7 Model offset over supply and temperature
+--------------------------------------------
+
+The model held a part's offset constant over supply and temperature,
+while the trim correction drifted with the DAC weight. About 98 % of the
+offset variance comes from the NMOS loads and mirrors, whose
+input-referred share follows their gm over the well transconductance.
+The offset is now split into the pair's share, which drifts with the
+trim weight, and the loads' share, scaled by gm/gmb from block runs at
+each supply and temperature. At typ the load scale runs from 0.917
+(1.32 V, 105 C) to 1.074 (1.0 V, -40 C), against a weight scale of 0.926
+to 1.069. The project row model_yield (at least 99 % within 6 mV) bounds
+the yield, and the swapped top DAC bits drop it to 68.5 %.
+
+7.8 Bench CPU time
+------------------
+
+CI took 35 min 44 s on 8 cores, most of it in the trim and commonmode
+benches. The commonmode bench held each input level 2 us to 3 us, where
+OUT settles within 27 ns of a 10 mV step at every corner and common
+mode. It now holds each level 500 ns. The trim bench spent its time on a
+sweep of 150 mV either side for every trip, a reset for every trip and
+six resets in the search. It now brackets each trip in a 25 mV window on
+the same 1 mV grid, with the wide sweep kept as a fallback, sets the code
+and TEST with alter, and resets once per temperature. Each trip and code
+was unchanged to 1e-4 mV at typ and slow_cold over 4 samples. The ripple,
+ripple-overdrive, delay and source benches hold less before the ripple or
+the first step, and the ripple and ripple-overdrive benches step at
+0.5 ns. The model bench takes two sweeps a trip instead of three, solves
+with KLU, and runs shorter drive and supply windows, which cut it by
+about 30 % at every corner.

@@ -69,7 +69,6 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // out2 levels at which the regenerative buffer flips, rising and falling
   real buffer_up_v            = 0.6;
   real buffer_down_v          = 0.6;
-  real buffer_ramp_v          = 0.0;    // extra delay times out2's rate
 
   // share of the pins' difference left between the wells in test mode
   real test_feedthrough       = 0.0;
@@ -404,7 +403,6 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       else if (name == "buffer_delay_s") buffer_delay_s = value;
       else if (name == "buffer_up_v") buffer_up_v = value;
       else if (name == "buffer_down_v") buffer_down_v = value;
-      else if (name == "buffer_ramp_v") buffer_ramp_v = value;
       else if (name == "test_feedthrough") test_feedthrough = value;
       else if (name == "trip_mid_v") trip_mid_v = value;
       else if (name == "weight_bit0_v") weight_v[0] = value;
@@ -437,7 +435,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     $fclose(file);
 
     // every scalar, both tables and the five grids
-    count = 37 + outa_table_points + stage2_table_points * stage2_out_points + 45;
+    count = 36 + outa_table_points + stage2_table_points * stage2_out_points + 45;
     if (found != count) begin
       $fatal(1, "riobulkcomp_model: %s holds %0d values, %0d expected", path, found, count);
     end
@@ -457,6 +455,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real drive;       // preamp drive after its lag, V
   real swing;       // outa - g78, V
   real level;       // out2, V
+  real alignment = 0.0; // preamp drive that puts out2 on buffer_down_v, V
   real supply_lp;   // supply seen by the slow nodes, V
   logic decision;   // buffer input side, 1 when out2 has fallen through the buffer
   logic pending;
@@ -497,7 +496,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       trip_now    = trip_v(trim, test, vdd, temp);
       trip_known  = 1'b1;
     end
-    return well - trip_now - ripple_step_v_per_v * (vdd - supply_lp);
+    return well - trip_now + alignment - ripple_step_v_per_v * (vdd - supply_lp);
   endfunction
 
   function real preamp_current(input real volts);
@@ -509,31 +508,55 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   endfunction
 
   // Operating point for the present inputs, by bisection on each node.
+  // outa - g78 and out2 where the preamp drives a given current into outa
+  function real swing_at(input real drive_v);
+    real low, high, middle;
+    low  = outa_table_first_v - 1.0;
+    high = outa_table_first_v + (outa_table_points - 1) * outa_table_step_v + 1.0;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (preamp_current(drive_v) + outa_current(middle) > 0.0) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  function real level_at(input real swing_v);
+    real low, high, middle;
+    low  = 0.0;
+    high = vdd;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (stage2_current(swing_v, middle) > 0.0) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // The static trip is where out2 falls through buffer_down_v, but the
+  // tables put out2 near, not on, that level at zero input error. The drive
+  // is therefore offset by the error at which they put it there.
+  task align();
+    real low, high, middle;
+    low  = -50.0e-3;
+    high = 50.0e-3;
+    repeat (40) begin
+      middle = 0.5 * (low + high);
+      if (level_at(swing_at(middle)) > buffer_down_v) low = middle;
+      else high = middle;
+    end
+    alignment = 0.5 * (low + high);
+  endtask
+
   task settle_nodes();
-    real low, high, middle, error;
+    real error;
     well      = source_difference();
     supply_lp = vdd;
     error     = input_error();
     lead      = error;
     drive     = error;
-
-    low  = outa_table_first_v - 1.0;
-    high = outa_table_first_v + (outa_table_points - 1) * outa_table_step_v + 1.0;
-    repeat (60) begin
-      middle = 0.5 * (low + high);
-      if (preamp_current(drive) + outa_current(middle) > 0.0) low = middle;
-      else high = middle;
-    end
-    swing = 0.5 * (low + high);
-
-    low  = 0.0;
-    high = vdd;
-    repeat (60) begin
-      middle = 0.5 * (low + high);
-      if (stage2_current(swing, middle) > 0.0) low = middle;
-      else high = middle;
-    end
-    level = 0.5 * (low + high);
+    swing     = swing_at(drive);
+    level     = level_at(swing);
   endtask
 
   task settle();
@@ -595,23 +618,17 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   task run_until_quiet();
     bit moving;
-    real previous, rate, ramp;
     moving = 1'b1;
     while (moving || pending != out) begin
       #(time_step_s * 1.0e9);
-      previous = level;
       if (moving) begin
         moving = step(time_step_s);
         if (!moving) settle_nodes();
       end
       decision = buffer_side(level, pending);
       if (decision != pending) begin
-        // A slow out2 leaves the buffer's first node little current, so
-        // its delay grows as out2's rate falls, up to 20 ns.
-        rate = magnitude(level - previous) / time_step_s;
-        ramp = (rate > buffer_ramp_v / 20.0e-9) ? buffer_ramp_v / rate : 20.0e-9;
         pending    = decision;
-        pending_at = $realtime + (buffer_delay_s + ramp) * 1.0e9;
+        pending_at = $realtime + buffer_delay_s * 1.0e9;
       end
       if (pending != out && $realtime >= pending_at - 1.0e-6) out = pending;
     end
@@ -624,6 +641,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     if (!$value$plusargs("model_params=%s", path)) path = PARAMS;
     if (path != "") read_parameters(path);
     #0;
+    align();
     settle();
     forever begin
       run_until_quiet();

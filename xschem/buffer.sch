@@ -16,10 +16,10 @@ T {inverters} 660 -360 0 0 0.3 0.3 {layer=4}
 T {1 uA from pbias, so out2
 resting at its trip costs
 no more than that} 180 -250 0 0 0.25 0.25 {layer=8}
-T {trips at about 1 uA} 180 190 0 0 0.25 0.25 {layer=8}
+T {trips at 1 uA near mid-rail} 180 190 0 0 0.25 0.25 {layer=8}
 T {an eighth of MAL, so x
 latches and out2 moves
-some 20 mV to flip it} 480 -250 0 0 0.25 0.25 {layer=8}
+some 50 mV to flip it} 480 -250 0 0 0.25 0.25 {layer=8}
 T {drives the load
 inverter} 1060 -130 0 0 0.25 0.25 {layer=8}
 
@@ -33,7 +33,7 @@ C {devices/ipin.sym} -200 -120 0 0 {name=p5 lab=nbias}
 C {devices/opin.sym} 1200 0 0 0 {name=p6 lab=OUT}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MAL w=2u l=2u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MAN w=0.3u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MAN w=0.15u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -300 120 -230 {}
 N 120 -170 120 170 {}
 N 120 230 120 300 {}

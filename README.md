@@ -16,22 +16,25 @@ It runs from 1.0 V to 1.32 V and from -40 C to 105 C on a 2 uA reference.
                                       |
    TRIM[5:0] --[trimdac]--> g1, g2 --6.2k--6.2k-- vg
                              |    |
-   INP (well) ---------|M1 (g1)  M2 (g2)|--- INN (well)       REF
-                        d1            d2                       |
-                        M3,M5        M4,M6 -> M7, M8      [testswitch]-- INP, INN
-                           \          /                        |
-                            outa --[clamp to g78]             TEST
+   wp (well) ----------|M1 (g1)  M2 (g2)|--- wn (well)
+                        d1            d2
+                        M3,M5        M4,M6 -> M7, M8
+                           \          /
+                            outa --[clamp to g78]
                               |
-                          [stage2, load from a replica at g78] -- out2 -- [buffer] -- OUT
+                          [stage2, load from a replica at g78] -- out2 -- [buffer, latching] -- OUT
+
+ INP --[series gate]-- wp       wn --[series gate]-- INN
+              wp, wn --[shorted to REF while TEST is high]-- REF      (testswitch)
 
  CLK RST_N TEST FUSE[5:0] --[trim_controller]-- TRIM[5:0], CODE[5:0], DONE
 ```
-
-The leaf cells are xschem schematics in `xschem/`, drawn by hand with
-wires between the device pins and the reason for each size written beside
-its device. The trim DAC is the exception, because its regular array is
-typed out by `xschem/trimdac.py` into `xschem/trimdac.sch` (`make
-schematics`). `make all` netlists every schematic with xschem into
+The leaf cells are xschem schematics in `xschem/`, with wires between the
+device pins and the reason for each size written beside its device. The
+bias, preamp and stage 2 were drawn by hand in xschem. The buffer and the
+test switch were written as xschem text with the device positions typed
+in. The trim DAC's regular array is typed out by `xschem/trimdac.py` into
+`xschem/trimdac.sch` (`make schematics`). `make all` netlists every schematic with xschem into
 `build/xschem/`, and those netlists are what the benches simulate and LVS
 compares. Pictures of the preamp and stage 2 schematics are in
 `doc/preamp_schematic.png` and `doc/stage2_schematic.png`. The top
@@ -48,7 +51,7 @@ The preamplifier and the trim DAC are drawn by the Magic Tcl scripts in
 
 | Block | Layout | Area | Picture |
 |---|---|---|---|
-| preamp | `layout/preamp.tcl` | 1727.5 um2 | `doc/preamp_layout.png` |
+| preamp | `layout/preamp.tcl` | 1607.5 um2 | `doc/preamp_layout.png` |
 | trimdac | `layout/trimdac.tcl` | 7965.6 um2 | `doc/trimdac_layout.png` |
 
 The areas are the preamp.area_um2 and trimdac.area_um2 figures of
