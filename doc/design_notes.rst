@@ -368,32 +368,32 @@ outa and g78.
    ============  ==========  ===========  ===========  ============  ===========
 
 The crossings were run a third time after the repairs of section 7,
-with the regenerative buffer and the series test switch in place and the
-supply bench sweeping through the trip (``signoff sim
-crossings/crossings.toml`` with the same benches and corners at -j 2,
+with the regenerative buffer (MAN at 0.15u/2u) and the series test switch
+in place and the supply bench sweeping through the trip (``signoff sim
+crossings/crossings.toml`` with the same benches and corners at -j 7,
 extracted preamp and trim DAC). Every decision of the function and
 commonmode benches was right at every crossing, OUT never rested between
 10 % and 90 % of VDD in the supply sweeps, and the buffer's width at the
-input was 0.1 mV to 0.2 mV.
+input was 0.2 mV to 0.4 mV.
 
 .. table:: Crossings on the extracted core with the series switch.
 
    ============  ==========  ===========  ===========  ============  ===========
    Corner        Delay (ns)  Range (mV)   Ripple (mV)  Supply (uA)   Input (nA)
    ============  ==========  ===========  ===========  ============  ===========
-   ff_hot_low    25.1        60.4         500          58.5          2.38
-   sf_cold_low   26.0        73.0         500          55.7          0.037
-   fs_cold_low   25.1        68.1         500          53.5          0.133
-   ss_bcs_cold   35.7        58.2         500          54.1          0.012
-   ss_bcs_hot    33.7        51.2         500          54.8          2.14
-   ff_wcs_hot    23.6        72.6         635          70.0          2.34
+   ff_hot_low    27.5        60.3         500          57.2          2.38
+   sf_cold_low   26.3        73.0         500          55.7          0.037
+   fs_cold_low   25.6        68.1         500          53.6          0.133
+   ss_bcs_cold   36.5        58.2         500          54.2          0.015
+   ss_bcs_hot    37.8        51.2         500          54.9          2.14
+   ff_wcs_hot    23.8        72.5         635          62.7          2.34
    ============  ==========  ===========  ===========  ============  ===========
 
-The delay grew by 4 ns to 12 ns, most at ss with best-case passives,
-where the series switch is weakest. The supply figures are now the peak
-through the trip at each crossing's own supply. At ff_wcs_hot (1.32 V)
-it is 70.0 uA. The supply row is specified at typ alone, where it is
-57.1 uA.
+The delay grew by 5 ns to 14 ns, most at ss with best-case passives,
+where the series switch is weakest and the wells carry the most charge.
+The supply figures are now the peak through the trip at each crossing's
+own supply. At ff_wcs_hot (1.32 V) it is 62.7 uA. The supply row is
+specified at typ alone, where it is 58.5 uA.
 
 6. Comparator model
 ===================

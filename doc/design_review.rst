@@ -31,7 +31,7 @@ says otherwise.
    R4    high      An NMOS stage 2 trips with outa near VSS,    The PMOS stage 2 holds outa's trip near         delay bench prints M5's VDS at
                    so M5 nears triode at 105 C                  VDD - VSG(M7). M5's VDS at the trip is 0.41 V   the trip; row trim_offset
                                                                 to 0.87 V over the corners
-   R5    high      Weak-inversion M5 and M8 load outa, and the  Mirrors at 1 um in moderate inversion          row delay; the delay bench
+   R5    high      Weak-inversion M5 and M8 load outa, and the  Mirrors at 1 um in moderate inversion           row delay; the delay bench
                    source into the well adds 7 ns                                                               drives the well through 10 kOhm
    R6    medium    The search residual is one-sided and up to   One DAC unit into g2 while TEST is high. It     trim bench prints the trips at
                    one LSB                                      was first drawn as half a unit, which shifted   27 C and 1.2 V after the search
@@ -50,7 +50,7 @@ says otherwise.
                    because the bench holds both inputs at REF   either side of REF through 1 MOhm must give     search_switch
                                                                 the code found at REF within 1 LSB
    S3    medium    A clamp returned to VSS would discard M8's   The clamp returns to g78, so M6 absorbs M8's    supply bench, both output
-                   excess current and raise the supply current  excess. The supply bench measures both output  states with 0.5 V between the
+                   excess current and raise the supply current  excess. The supply bench measures both output   states with 0.5 V between the
                    above 60 uA                                  states with 0.5 V between the inputs            inputs
    T1    high      The trim was run at typ alone. At fast_hot   Stage 2's load is biased from a replica of M9   project row trim_offset_process
                    the trimmed trip at 105 C sits 1.4 mV to     at g78, so stage 2 trips at the mirror          (30 samples at slow_cold and
@@ -81,8 +81,9 @@ hysteresis and power-down modes, which are not built yet.
    U1    high      INP swept through the trip at typ, code 32:  Regenerative buffer: an NMOS input against 1    supply bench, rows
                    the supply current peaked at 77.5 uA with    uA from pbias, a keeper of an eighth of that    supply_current (at its peak),
                    OUT at 0.55 V, and the supply bench saw      and two inverters. The sweep finds no point     output_rails and
-                   only the two rail states                     between the rails, the peak is 57.1 uA, and     regeneration_width; the load's
-                                                                the width it adds is 0.1 mV at the input        current is printed
+                   only the two rail states                     between the rails, the peak is 58.5 uA at       regeneration_width; the load's
+                                                                typ, and the width it adds is 0.2 mV to 0.4 mV  current is printed
+                                                                at the input
    U2    high      TEST high, 10 kOhm sources 100 mV either     Series transmission gate (2u/4u at 0.3 um)      search bench, row
                    side of REF: 34.5 mV between the wells; a    between each pin and its well, open in test     search_switch over 10 kOhm,
                    source at 0 V: 42 mV; the model took the     mode, with the wells shorted to REF behind it.  100 kOhm, 1 MOhm and a 50 kOhm
@@ -93,9 +94,9 @@ hysteresis and power-down modes, which are not built yet.
                    model held a part's offset constant over     which follows the trim weight, and the loads'   99 %); fault
                    supply and temperature                       share, scaled by gm/gmb from block runs at      dac_top_bits_swapped_yield
                                                                 each supply and temperature                     (68.5 %)
-   U4    medium    Mirror rows without end dummies and M3/M4    Every mirror row is common centroid (DAABBBBAAD  LVS and preamp_gain in the
-                   as a plain AB pair, about 7 mV systematic    for M3/M4 and M7/M8) with a dummy at each end;  preamp's configuration; every
-                   for a 2 percent stress error                 the clamp has a ring of its own                 row on the extracted core
+   U4    medium    Mirror rows without end dummies and M3/M4    Common-centroid mirror rows, DAABBBBAAD for     LVS and preamp_gain in the
+                   as a plain AB pair, about 7 mV systematic    M3/M4 and M7/M8, a dummy at each end of every   preamp's configuration; every
+                   for a 2 percent stress error                 row, and a ring of its own for the clamp        row on the extracted core
    U5    medium    The transient benches are noiseless, but     Input-referred noise from .noise at the trip    search bench: rows input_noise
                    the search decides residuals of a fraction   (1 kHz to 16 MHz), and a search with seeded     (printed) and search_noise
                    of an LSB                                    noise of that rms in series with the INP well
