@@ -70,36 +70,49 @@ The macro has the ports listed below.
 
 The figures below are from one run of ``signoff run
 signoff/riobulkcomp.toml`` (the CI run of ``.ci/run`` on a clean clone of
-commit 0771a3c), with the preamplifier and the trim DAC
-extracted from their drawn layouts and the other blocks from their
-schematics, with estimated loads on the routes that join the blocks. The
-corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C),
-slow_hot (ss, 1.0 V, 105 C) and fast_hot (ff, 1.32 V, 105 C). The inputs
-are driven through 10 kOhm, and OUT drives an sg13g2_inv_1 input.
+commit e99d80c), with the preamplifier and the trim DAC extracted from
+their drawn layouts and the other blocks from their schematics, with
+estimated loads on the routes that join the blocks. The corners are typ
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C), slow_hot (ss, 1.0 V,
+105 C) and fast_hot (ff, 1.32 V, 105 C). The inputs are driven through
+10 kOhm, and OUT drives an sg13g2_inv_1 input.
 
 .. table:: Characteristics by corner, extracted core.
 
    ===================================  ========  ==========  =========  =========  ==========
    Parameter                            typ       slow_cold   slow_hot   fast_hot   Limit
    ===================================  ========  ==========  =========  =========  ==========
-   Delay at 10 mV overdrive (ns)        21.3      19.8        24.4       22.7       60
-   Trip at code 32 (mV)                 -2.43     -1.86       -2.18      -2.89
-   Trip at code 0 (mV)                  67.3      72.8        63.7       61.4
-   Trip at code 63 (mV)                 -68.0     -72.0       -63.9      -63.2
-   Trim range, each sign (mV)           65.5      70.2        61.7       60.4       40 min
-   Ripple margin at 5 mV (mV)           575       500         500        634        0 min
-   Least overdrive under ripple (mV)    0.5       1           0.5        0.5
-   Code found by the search             31        31          31         30
+   Delay at 10 mV overdrive (ns)        26.0      33.9        34.4       27.5       60
+   Trip at code 32 (mV)                 -1.75     -2.25       -2.45      -1.45
+   Trip at code 0 (mV)                  68.0      72.5        63.3       62.9
+   Trip at code 63 (mV)                 -67.3     -72.4       -64.1      -61.8
+   Trim range, each sign (mV)           65.6      70.1        61.7       60.4       40 min
+   Ripple margin at 5 mV (mV)           575       500         500        635        0 min
+   Least overdrive under ripple (mV)    1         1           1          0.5
+   Code found by the search             31        31          31         31
+   Buffer width at the input (mV)       0.2       0.2         0.4        0.3        1
+   Supply current, peak (uA)            58.5      54.1        55.2       68.3
    ===================================  ========  ==========  =========  =========  ==========
 
-The supply current at typ and code 32 is 51.4 uA (limit 60 uA). The
-input current at fast_hot is at most 2.34 nA (limit 200 nA). Every
+The supply current is the peak of a sweep of INP through the trip in
+0.05 mV steps, both ways, at code 32, checked by a transient held at the
+worst point. It is specified at typ, where the limit is 60 uA. OUT never
+rests between 10 % and 90 % of VDD in that sweep, because the buffer
+latches, and the load inverter draws under 0.01 uA at the worst point.
+The input current at fast_hot is at most 2.38 nA (limit 200 nA). Every
 decision at 10 mV overdrive was right at 1.0 V and a common mode of
 0.3 V, 0.55 V and 0.8 V at every corner. Over 30 mismatch samples at
-typ, the offset after trim stays within 1.72 mV from 1.0 V to 1.32 V and
+typ, the offset after trim stays within 2.45 mV from 1.0 V to 1.32 V and
 from -40 C to 105 C (limit 6 mV). Over 30 samples at each of the slow
-and fast process corners it stays within 2.42 mV. The input capacitance
-of each input is 256 fF at 1 MHz, typ.
+and fast process corners it stays within 2.95 mV. The input capacitance
+of each input is 281 fF at 1 MHz, typ, with the series gate.
+
+The input-referred noise at the trip, estimated by an ngspice .noise
+analysis at typ, is 616 uV rms over 1 kHz to 16 MHz (outa's band). The
+density is 160 nV per root hertz at 1 MHz, and flicker noise raises it to
+236 nV at 100 kHz and 1.8 uV at 1 kHz (the search bench's noise deck of
+the same run, rerun once with those points printed). The transient runs
+are noiseless, so this figure is an estimate.
 
 The curves below are drawn by ``doc/plots.py`` from the logs of the same
 run. The delay against overdrive is from the model bench, which runs the
@@ -172,7 +185,7 @@ delay with the transistors over 2 mV to 50 mV of overdrive, both edges.
    ==============================  ========  ==========  =========  =========  ==========
    Figure                          typ       slow_cold   slow_hot   fast_hot   Limit
    ==============================  ========  ==========  =========  =========  ==========
-   Worst delay error (%)           14.3      8.4         13.7       10.0       20
+   Worst delay error (%)           12.0      18.1        8.3        11.0       20
    ==============================  ========  ==========  =========  =========  ==========
 
 The model takes a part's offset as two shares. The pair's share follows
@@ -189,6 +202,22 @@ part is judged by its worst trip over 1.0 V to 1.32 V and -40 C to
 In test mode the model's wells see the pins' difference times the
 feedthrough that a block run measures with TEST high, and the buffer
 flips at the two out2 levels that another block run measures.
+
+.. table:: Model offset and yield at typ.
+
+   ==============================================  ==========  ==================
+   Figure                                          Value       Source
+   ==============================================  ==========  ==================
+   Untrimmed sigma of 200 drawn offsets            13.8 mV     model
+   Untrimmed trips at code 32, sigma of 30 parts   12.9 mV     extracted core
+   Parts within 6 mV after trim                    100 %       model, 200 parts
+   Same, with the DAC's top bits swapped           67.5 %      model
+   ==============================================  ==========  ==================
+
+The model's sigma comes from the kit's coefficients and the device areas,
+and the 30 transistor samples from the kit's own mismatch draw (the trim
+bench's untrimmed trips). The two agree within 7 %, which is inside the
+spread that 30 samples leave on a sigma (about 13 %).
 
 7. Area
 =======

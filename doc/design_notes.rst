@@ -751,7 +751,8 @@ trim weight, and the loads' share, scaled by gm/gmb from block runs at
 each supply and temperature. At typ the load scale runs from 0.917
 (1.32 V, 105 C) to 1.074 (1.0 V, -40 C), against a weight scale of 0.926
 to 1.069. The project row model_yield (at least 99 % within 6 mV) bounds
-the yield, and the swapped top DAC bits drop it to 68.5 %.
+the yield, and the swapped top DAC bits drop it to 67.5 % (fault run
+of the CI run of commit e99d80c).
 
 7.8 Bench CPU time
 ------------------

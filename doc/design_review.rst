@@ -93,7 +93,7 @@ hysteresis and power-down modes, which are not built yet.
    U3    medium    model_trim_yield had no bound, and the       The offset is split into the pair's share,      row model_yield (at least
                    model held a part's offset constant over     which follows the trim weight, and the loads'   99 %); fault
                    supply and temperature                       share, scaled by gm/gmb from block runs at      dac_top_bits_swapped_yield
-                                                                each supply and temperature                     (68.5 %)
+                                                                each supply and temperature                     (67.5 %)
    U4    medium    Mirror rows without end dummies and M3/M4    Common-centroid mirror rows, DAABBBBAAD for     LVS and preamp_gain in the
                    as a plain AB pair, about 7 mV systematic    M3/M4 and M7/M8, a dummy at each end of every   preamp's configuration; every
                    for a 2 percent stress error                 row, and a ring of its own for the clamp        row on the extracted core
@@ -126,3 +126,18 @@ yet. The second reading (S1 to S3) was checked by simulation as follows.
 * S3 is handled by the clamp's return to g78. The supply bench gives
   47.9 uA with OUT high and 47.7 uA with OUT low at typ, with 0.5 V
   between the inputs.
+
+U1 to U5, V4 and V5 were checked in the run of ``.ci/run`` on a clean
+clone of commit e99d80c, where every row named in their lines is met on
+the extracted core (the preamp and the trim DAC extracted, the other
+blocks from their schematics). U1: the supply current peaks at 58.5 uA
+at typ through the trip, no sweep point leaves OUT between 10 % and 90 %
+of VDD at any corner, and the buffer adds 0.2 mV to 0.4 mV at the input.
+U2 and V4: the search finds code 31 from every source case, the same as
+with both inputs at REF, and the fault series_switch_closed moves the
+code and is caught. U3: model_yield is 100 %, and 67.5 % with the top
+DAC bits swapped. U4: LVS and the preamp's gain row pass in the preamp's
+own configuration with the mirror rows redrawn. U5: 616 uV rms at the
+input, and the search with that noise finds the same code. V5: the whole
+CI took 23 minutes 27 seconds on 8 cores. The crossings were rerun with
+the series switch in place (design notes, section 5).

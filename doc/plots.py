@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -12,7 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-from matplotlib.ticker import MaxNLocator, NullFormatter, ScalarFormatter
+from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
@@ -53,10 +54,15 @@ def plain_ticks(axes, xticks, xlabels):
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
     low, high = axes.dataLim.y0, axes.dataLim.y1
-    if axes.get_yscale() == "log" and high < 10 * low:
-        # A log axis inside one decade may have no major tick, so the y
-        # ticks are set at round values within the data.
-        ticks = [tick for tick in MaxNLocator(5).tick_values(low, high) if low <= tick <= high]
+    if axes.get_yscale() == "log":
+        # A log axis may hold one major tick or none, so the y ticks are set
+        # at 1, 2 and 5 of each decade, or at every whole step of the decade
+        # where those are too few.
+        decades = range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1)
+        for mantissas in ((1, 2, 5), range(1, 10)):
+            ticks = [m * 10 ** e for e in decades for m in mantissas if low <= m * 10 ** e <= high]
+            if len(ticks) >= 3:
+                break
         axes.set_yticks(ticks)
 
 

@@ -64,25 +64,26 @@ PASS. The layout and schematic pictures are made by `make plots`
 
 The figures below come from one run of `signoff run signoff/riobulkcomp.toml`
 (the command that CI runs), in the run of `.ci/run` on a clean clone of
-commit 0771a3c. In that run the preamp and the trim DAC are
-simulated from their extracted layouts, and the bias, stage 2, buffer and
-test switch from their xschem netlists, with estimated loads on the routes
-that join the blocks (`spice/wireloads.spice`). Sign-off calls such a
-mixed run "schematic". A figure is the worst over the corners, supplies,
-common modes and mismatch samples that its row names.
+commit e99d80c with an empty HOME. In that run the preamp and the trim
+DAC are simulated from their extracted layouts, and the bias, stage 2,
+buffer and test switch from their xschem netlists, with estimated loads
+on the routes that join the blocks (`spice/wireloads.spice`). Sign-off
+calls such a mixed run "schematic", and this README calls it "extracted
+core". A figure is the worst over the corners, supplies, common modes and
+mismatch samples that its row names.
 
 | Row | Figure | Limit | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typ | 0 errors | 0 | typ | extracted core | met |
 | function | 0 errors | 0 | every corner | extracted core | met |
-| delay | 24.4 ns | 60 ns (stretch 30 ns) | slow_hot | extracted core | met, stretch met |
+| delay | 34.4 ns | 60 ns (stretch 30 ns) | slow_hot | extracted core | met, stretch missed |
 | common_mode | 0 errors | 0 | 1.0 V, 0.3 to 0.8 V, every corner | extracted core | met |
-| supply_current | 51.4 uA | 60 uA | typ, code 32 | extracted core | met |
-| input_current | 2.34 nA | 200 nA | fast_hot, 1.0 V | extracted core | met |
+| supply_current | 58.5 uA | 60 uA | typ, code 32, peak through the trip | extracted core | met |
+| input_current | 2.38 nA | 200 nA | fast_hot, 1.0 V | extracted core | met |
 | ripple | 500 mV margin | at least 0 | slow_hot | extracted core | met |
 | trim_range | 60.4 mV | at least 40 mV | fast_hot | extracted core | met |
-| trim_offset | 1.72 mV | 6 mV (stretch 4 mV) | typ, sample 26 of 30 | extracted core | met, stretch met |
-| model_delay | 14.3 % | 20 % | typ | model against extracted core | met |
+| trim_offset | 2.45 mV | 6 mV (stretch 4 mV) | typ, sample 11 of 30 | extracted core | met, stretch met |
+| model_delay | 18.1 % | 20 % | slow_cold | model against extracted core | met |
 | model_trim_yield | 100 % | stretch, no bound | typ, 200 offsets | model | printed |
 | controller_bench | 0 failures | 0 | Icarus, RTL and model | RTL | met |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
@@ -91,32 +92,64 @@ common modes and mismatch samples that its row names.
 | flow_violations | 0 | 0 | routed controller | routed controller | met |
 | latchup_ties | 0 | 0 | drawn GDS | layout | met |
 | wide_metal_space | 0 | 0 | drawn GDS | layout | met |
-| trim_offset_process | 2.42 mV | 6 mV (stretch 4 mV) | slow_cold, sample 26 of 30 | extracted core | met, stretch met (project row) |
-| search_switch | 0 LSB | 1 LSB | typ | extracted core | met (project row) |
-| ripple_overdrive | 1 mV | 5 mV | slow_cold | extracted core | met (project row) |
-| source_delay | 682 ns | stretch, no bound | typ, 1 MOhm | extracted core | printed (project row) |
+| trim_offset_process | 2.95 mV | 6 mV (stretch 4 mV) | fast_hot, sample 30 of 30 | extracted core | met, stretch met (project row) |
+| search_switch | 0 LSB | 1 LSB | typ, every source case | extracted core | met (project row) |
+| search_noise | 0 LSB | 1 LSB | typ | extracted core | met (project row) |
+| input_noise | 616 uV rms | no bound | typ, 1 kHz to 16 MHz, .noise | extracted core | printed (project row) |
+| output_rails | 0 points | 0 | every corner | extracted core | met (project row) |
+| regeneration_width | 0.4 mV | 1 mV | slow_hot | extracted core | met (project row) |
+| load_current | 0.00005 uA | no bound | typ | extracted core | printed (project row) |
+| model_yield | 100 % | at least 99 % | typ, 200 offsets | model | met (project row) |
+| model_untrimmed_sigma | 13.8 mV | no bound | typ, 200 offsets | model | printed (project row) |
+| untrimmed_sigma | 12.9 mV | no bound | typ, 30 samples | extracted core | printed (project row) |
+| ripple_overdrive | 1 mV | 5 mV | typ | extracted core | met (project row) |
+| source_delay | 736 ns | no bound | typ, 1 MOhm | extracted core | printed (project row) |
 
-"Extracted core" means the extracted preamp and trim DAC with the other
-blocks from their schematics, as above. The four planted faults were each
-caught in the same CI run: input_well_to_vdd (the INP well tied to VDD)
-by the delay row, dac_top_bits_swapped (the DAC's two top bits swapped)
-by function_typ, controller_wrong_level (a trial bit kept on the wrong
-comparator level) by the controller bench, and input_wells_merged (the
-two input wells drawn as one) by LVS in the preamp's own configuration.
-The swapped bits also move the model's figures (trim yield 100 % to 69 %
-at typ), as recorded in `doc/design_notes.rst`.
+The supply current is the peak of a 0.05 mV sweep through the trip, both
+ways, confirmed by a transient held at the worst point. The five planted
+faults of this configuration were each caught in the same CI run:
+input_well_to_vdd (the INP well tied to VDD) by the delay row,
+series_switch_closed (the INP series gate left closed in test mode) by
+search_switch, dac_top_bits_swapped (the DAC's two top bits swapped) by
+function_typ and again by model_yield (the yield falls to 67.5 %), and
+controller_wrong_level (a trial bit kept on the wrong comparator level)
+by the controller bench. input_wells_merged (the two input wells drawn
+as one) was caught by LVS in the preamp's own configuration.
 
-The list of open items, `signoff/pending`, is empty. The whole CI
-(`.ci/run` on a clean clone with an empty HOME, 8 cores) took 35 minutes
-44 seconds, against an aim of 30 minutes, and each of the three
-configurations ended with SIGNOFF PASS. Most of the time is the sign-off of
-`signoff/riobulkcomp.toml`, whose rows took 29 minutes. The longest runs
-are the trim bench (30 samples at typ and 30 at each process corner), the
-model bench at four corners, and the ripple overdrive bench.
+The list of open items, `signoff/pending`, is empty. The whole CI took
+23 minutes 27 seconds on 8 cores, against an aim of 30 minutes, and each
+of the three configurations ended with SIGNOFF PASS. The table below
+gives the time of each bench in that run, summed over its runs. Each run
+is one ngspice or Icarus process on one thread, with at most eight at
+once on the eight cores, so its wall time, taken from the times of the
+files in its folder, stands for its CPU time.
+
+| Bench or fault | Runs | CPU (s) |
+|---|---|---|
+| trim | 90 | 2187 |
+| fault input_well_to_vdd (delay) | 4 corners | 1110 |
+| rippleod | 4 | 1077 |
+| function | 4 | 747 |
+| fault series_switch_closed (search) | 1 | 693 |
+| model | 4 | 645 |
+| delay | 4 | 544 |
+| search | 1 | 475 |
+| fault dac_top_bits_swapped (function) | 1 | 332 |
+| fault dac_top_bits_swapped_yield (model) | 1 | 314 |
+| source | 1 | 298 |
+| commonmode | 12 | 224 |
+| ripple | 4 | 164 |
+| trimrange | 4 | 110 |
+| trimdac (its own configuration) | 3 | 87 |
+| flow | 1 | 71 |
+| supply | 4 | 37 |
+| everything else | | 88 |
+| total | | 9200 |
 
 The crossings of process, passives and supply that the sign-off corners
 leave out are run off CI by `make crossings`. Their figures, on the
-schematic and on the extracted core, are in `doc/design_notes.rst`.
+schematic, on the extracted core and with the series switch, are in
+`doc/design_notes.rst`.
 
 The datasheet is `doc/datasheet.rst`, the review findings and their coverage
 are in `doc/design_review.rst`, and the design failures met on the way are
