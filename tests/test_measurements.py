@@ -72,6 +72,11 @@ def simulate(deck, standin):
 
 class DeckTestCase(unittest.TestCase):
 
+    def run_bench(self, bench, standin):
+        status, log = simulate(bench_on_standin(bench, standin), standin)
+        self.assertEqual(status, 0, log)
+        return log
+
     def figure(self, log, name):
         values = [line.split(" = ", 1)[1] for line in log.splitlines()
                   if line.startswith(name + " = ")]
@@ -97,9 +102,7 @@ class DeckTestCase(unittest.TestCase):
 class DelayDeckTest(DeckTestCase):
 
     def run_delay(self, standin):
-        status, log = simulate(bench_on_standin("delay.sp", standin), standin)
-        self.assertEqual(status, 0, log)
-        return log
+        return self.run_bench("delay.sp", standin)
 
     def test_trip_and_stage_probes(self):
         log = self.run_delay("rise25_fall40.spice")
@@ -150,9 +153,7 @@ class DelayDeckTest(DeckTestCase):
 class CommonModeDeckTest(DeckTestCase):
 
     def run_commonmode(self, standin):
-        status, log = simulate(bench_on_standin("commonmode.sp", standin), standin)
-        self.assertEqual(status, 0, log)
-        return log
+        return self.run_bench("commonmode.sp", standin)
 
     def test_right_decisions(self):
         log = self.run_commonmode("rise25_fall40.spice")
@@ -219,9 +220,7 @@ class RippleOverdriveDeckTest(DeckTestCase):
 class SupplyDeckTest(DeckTestCase):
 
     def run_supply(self, standin):
-        status, log = simulate(bench_on_standin("supply.sp", standin), standin)
-        self.assertEqual(status, 0, log)
-        return log
+        return self.run_bench("supply.sp", standin)
 
     def test_peak_at_the_trip(self):
         log = self.run_supply("supply_bump.spice")
