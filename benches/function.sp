@@ -59,7 +59,7 @@ bf5   FUSE5 0     v = (1 - v(burn)) * v(CODE5)
 
 xdut  VDD VSS INP INN REF IBIAS OUT CLK RST_N TEST
 +     FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5
-+     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE riobulkcomp
++     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE 0 0 VDD riobulkcomp
 
 .control
 set num_threads = 1

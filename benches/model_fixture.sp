@@ -42,6 +42,6 @@ vt3   TRIM3 0     {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
 vt4   TRIM4 0     {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vt5   TRIM5 0     {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
-xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
+xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT 0 0 VDD
 +     outa g78 out2 g1 g2 dac_test riobulkcomp_probe
 xload nc  OUT VDD VSS sg13g2_inv_1

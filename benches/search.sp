@@ -38,7 +38,7 @@ rref  refs  REF   10k
 
 xdut  VDD VSS INP INN REF IBIAS OUT CLK RST_N TEST
 +     0 0 0 0 0 0
-+     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE riobulkcomp
++     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE 0 0 VDD riobulkcomp
 
 .control
 set num_threads = 1

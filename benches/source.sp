@@ -44,7 +44,7 @@ vt3   TRIM3 0     0
 vt4   TRIM4 0     0
 vt5   TRIM5 0     {vdd}
 
-xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT riobulkcomp_core
+xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT 0 0 VDD riobulkcomp_core
 
 .control
 set num_threads = 1

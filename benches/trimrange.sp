@@ -28,7 +28,7 @@ vt3   TRIM3 0     {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
 vt4   TRIM4 0     {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vt5   TRIM5 0     {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
-xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT riobulkcomp_core
+xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT 0 0 VDD riobulkcomp_core
 xload nc  OUT VDD VSS sg13g2_inv_1
 
 .control

@@ -3,7 +3,7 @@
 * --------------------------------------------------------------------------
 
 * analog core with trim and test inputs
-.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
+.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT HYST0 HYST1 EN
 xbias       VDD VSS IBIAS pbias pcasc nbias vg bias
 xpreamp     VDD VSS wp wn vg g1 g2 pbias pcasc outa g78 preamp
 xtrimdac    VDD VSS pbias pcasc t0 t1 t2 t3 t4 t5 test_local g1 g2 trimdac
@@ -33,14 +33,17 @@ xbt3  t3         TRIM3 VDD VSS sg13g2_buf_1
 xbt4  t4         TRIM4 VDD VSS sg13g2_buf_1
 xbt5  t5         TRIM5 VDD VSS sg13g2_buf_1
 xbtt  test_local TEST  VDD VSS sg13g2_buf_1
+xbh0  h0         HYST0 VDD VSS sg13g2_buf_1
+xbh1  h1         HYST1 VDD VSS sg13g2_buf_1
+xben  en_local   EN    VDD VSS sg13g2_buf_1
 .ends
 
 * macro with its trim controller
 .subckt riobulkcomp VDD VSS INP INN REF IBIAS OUT CLK RST_N TEST
 + FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE HYST0 HYST1 EN
 xcore    VDD VSS INP INN REF IBIAS TEST trim0 trim1 trim2 trim3 trim4 trim5 OUT
-+        riobulkcomp_core
++        HYST0 HYST1 EN riobulkcomp_core
 xcontrol VDD VSS CLK RST_N TEST OUT FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5
 +        trim0 trim1 trim2 trim3 trim4 trim5
 +        CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE trim_controller

@@ -4,7 +4,7 @@
 * OUT is low when INP is above INN + 3 mV, which is the wrong sense, and
 * follows the decision after 25 ns.
 
-.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
+.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT HYST0 HYST1 EN
 rbias    IBIAS    VSS      100k
 
 * decision

@@ -5,7 +5,7 @@
 * matched lossless lines, and OUT follows the earlier line on a rising edge and
 * the later line on a falling edge. The inputs draw no current.
 
-.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
+.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT HYST0 HYST1 EN
 rbias    IBIAS    VSS      100k
 
 * decision

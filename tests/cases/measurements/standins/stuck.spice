@@ -2,7 +2,7 @@
 * stuck.spice    comparator whose output never leaves VSS
 * --------------------------------------------------------------------------
 
-.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
+.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT HYST0 HYST1 EN
 rbias    IBIAS    VSS      100k
 bout     OUT      VSS      v = 0
 

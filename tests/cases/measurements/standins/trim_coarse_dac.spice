@@ -7,7 +7,7 @@
 * the trimmed trips at -40 C and 105 C are -15.1 mV and +28.4 mV, so each of
 * them lies outside the deck's first window and needs the wide sweep.
 
-.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
+.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT HYST0 HYST1 EN
 rbias    IBIAS    VSS      100k
 
 * trim code

@@ -7,7 +7,7 @@
 * at 37. The inputs draw no current, and TEST is not used because the trim
 * deck holds the inputs at REF for the search.
 
-.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
+.subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT HYST0 HYST1 EN
 rbias    IBIAS    VSS      100k
 
 * trim code
