@@ -10,6 +10,7 @@ xtrimdac    VDD VSS pbias pcasc t0 t1 t2 t3 t4 t5 test_local g1 g2 trimdac
 xstage2     VDD VSS outa g78 out2 stage2
 xbuffer     VDD VSS out2 pbias nbias OUT buffer
 xtestswitch VDD VSS INP INN wp wn REF test_local testswitch
+xhyst       VDD VSS pbias pcasc nbias vg g1 g2 OUT h0 h1 test_local hysteresis
 
 * input wells to substrate, one diode for each drawn well of the preamp
 * (6.44 um by 11.61 um), because Magic does not extract the n-well junction
