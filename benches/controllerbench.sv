@@ -15,6 +15,7 @@ module controllerlane #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
+    input  logic       en,
     input  logic [5:0] fuse,
     output logic [5:0] trim,
     output logic [5:0] code,
@@ -41,12 +42,14 @@ module controllerlane #(
   logic [5:0] reference_trim;
   logic       early;
   logic       model_test;
+  logic       model_en;
   logic [5:0] model_trim;
 
   trim_controller dut (
       .clk     (clk),
       .rst_n   (rst_n),
       .test    (test),
+      .en      (en),
       .comp_out(comp),
       .fuse    (fuse),
       .trim    (trim),
@@ -58,6 +61,7 @@ module controllerlane #(
   // controller does.
   assign model_test = ready ? test : 1'b1;
   assign model_trim = ready ? trim : reference_trim;
+  assign model_en   = ready ? en : 1'b1;
 
   riobulkcomp_model model (
       .inp  (RefV),
@@ -67,6 +71,8 @@ module controllerlane #(
       .temp (Temp),
       .test (model_test),
       .trim (model_trim),
+      .hyst (2'b00),
+      .en   (model_en),
       .out  (comp)
   );
 
@@ -133,6 +139,7 @@ module controllerbench;
   logic       clk_on;
   logic       rst_n;
   logic       test;
+  logic       en;
   logic [5:0] fuse;
 
   logic [5:0] trim_of     [Lanes];
@@ -185,6 +192,7 @@ module controllerbench;
         .clk        (clk),
         .rst_n      (rst_n),
         .test       (test),
+        .en         (en),
         .fuse       (fuse),
         .trim       (trim_of[i]),
         .code       (code_of[i]),
@@ -463,6 +471,7 @@ module controllerbench;
     clk_on   = 1'b0;
     rst_n    = 1'b1;
     test     = 1'b0;
+    en       = 1'b1;
     fuse     = 6'd0;
     #50;
     rst_n = 1'b0;

@@ -12,6 +12,7 @@ module controllerreset;
   logic       clk_on;
   logic       rst_n;
   logic       test;
+  logic       en;
   logic       comp_out;
   logic [5:0] fuse;
   logic [5:0] trim;
@@ -25,6 +26,7 @@ module controllerreset;
       .clk     (clk),
       .rst_n   (rst_n),
       .test    (test),
+      .en      (en),
       .comp_out(comp_out),
       .fuse    (fuse),
       .trim    (trim),
@@ -79,6 +81,7 @@ module controllerreset;
     #(HalfPeriod / 2);
     check_some(1'b0, {where, ", reset held, inputs unknown"});
     test     = t;
+    en       = 1'b1;
     comp_out = c;
     fuse     = f;
     #(HalfPeriod / 2);
@@ -100,6 +103,7 @@ module controllerreset;
     clk_on   = 1'b1;
     rst_n    = 1'bx;
     test     = 1'bx;
+    en       = 1'bx;
     comp_out = 1'bx;
     fuse     = 6'bxxxxxx;
     repeat (3) @(posedge clk);

@@ -21,6 +21,11 @@ DRIVE_EDGES = (20.1e-9, 60.1e-9)
 # supply and temperature grid: name in the trips log, name in the model, value
 GRID_VDD = (("v1v0", "1v0", 1.0), ("v1v2", "1v2", 1.2), ("v1v32", "1v32", 1.32))
 GRID_TEMP = (("tm40", "m40c", -40.0), ("t27", "27c", 27.0), ("t105", "105c", 105.0))
+# nominal hysteresis widths by HYST setting, the trip span of trim bit 5 in
+# the model's typical weights, and the hold of OUT after EN rises
+HYST_WIDTHS_V = (("01", 5.0e-3), ("10", 10.0e-3), ("11", 20.0e-3))
+TYPICAL_SPAN_V = 69.77e-3
+ENABLE_WAKE_S = 3.0e-6
 
 
 class BenchError(Exception):
@@ -267,6 +272,15 @@ def parameters(folder, corner_vdd, corner_temp):
             middle = trip(f"c32_{supply}_{celsius}")
             params[f"trip_shift_{name}_v"] = middle - reference_mid
             params[f"weight_scale_{name}"] = (trip(f"c0_{supply}_{celsius}") - middle) / reference_span
+
+    # The hysteresis units are of the trim DAC's kind. Until block runs
+    # measure the widths, each nominal width is scaled by this corner's trim
+    # step against the typical one, and the wake time stays at its nominal
+    # value until the enable bench measures it.
+    for setting, width in HYST_WIDTHS_V:
+        params[f"hyst_width_{setting}_v"] = width * abs(reference_span) / TYPICAL_SPAN_V
+    params["enable_wake_s"] = ENABLE_WAKE_S
+
     corner = [f"{supply}_{celsius}" for supply, _, volts in GRID_VDD
               for celsius, _, degrees in GRID_TEMP
               if abs(volts - corner_vdd) < 1e-6 and abs(degrees - corner_temp) < 1e-6]

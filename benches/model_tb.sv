@@ -31,11 +31,11 @@ module model_tb;
 
   riobulkcomp_model model (
     .inp(inp), .inn(inn), .ref_v(ref_v), .vdd(vdd), .temp(temp),
-    .test(test), .trim(trim), .out(out)
+    .test(test), .trim(trim), .hyst(2'b00), .en(1'b1), .out(out)
   );
 
   trim_controller controller (
-    .clk(clk), .rst_n(rst_n), .test(test), .comp_out(out), .fuse(code),
+    .clk(clk), .rst_n(rst_n), .test(test), .en(1'b1), .comp_out(out), .fuse(code),
     .trim(search_trim), .code(), .done(done)
   );
 

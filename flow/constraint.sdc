@@ -42,9 +42,9 @@ set_output_delay $io_delay -clock clk [all_outputs]
 # Asynchronous inputs
 # ---------------------------------------------------------------------------
 
-set async_inputs [get_ports {test comp_out}]
+set async_inputs [get_ports {test en comp_out}]
 
-# TEST and comp_out are asynchronous to clk and enter through two-flop
+# TEST, EN and comp_out are asynchronous to clk and enter through two-flop
 # synchronisers. Their zero input delay only gives the timer a start point.
 # The max delay bounds them instead, to the first synchroniser stage and,
 # for TEST, through the trim select to TRIM, and their hold checks are dropped.

@@ -13,7 +13,10 @@
 // of the loads and mirrors (offset_load_v), or as a total (offset_v), which
 // is split between them in proportion to their variances. Each is taken at
 // 27 C and 1.2 V. trip_v() may be called to read the trimmed trip at another
-// supply and temperature.
+// supply and temperature, and hysteresis_v() the width about it.
+//
+// A part whose EN is already high when the operating point is set at time 0
+// starts awake. Every later rise of EN holds OUT low for enable_wake_s.
 
 `timescale 1ns / 1ps
 
@@ -25,6 +28,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   input  real        temp,   // C
   input  logic       test,   // 1 isolates the pins, shorts the wells to ref_v and adds the test unit
   input  logic [5:0] trim,   // trim code from the controller
+  input  logic [1:0] hyst,   // hysteresis setting, 00 none
+  input  logic       en,     // 0 holds OUT low
   output logic       out     // comparator output
 );
 
@@ -83,6 +88,14 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real grid_temp [3];
   real trip_shift_v [3][3];
   real weight_scale [3][3];
+
+  // width between the rising and the falling trip at HYST 01, 10 and 11,
+  // at 27 C and 1.2 V. The model bench writes the nominal widths scaled by
+  // the corner's trim step until block runs measure them.
+  real hyst_width_v [1:3];
+
+  // OUT held low after EN rises
+  real enable_wake_s          = 3.0e-6;
 
   // supply edge, input referred
   real ripple_step_v_per_v    = 41.0e-3;
@@ -192,6 +205,15 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
          + grid_lookup(LoadScale, supply, celsius) * load;
   endfunction
 
+  // Width between the rising and the falling trip. The hysteresis units are
+  // of the trim DAC's kind, so the width follows the weight scale over
+  // supply and temperature. TEST high removes it.
+  function real hysteresis_v(input logic [1:0] setting, input logic unit,
+                             input real supply, input real celsius);
+    if (unit !== 1'b0 || setting == 2'b00 || ^setting === 1'bx) return 0.0;
+    return hyst_width_v[setting] * grid_lookup(WeightScale, supply, celsius);
+  endfunction
+
   // -------------------------------------------------------------------------
   // Tables
   // -------------------------------------------------------------------------
@@ -245,8 +267,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     end
   endtask
 
-  // Typical weights, and a trip and offset shares that do not move with
-  // supply or temperature.
+  // Typical weights and hysteresis widths, and a trip and offset shares that
+  // do not move with supply or temperature.
   task typical_grids();
     weight_v[0] = -2.21e-3;
     weight_v[1] = -4.42e-3;
@@ -254,6 +276,9 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     weight_v[3] = -17.64e-3;
     weight_v[4] = -35.15e-3;
     weight_v[5] = -69.77e-3;
+    hyst_width_v[1] = 5.0e-3;
+    hyst_width_v[2] = 10.0e-3;
+    hyst_width_v[3] = 20.0e-3;
     grid_vdd[0]  = 1.0;
     grid_vdd[1]  = 1.2;
     grid_vdd[2]  = 1.32;
@@ -412,6 +437,10 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       else if (name == "weight_bit4_v") weight_v[4] = value;
       else if (name == "weight_bit5_v") weight_v[5] = value;
       else if (name == "weight_test_v") weight_test_v = value;
+      else if (name == "hyst_width_01_v") hyst_width_v[1] = value;
+      else if (name == "hyst_width_10_v") hyst_width_v[2] = value;
+      else if (name == "hyst_width_11_v") hyst_width_v[3] = value;
+      else if (name == "enable_wake_s") enable_wake_s = value;
       else if (name == "ripple_step_v_per_v") ripple_step_v_per_v = value;
       else if (name == "ripple_decay_s") ripple_decay_s = value;
       else if (name == "pair_gm_over_gmb") pair_gm_over_gmb = value;
@@ -435,7 +464,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     $fclose(file);
 
     // every scalar, both tables and the five grids
-    count = 36 + outa_table_points + stage2_table_points * stage2_out_points + 45;
+    count = 40 + outa_table_points + stage2_table_points * stage2_out_points + 45;
     if (found != count) begin
       $fatal(1, "riobulkcomp_model: %s holds %0d values, %0d expected", path, found, count);
     end
@@ -474,29 +503,54 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     return present ? (out2 <= buffer_up_v) : (out2 < buffer_down_v);
   endfunction
 
-  // The trip is kept until the code, test, supply, temperature or offset
-  // changes, because trip_v() is slow in an event simulator.
+  // The trip and the hysteresis are kept until the code, test, setting,
+  // supply, temperature or offset changes, because trip_v() is slow in an
+  // event simulator.
   real        trip_now;
+  real        width_now;
   logic [5:0] trip_code;
   logic       trip_unit;
+  logic [1:0] trip_hyst;
   real        trip_vdd, trip_temp, trip_offset, trip_pair, trip_load;
   bit         trip_known = 1'b0;
 
+  // OUT low raises the rising trip by half the width, OUT high lowers the
+  // falling trip by as much.
   function real input_error();
-    if (!trip_known || trim !== trip_code || test !== trip_unit || vdd != trip_vdd
-        || temp != trip_temp || offset_v != trip_offset || offset_pair_v != trip_pair
-        || offset_load_v != trip_load) begin
+    if (!trip_known || trim !== trip_code || test !== trip_unit || hyst !== trip_hyst
+        || vdd != trip_vdd || temp != trip_temp || offset_v != trip_offset
+        || offset_pair_v != trip_pair || offset_load_v != trip_load) begin
       trip_code   = trim;
       trip_unit   = test;
+      trip_hyst   = hyst;
       trip_vdd    = vdd;
       trip_temp   = temp;
       trip_offset = offset_v;
       trip_pair   = offset_pair_v;
       trip_load   = offset_load_v;
       trip_now    = trip_v(trim, test, vdd, temp);
+      width_now   = hysteresis_v(hyst, test, vdd, temp);
       trip_known  = 1'b1;
     end
-    return well - trip_now + alignment - ripple_step_v_per_v * (vdd - supply_lp);
+    return well - trip_now - ((out === 1'b1) ? -0.5 : 0.5) * width_now + alignment
+         - ripple_step_v_per_v * (vdd - supply_lp);
+  endfunction
+
+  // Enable
+  logic enabled = 1'b0;
+  real  wake_at = 0.0;
+
+  task follow_enable();
+    if (en === 1'b1 && !enabled) wake_at = $realtime + enable_wake_s * 1.0e9;
+    enabled = (en === 1'b1);
+  endtask
+
+  function logic held();
+    return !enabled || $realtime < wake_at;
+  endfunction
+
+  function logic shown();
+    return held() ? 1'b0 : pending;
   endfunction
 
   function real preamp_current(input real volts);
@@ -560,10 +614,11 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   endtask
 
   task settle();
+    enabled  = (en === 1'b1);
     settle_nodes();
     decision = level < 0.5 * (buffer_up_v + buffer_down_v);
     pending  = decision;
-    out      = decision;
+    out      = shown();
   endtask
 
   // One forward-Euler step. Returns 1 while any node moves faster than
@@ -612,15 +667,19 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // nodes move slowly they are set to their operating point, because the
   // last part of the approach through outa and the Miller loop takes
   // hundreds of steps and changes no decision. The buffer delay is
-  // inertial: an edge that reverses before it is due is dropped. The first
-  // pass runs without waiting, so inputs set at time 0 after the operating
-  // point are still followed.
+  // inertial: an edge that reverses before it is due is dropped. An edge of
+  // OUT moves the trip when there is hysteresis, so the nodes are stepped
+  // again. EN low pulls OUT low at once, and the wake releases it to the
+  // buffer's side. The first pass runs without waiting, so inputs set at
+  // time 0 after the operating point are still followed.
 
   task run_until_quiet();
     bit moving;
     moving = 1'b1;
-    while (moving || pending != out) begin
+    follow_enable();
+    while (moving || shown() != out) begin
       #(time_step_s * 1.0e9);
+      follow_enable();
       if (moving) begin
         moving = step(time_step_s);
         if (!moving) settle_nodes();
@@ -630,8 +689,16 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
         pending    = decision;
         pending_at = $realtime + buffer_delay_s * 1.0e9;
       end
-      if (pending != out && $realtime >= pending_at - 1.0e-6) out = pending;
+      if (shown() != out && (held() || $realtime >= pending_at - 1.0e-6)) begin
+        out    = shown();
+        moving = moving || width_now != 0.0;
+      end
     end
+  endtask
+
+  task wait_for_input();
+    @(inp or inn or ref_v or vdd or temp or test or trim or hyst or en or offset_v
+      or offset_pair_v or offset_load_v);
   endtask
 
   initial begin
@@ -645,8 +712,15 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     settle();
     forever begin
       run_until_quiet();
-      @(inp or inn or ref_v or vdd or temp or test or trim or offset_v or offset_pair_v
-        or offset_load_v);
+      if (enabled && $realtime < wake_at) begin
+        fork
+          #(wake_at - $realtime);
+          wait_for_input();
+        join_any
+        disable fork;
+      end else begin
+        wait_for_input();
+      end
     end
   end
 

@@ -8,6 +8,7 @@ module trim_controller (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
+    input  logic       en,
     input  logic       comp_out,
     input  logic [5:0] fuse,
     output logic [5:0] trim,
@@ -15,10 +16,10 @@ module trim_controller (
     output logic       done
 );
 
-  // Clock 1 is the first edge at which test_q1 samples TEST high. Trial
-  // bit 5 is set at clock 8 and DONE rises at clock 44 (8 + 6 * 6). The
-  // wait counter acts on the edge after it reaches 0, so a load of N gives
-  // N + 1 clocks.
+  // Clock 1 is the first edge after which test_q1 and en_q1 are both high.
+  // Trial bit 5 is set at clock 8 and DONE rises at clock 44 (8 + 6 * 6).
+  // The wait counter acts on the edge after it reaches 0, so a load of N
+  // gives N + 1 clocks.
   localparam logic [2:0] SettleLoad = 3'd4;  // clock 3 to clock 8
   localparam logic [2:0] TrialLoad  = 3'd5;  // 6 clocks per bit
 
@@ -33,9 +34,11 @@ module trim_controller (
   logic [2:0] count;
   logic [5:0] trial;       // one-hot
   logic       test_q1, test_q2;
+  logic       en_q1, en_q2;
   logic       comp_q1, comp_q2;
   logic [5:0] search;
 
+  logic       active;
   logic       idle;
   logic       start;
   logic       set_first;
@@ -43,22 +46,28 @@ module trim_controller (
   logic [5:0] decided;
 
   // Control decode
+  // The core holds OUT low while EN is low, which would keep every trial
+  // bit, so a search runs only while both TEST and EN are high and starts
+  // again from its first bit when either returns.
+  assign active    = test_q2 && en_q2;
   assign idle      = (state == IDLE);
-  assign start     = idle && test_q2;
-  assign set_first = (state == SETTLE) && test_q2 && (count == 3'd0);
-  assign decide    = (state == TRIAL) && test_q2 && (count == 3'd0);
+  assign start     = idle && active;
+  assign set_first = (state == SETTLE) && active && (count == 3'd0);
+  assign decide    = (state == TRIAL) && active && (count == 3'd0);
 
   // A trial bit is kept while the comparator output is low. comp_q2 holds
   // the output sampled 2 edges before, 4 clocks (2 us) after the bit was set.
   assign decided   = comp_q2 ? (search & ~trial) : search;
 
   // Synchronisers and sequencer
-  // TEST is seen 2 edges late, so a search goes on to DONE unless TEST is
-  // already low at clock 42.
+  // TEST and EN are seen 2 edges late, so a search goes on to DONE unless
+  // one of them is already low at clock 42.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       test_q1 <= 1'b0;
       test_q2 <= 1'b0;
+      en_q1   <= 1'b0;
+      en_q2   <= 1'b0;
       comp_q1 <= 1'b0;
       comp_q2 <= 1'b0;
       state   <= IDLE;
@@ -67,9 +76,11 @@ module trim_controller (
     end else begin
       test_q1 <= test;
       test_q2 <= test_q1;
+      en_q1   <= en;
+      en_q2   <= en_q1;
       comp_q1 <= comp_out;
       comp_q2 <= comp_q1;
-      if (!test_q2) begin
+      if (!active) begin
         state <= IDLE;
         count <= 3'd0;
         trial <= 6'd0;

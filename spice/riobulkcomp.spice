@@ -44,7 +44,7 @@ xben  en_local   EN    VDD VSS sg13g2_buf_1
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE HYST0 HYST1 EN
 xcore    VDD VSS INP INN REF IBIAS TEST trim0 trim1 trim2 trim3 trim4 trim5 OUT
 +        HYST0 HYST1 EN riobulkcomp_core
-xcontrol VDD VSS CLK RST_N TEST OUT FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5
+xcontrol VDD VSS CLK RST_N TEST EN OUT FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5
 +        trim0 trim1 trim2 trim3 trim4 trim5
 +        CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE trim_controller
 .ends

@@ -7,24 +7,25 @@
 * XSPICE delays default to 1 ns. The bridge and d_cosim delays are set to
 * 10 ps here, and the outputs rise in 1 ns into the kit buffers.
 
-.subckt trim_controller VDD VSS CLK RST_N TEST OUT
+.subckt trim_controller VDD VSS CLK RST_N TEST EN OUT
 + FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE
 
 * analog to digital
-ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TEST VSS) %vd(OUT VSS)
+ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TEST VSS) %vd(EN VSS) %vd(OUT VSS)
 + %vd(FUSE5 VSS) %vd(FUSE4 VSS) %vd(FUSE3 VSS) %vd(FUSE2 VSS)
 + %vd(FUSE1 VSS) %vd(FUSE0 VSS)]
-+ [d_clk d_rst_n d_test d_out d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0]
++ [d_clk d_rst_n d_test d_en d_out d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1
++ d_fuse0]
 + tc_adc
 .model tc_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
 * Icarus maps the vectors to the module's ports in declaration order,
 * buses most significant bit first.
-acore [d_clk d_rst_n d_test d_out d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1
-+ d_fuse0]
+acore [d_clk d_rst_n d_test d_en d_out d_fuse5 d_fuse4 d_fuse3 d_fuse2
++ d_fuse1 d_fuse0]
 + [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done]
 + tc_core

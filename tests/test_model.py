@@ -132,8 +132,8 @@ class ModelTest(unittest.TestCase):
 
     def test_bad_parameter_files_stop_the_model(self):
         for params, message in (("garbled_value.params", "does not parse"),
-                                ("missing_line.params", "89 values, 90 expected"),
-                                ("missing_grid.params", "89 values, 90 expected"),
+                                ("missing_line.params", "93 values, 94 expected"),
+                                ("missing_grid.params", "93 values, 94 expected"),
                                 ("garbled_grid.params", "unknown name nmos_gm_1v0_106c_s"),
                                 ("unknown_name.params", "unknown name outa_capacitance"),
                                 ("no_such.params", "cannot open")):

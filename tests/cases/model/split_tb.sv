@@ -9,6 +9,8 @@ module split_tb;
   real        inp = 0.55, inn = 0.55, ref_v = 0.55, vdd = 1.2, temp = 27.0;
   logic       test = 1'b0;
   logic [5:0] trim = 6'd32;
+  logic [1:0] hyst = 2'b00;
+  logic       en   = 1'b1;
   logic       out;
   real        pair, load, total;
   int         code;
