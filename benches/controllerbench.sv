@@ -349,19 +349,81 @@ module controllerbench;
     last_code[lane] = result;
   endtask
 
-  // Raise TEST between edges, record the search and check every lane.
-  task automatic full_search(input string where);
-    between_edges();
-    test = 1'b1;
+  // Record a search that starts at the next edge and check every lane.
+  task automatic checked_search(input string where);
     #1;
     for (int lane = 0; lane < Lanes; lane++) begin
       check(trim_of[lane] === 6'd0, lane,
-            $sformatf("%s: trim %b, not 0 as TEST rises", where, trim_of[lane]));
+            $sformatf("%s: trim %b, not 0 as the search starts", where, trim_of[lane]));
     end
     record_search();
     for (int lane = 0; lane < Lanes; lane++) begin
       check_search(lane, where);
     end
+  endtask
+
+  // Raise TEST between edges, with EN high.
+  task automatic full_search(input string where);
+    between_edges();
+    test = 1'b1;
+    checked_search(where);
+  endtask
+
+  // Raise EN between edges, with TEST high.
+  task automatic enabled_search(input string where);
+    between_edges();
+    en = 1'b1;
+    checked_search(where);
+  endtask
+
+  // Watch every lane for Watched clocks in which no search may run. TRIM
+  // must stay at 0 with TEST high and at FUSE with TEST low, CODE at the
+  // last code found and DONE at done_value. The model must hold its output
+  // low while EN is low.
+  task automatic watch_idle(input logic done_value, input string where);
+    bit    quiet [Lanes];
+    bit    low   [Lanes];
+    string level;
+    level = test ? "0" : "fuse";
+    for (int lane = 0; lane < Lanes; lane++) begin
+      quiet[lane] = 1'b1;
+      low[lane]   = 1'b1;
+    end
+    for (int n = 0; n < Watched; n++) begin
+      @(posedge clk);
+      #1;
+      for (int lane = 0; lane < Lanes; lane++) begin
+        quiet[lane] &= trim_of[lane] === (test ? 6'd0 : fuse) && code_of[lane] === last_code[lane]
+                     && done_of[lane] === done_value;
+        low[lane]   &= en !== 1'b0 || comp_of[lane] === 1'b0;
+      end
+    end
+    for (int lane = 0; lane < Lanes; lane++) begin
+      check(quiet[lane], lane,
+            $sformatf("%s: trim left %s, code changed or done not %b", where, level,
+                      done_value));
+      check(low[lane], lane, $sformatf("%s: comparator high with EN low", where));
+    end
+  endtask
+
+  // Lower EN between clocks `clocks` and `clocks` + 1 of a search and hold
+  // it low, then raise it and check the new search from its start. EN
+  // still high at clock 42 would complete the search, because of the
+  // synchroniser. The search register clears on the fourth edge after EN
+  // falls, so the watch starts there.
+  task automatic disabled_search(input int clocks);
+    string where;
+    where = $sformatf("EN dropped after clock %0d", clocks);
+    between_edges();
+    test = 1'b1;
+    repeat (clocks) @(posedge clk);
+    #(HalfPeriod / 2);
+    en = 1'b0;
+    repeat (3) @(posedge clk);
+    watch_idle(1'b0, where);
+    enabled_search({where, ", search after EN rose"});
+    between_edges();
+    test = 1'b0;
   endtask
 
   // Lower TEST between clocks `clocks` and `clocks` + 1 of a search, then
@@ -521,6 +583,32 @@ module controllerbench;
     reset_during_search(20);
     between_edges();
     test = 1'b0;
+
+    // EN low with TEST low: TRIM follows FUSE and no search starts
+    between_edges();
+    en = 1'b0;
+    walk_fuse("EN low, TEST low");
+    fuse = 6'h2d;
+    watch_idle(1'b1, "EN low, TEST low");
+
+    // EN low before TEST: no search until EN rises
+    between_edges();
+    test = 1'b1;
+    watch_idle(1'b1, "EN low, TEST raised");
+    enabled_search("EN raised with TEST high");
+
+    // EN lowered after a finished search: a new search on its return
+    between_edges();
+    en = 1'b0;
+    repeat (3) @(posedge clk);
+    watch_idle(1'b1, "EN lowered after the search");
+    enabled_search("EN raised after the search");
+    between_edges();
+    test = 1'b0;
+
+    // EN lowered and raised during a search
+    disabled_search(20);
+    disabled_search(41);
 
     // FUSE without a clock after the searches
     #(4 * HalfPeriod);
