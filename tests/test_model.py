@@ -46,10 +46,14 @@ class ModelTest(unittest.TestCase):
         cls.step_program = folder / "step.vvp"
         cls.split_program = folder / "split.vvp"
         cls.test_mode_program = folder / "test_mode.vvp"
+        cls.hysteresis_program = folder / "hysteresis.vvp"
+        cls.enable_program = folder / "enable.vvp"
         cls.bench = folder / "bench.vvp"
         for output, sources in ((cls.step_program, [MODEL, CASES / "step_tb.sv"]),
                                 (cls.split_program, [MODEL, CASES / "split_tb.sv"]),
                                 (cls.test_mode_program, [MODEL, CASES / "test_mode_tb.sv"]),
+                                (cls.hysteresis_program, [MODEL, CASES / "hysteresis_tb.sv"]),
+                                (cls.enable_program, [MODEL, CASES / "enable_tb.sv"]),
                                 (cls.bench, [MODEL, ROOT / "rtl" / "trim_controller.sv",
                                              ROOT / "benches" / "model_tb.sv"])):
             result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(s) for s in sources],
@@ -129,6 +133,35 @@ class ModelTest(unittest.TestCase):
             self.assertAlmostEqual(figure(result.stdout, "test_trip_v"), 0.5e-3, delta=1e-9)
             self.assertEqual(figure(result.stdout, "out_below"), 0, params)
             self.assertEqual(figure(result.stdout, "out_above"), above, params)
+
+    # The trips sit half the width either side of the trimmed trip, which is
+    # 0 at code 32 here, and 0.5 mV up in test mode, where the width is 0.
+    # The walk finds each within its 0.1 mV step.
+    def test_hysteresis_is_centred_on_the_trip(self):
+        result = self.run_vvp(self.hysteresis_program, f"+model_params={CASES / 'feedthrough.params'}")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        log = result.stdout
+        for setting, width in enumerate((0.0, 5e-3, 10e-3, 20e-3)):
+            self.assertAlmostEqual(figure(log, f"width_{setting}_v"), width, delta=1e-9)
+            self.assertAlmostEqual(figure(log, f"setting{setting}_rise_v"), width / 2, delta=0.15e-3)
+            self.assertAlmostEqual(figure(log, f"setting{setting}_fall_v"), -width / 2, delta=0.15e-3)
+        self.assertEqual(figure(log, "width_test_v"), 0.0)
+        self.assertAlmostEqual(figure(log, "test_rise_v"), 0.5e-3, delta=0.15e-3)
+        self.assertAlmostEqual(figure(log, "test_fall_v"), 0.5e-3, delta=0.15e-3)
+
+    # OUT falls with EN at once and rises 3 us after EN does, counted from
+    # the last rise when EN drops during the wake. Below the trip EN makes
+    # no edge.
+    def test_enable_holds_out_low(self):
+        result = self.run_vvp(self.enable_program, f"+model_params={CASES / 'linear.params'}")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        log = result.stdout
+        self.assertEqual(figure(log, "out_at_start"), 1)
+        self.assertEqual(figure(log, "out_disabled"), 0)
+        self.assertAlmostEqual(figure(log, "wake_ns"), 3000.0, delta=1.0)
+        self.assertAlmostEqual(figure(log, "rewake_ns"), 3000.0, delta=1.0)
+        self.assertEqual(figure(log, "out_below"), 0)
+        self.assertEqual(figure(log, "edges_below"), 0)
 
     def test_bad_parameter_files_stop_the_model(self):
         for params, message in (("garbled_value.params", "does not parse"),
