@@ -517,6 +517,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // OUT low raises the rising trip by half the width, OUT high lowers the
   // falling trip by as much.
   function real input_error();
+    real hysteresis;
     if (!trip_known || trim !== trip_code || test !== trip_unit || hyst !== trip_hyst
         || vdd != trip_vdd || temp != trip_temp || offset_v != trip_offset
         || offset_pair_v != trip_pair || offset_load_v != trip_load) begin
@@ -532,8 +533,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       width_now   = hysteresis_v(hyst, test, vdd, temp);
       trip_known  = 1'b1;
     end
-    return well - trip_now - ((out === 1'b1) ? -0.5 : 0.5) * width_now + alignment
-         - ripple_step_v_per_v * (vdd - supply_lp);
+    hysteresis = (out === 1'b1) ? -0.5 * width_now : 0.5 * width_now;
+    return well - (trip_now + hysteresis) + alignment - ripple_step_v_per_v * (vdd - supply_lp);
   endfunction
 
   // Enable
