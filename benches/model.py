@@ -273,10 +273,10 @@ def parameters(folder, corner_vdd, corner_temp):
             params[f"trip_shift_{name}_v"] = middle - reference_mid
             params[f"weight_scale_{name}"] = (trip(f"c0_{supply}_{celsius}") - middle) / reference_span
 
-    # The hysteresis units are of the trim DAC's kind. Until block runs
-    # measure the widths, each nominal width is scaled by this corner's trim
-    # step against the typical one, and the wake time stays at its nominal
-    # value until the enable bench measures it.
+    # The hysteresis units are of the trim DAC's kind, so each nominal width
+    # is scaled by this corner's trim step against the typical one until
+    # block runs measure the widths. The wake time is nominal until the
+    # enable bench measures it.
     for setting, width in HYST_WIDTHS_V:
         params[f"hyst_width_{setting}_v"] = width * abs(reference_span) / TYPICAL_SPAN_V
     params["enable_wake_s"] = ENABLE_WAKE_S
