@@ -2,7 +2,7 @@
 # Makefile    netlists, controller build, checks and sign-off
 # ---------------------------------------------------------------------------
 
-CELLS    := bias preamp trimdac stage2 buffer testswitch
+CELLS    := bias preamp trimdac stage2 buffer testswitch wake
 BENCHES  := function delay commonmode supply inputs ripple rippleod source trimrange search trim model controllerreset controllerbench flow
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -4,12 +4,13 @@
 
 * analog core with trim and test inputs
 .subckt riobulkcomp_core VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT HYST0 HYST1 EN
-xbias       VDD VSS IBIAS pbias pcasc nbias vg bias
+xbias       VDD VSS IBIAS en_local enb_local pbias pcasc nbias vg bias
 xpreamp     VDD VSS wp wn vg g1 g2 pbias pcasc outa g78 preamp
 xtrimdac    VDD VSS pbias pcasc t0 t1 t2 t3 t4 t5 test_local g1 g2 trimdac
 xstage2     VDD VSS outa g78 out2 stage2
 xbuffer     VDD VSS out2 pbias nbias OUT buffer
 xtestswitch VDD VSS INP INN wp wn REF test_local testswitch
+xwake       VDD VSS pbias pcasc enb_local out2 wake
 
 * input wells to substrate, one diode for each drawn well of the preamp
 * (6.44 um by 11.61 um), because Magic does not extract the n-well junction
@@ -24,6 +25,7 @@ xwstage2     VSS out2                      wireloads_stage2
 xwbuffer     VSS OUT                       wireloads_buffer
 xwtestswitch VSS REF test_local            wireloads_testswitch
 xwroutes     VSS INP INN wp wn outa g1 g2  wireloads_routes
+xwwake       VSS en_local enb_local        wireloads_wake
 
 * digital inputs through kit buffers
 xbt0  t0         TRIM0 VDD VSS sg13g2_buf_1
@@ -36,6 +38,7 @@ xbtt  test_local TEST  VDD VSS sg13g2_buf_1
 xbh0  h0         HYST0 VDD VSS sg13g2_buf_1
 xbh1  h1         HYST1 VDD VSS sg13g2_buf_1
 xben  en_local   EN    VDD VSS sg13g2_buf_1
+xbenb enb_local  en_local VDD VSS sg13g2_inv_1
 .ends
 
 * macro with its trim controller

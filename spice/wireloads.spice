@@ -40,6 +40,14 @@ ctest test_local VSS 8f     ; 50 um to the switch and DAC
 .ends
 
 * --------------------------------------------------------------------------
+* power-down
+* --------------------------------------------------------------------------
+.subckt wireloads_wake VSS en_local enb_local
+cen   en_local  VSS 15f     ; 100 um to the bias switches
+cenb  enb_local VSS 23f     ; 150 um to the bias switches and the wake hold
+.ends
+
+* --------------------------------------------------------------------------
 * routes to and between the drawn blocks
 * --------------------------------------------------------------------------
 .subckt wireloads_routes VSS INP INN wp wn outa g1 g2

@@ -15,6 +15,16 @@ T {low-voltage cascode bias} 140 450 0 0 0.3 0.3 {layer=4}
 T {nbias for stage 2} 620 450 0 0 0.3 0.3 {layer=4}
 T {pair gate bias, vg = VGS(M3) + IR*R - VSG(M1)} 860 450 0 0 0.3 0.3 {layer=4}
 T {decoupling} 1500 450 0 0 0.3 0.3 {layer=4}
+T {power-down switches} 140 500 0 0 0.3 0.3 {layer=4}
+T {pin held at VSS, so the
+bench sink draws from VSS
+(11 mV at 2 uA, ss 1.0 V)} -20 820 0 0 0.25 0.25 {layer=8}
+T {opens the diode path; both
+halves because pbias sits at
+0.45 V at ss 1.0 V -40 C} 280 820 0 0 0.25 0.25 {layer=8}
+T {gates to their off rails;
+0.5 um long to keep their
+leakage out of the mirrors} 760 820 0 0 0.25 0.25 {layer=8}
 
 T {MB1 runs 2 uA in moderate
 inversion, the unit of
@@ -48,13 +58,17 @@ C {devices/opin.sym} 2040 -280 0 0 {name=p4 lab=pbias}
 C {devices/opin.sym} 2040 -180 0 0 {name=p5 lab=pcasc}
 C {devices/opin.sym} 2040 260 0 0 {name=p6 lab=nbias}
 C {devices/opin.sym} 2040 100 0 0 {name=p7 lab=vg}
+C {devices/ipin.sym} -300 560 0 0 {name=p8 lab=en}
+C {devices/ipin.sym} -300 620 0 0 {name=p9 lab=enb}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 1 {name=MB1 w=4u l=2u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -20 -200 0 0 {name=RB w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0}
 N -20 -420 -20 -370 {}
 N -20 -340 -85 -340 {}
 N -85 -340 -85 -420 {}
-N -20 -310 -20 -230 {}
+N -20 -310 -20 -280 {}
+N -20 -230 -60 -230 {}
+C {devices/lab_pin.sym} -60 -230 0 0 {name=l20 sig_type=std_logic lab=rbtop}
 N -20 -280 40 -280 {}
 N 40 -280 40 -340 {}
 N 20 -340 120 -340 {}
@@ -189,3 +203,63 @@ N 1500 -180 2040 -180 {}
 N 1900 420 1900 370 {}
 N 1900 310 1900 260 {}
 N 1900 260 2040 260 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 700 0 0 {name=MPIN w=1u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 100 640 100 670 {}
+N 100 730 100 760 {}
+N 100 700 140 700 {}
+N 40 700 60 700 {}
+C {devices/lab_pin.sym} 100 640 0 1 {name=l21 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 100 760 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 700 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 700 0 0 {name=l24 sig_type=std_logic lab=enb}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 700 0 0 {name=MSN w=1u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 380 640 380 670 {}
+N 380 730 380 760 {}
+N 380 700 420 700 {}
+N 320 700 340 700 {}
+C {devices/lab_pin.sym} 380 640 0 1 {name=l25 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 380 760 0 1 {name=l26 sig_type=std_logic lab=rbtop}
+C {devices/lab_pin.sym} 420 700 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 700 0 0 {name=l28 sig_type=std_logic lab=en}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 700 0 0 {name=MSP w=1u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 580 640 580 670 {}
+N 580 730 580 760 {}
+N 580 700 620 700 {}
+N 520 700 540 700 {}
+C {devices/lab_pin.sym} 580 640 0 1 {name=l29 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 580 760 0 1 {name=l30 sig_type=std_logic lab=rbtop}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 700 0 0 {name=l32 sig_type=std_logic lab=enb}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 700 0 0 {name=MUP w=0.5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 840 640 840 670 {}
+N 840 730 840 760 {}
+N 840 700 880 700 {}
+N 780 700 800 700 {}
+C {devices/lab_pin.sym} 840 640 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 840 760 0 1 {name=l34 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 880 700 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l36 sig_type=std_logic lab=en}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 700 0 0 {name=MUC w=0.5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 1040 640 1040 670 {}
+N 1040 730 1040 760 {}
+N 1040 700 1080 700 {}
+N 980 700 1000 700 {}
+C {devices/lab_pin.sym} 1040 640 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1040 760 0 1 {name=l38 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1080 700 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 700 0 0 {name=l40 sig_type=std_logic lab=en}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 700 0 0 {name=MDN w=0.5u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 1240 640 1240 670 {}
+N 1240 730 1240 760 {}
+N 1240 700 1280 700 {}
+N 1180 700 1200 700 {}
+C {devices/lab_pin.sym} 1240 640 0 1 {name=l41 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1240 760 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 700 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l44 sig_type=std_logic lab=enb}
