@@ -115,7 +115,7 @@ $(BENCHES): all
 # run off CI. The figures go in the design notes, failures too.
 
 CROSSINGS        := ff_hot_low,sf_cold_low,fs_cold_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_hot
-CROSSING_BENCHES := delay commonmode trimrange inputs ripple supply function
+CROSSING_BENCHES := delay commonmode trimrange inputs ripple supply function standby enable glitch
 
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings

@@ -55,6 +55,14 @@ def trim_on_standin(standin):
     return "\n".join(header) + "\n" + (ROOT / "benches" / "trim.sp").read_text()
 
 
+def glitch_on_standin(standin, vdd=1.2, celsius=27):
+    # Same order as glitch.sh: title, vdd from the header, cells, then the
+    # corner's temperature and the deck.
+    header = ["* glitch run on a stand-in", f".param vdd = {vdd}",
+              f".include {standin}", ".include shared.spice", f".param celsius = {celsius}"]
+    return "\n".join(header) + "\n" + (ROOT / "benches" / "glitch.sp").read_text()
+
+
 def simulate(deck, standin):
     if shutil.which("ngspice") is None:
         raise AssertionError("ngspice is not on PATH")
@@ -248,6 +256,103 @@ class SupplyDeckTest(DeckTestCase):
         self.assertTrue(any(line.startswith("Error") for line in log.splitlines()), log)
 
 # ---------------------------------------------------------------------------
+# standby.sp
+# ---------------------------------------------------------------------------
+
+
+class StandbyDeckTest(DeckTestCase):
+
+    def run_standby(self, standin):
+        return self.run_bench("standby.sp", standin)
+
+    def test_worst_at_the_top_of_the_range(self):
+        log = self.run_standby("standby_rising.spice")
+        self.assertNoErrors(log)
+        self.assertEqual(self.figure(log, "points"), 33)
+        self.assertAlmostEqual(self.figure(log, "idd_na"), 90.0, delta=0.01)
+        self.assertAlmostEqual(self.figure(log, "idd_low_na"), 20.0, delta=0.01)
+        self.assertAlmostEqual(self.figure(log, "pin_mv"), -200.0, delta=0.01)
+        self.assertLess(abs(self.figure(log, "out_v")), 1e-6)
+
+    def test_worst_at_the_bottom_of_the_range(self):
+        log = self.run_standby("standby_falling.spice")
+        self.assertNoErrors(log)
+        self.assertAlmostEqual(self.figure(log, "idd_na"), 90.0, delta=0.01)
+        self.assertAlmostEqual(self.figure(log, "idd_low_na"), 20.0, delta=0.01)
+        self.assertAlmostEqual(self.figure(log, "out_v"), 0.01, delta=1e-6)
+
+# ---------------------------------------------------------------------------
+# enable.sp
+# ---------------------------------------------------------------------------
+
+
+class EnableDeckTest(DeckTestCase):
+
+    def run_enable(self, standin):
+        return self.run_bench("enable.sp", standin)
+
+    def test_release_after_the_enable_delay(self):
+        log = self.run_enable("enable_rc.spice")
+        self.assertNoErrors(log)
+        self.assertAlmostEqual(self.figure(log, "trip_mv"), 3.0, delta=0.05)
+        self.assertLess(self.figure(log, "off_out_v"), 1e-3)
+        self.assertAlmostEqual(self.figure(log, "enable_us"), 0.6931, delta=0.005)
+
+    def test_output_high_before_enable_gets_the_window(self):
+        log = self.run_enable("enable_ignored.spice")
+        self.assertNoErrors(log)
+        self.assertGreater(self.figure(log, "off_out_v"), 0.6)
+        self.assertEqual(self.figure(log, "enable_us"), 5.8)
+
+    def test_stuck_output_gets_the_window(self):
+        log = self.run_enable("stuck.spice")
+        self.assertNoErrors(log)
+        self.assertEqual(self.figure(log, "trip_found"), 0)
+        self.assertNoFigure(log, "trip_mv")
+        self.assertEqual(self.figure(log, "enable_us"), 5.8)
+
+# ---------------------------------------------------------------------------
+# glitch.sp
+# ---------------------------------------------------------------------------
+
+
+class GlitchDeckTest(DeckTestCase):
+
+    def run_glitch(self, standin, vdd=1.2, celsius=27):
+        status, log = simulate(glitch_on_standin(standin, vdd, celsius), standin)
+        self.assertEqual(status, 0, log)
+        self.assertNoErrors(log)
+        return log
+
+    def test_clean_wake(self):
+        log = self.run_glitch("trim_cold_low.spice")
+        self.assertNotIn("glitch: ", log)
+        self.assertEqual(self.figure(log, "code"), 37)
+        self.assertAlmostEqual(self.figure(log, "trip_mv"), 0.1, delta=0.01)
+        self.assertLess(self.figure(log, "out_peak_v"), 1e-3)
+        self.assertEqual(self.figure(log, "edges"), 0)
+
+    def test_trip_at_the_corner_after_the_search_at_27c(self):
+        # 0.1 mV + 10 mV/V * 0.12 V + 40 uV/C * 78 C
+        log = self.run_glitch("trim_cold_low.spice", vdd=1.32, celsius=105)
+        self.assertEqual(self.figure(log, "code"), 37)
+        self.assertAlmostEqual(self.figure(log, "trip_mv"), 4.42, delta=0.01)
+        self.assertEqual(self.figure(log, "edges"), 0)
+
+    def test_pulse_on_enable_is_two_edges(self):
+        log = self.run_glitch("glitch_pulse.spice")
+        self.assertEqual(self.figure(log, "code"), 37)
+        self.assertAlmostEqual(self.figure(log, "out_peak_v"), 1.2, delta=0.01)
+        self.assertEqual(self.figure(log, "edges"), 2)
+
+    def test_stuck_output_gives_no_edges(self):
+        status, log = simulate(glitch_on_standin("stuck.spice"), "stuck.spice")
+        self.assertEqual(status, 0, log)
+        self.assertIn("glitch: 0 output edges in the trip sweep", log)
+        self.assertNoFigure(log, "trip_mv")
+        self.assertNoFigure(log, "edges")
+
+# ---------------------------------------------------------------------------
 # trim.sp
 # ---------------------------------------------------------------------------
 
@@ -334,6 +439,7 @@ class TrimdacDeckTest(DeckTestCase):
 # build.
 
 TREE = ["benches/search.sh", "benches/search.sp", "benches/noise.sp", "benches/trim.sh", "benches/trim.sp",
+        "benches/glitch.sh", "benches/glitch.sp",
         "spice/riobulkcomp.spice", "spice/wireloads.spice", "spice/trim_controller.spice"]
 
 
@@ -495,6 +601,54 @@ class TrimScriptTest(ScriptTestCase):
 
     def test_garbled_untrimmed_fails(self):
         self.assertFails(self.trim("garbled_untrimmed"), "no single untrimmed_mv line")
+
+# ---------------------------------------------------------------------------
+# glitch.sh
+# ---------------------------------------------------------------------------
+
+
+class GlitchScriptTest(ScriptTestCase):
+
+    def glitch(self, case, status=None, celsius="27"):
+        if celsius is None:
+            self.environment.pop("SIGNOFF_TEMP", None)
+        else:
+            self.environment["SIGNOFF_TEMP"] = celsius
+        return self.run_script("glitch.sh", CASES / "glitch" / case, status)
+
+    def test_clean_wake_passes(self):
+        self.assertPasses(self.glitch("clean"),
+                          ["code = 31", "trip_mv = 0.35", "out_peak_v = 2.42e-07", "edges = 0"])
+
+    def test_edges_are_printed(self):
+        self.assertPasses(self.glitch("two_edges"),
+                          ["code = 44", "trip_mv = -0.45", "out_peak_v = 1.2", "edges = 2"])
+
+    def test_temperature_goes_in_the_deck(self):
+        result = self.glitch("clean", celsius="-40")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(".param celsius = -40", (self.folder / "run" / "glitch_run.sp").read_text())
+
+    def test_missing_temperature_fails(self):
+        self.assertFails(self.glitch("clean", celsius=None), "SIGNOFF_TEMP is not set")
+
+    def test_missing_edges_fails(self):
+        self.assertFails(self.glitch("missing_edges"), "no single edges line")
+
+    def test_garbled_edges_fails(self):
+        self.assertFails(self.glitch("garbled_edges"), "no single edges line")
+
+    def test_missing_trip_fails(self):
+        self.assertFails(self.glitch("missing_trip"), "no single trip_mv line")
+
+    def test_deck_message_fails(self):
+        self.assertFails(self.glitch("deck_message"), "simulation error")
+
+    def test_error_line_fails(self):
+        self.assertFails(self.glitch("error_line"), "simulation error")
+
+    def test_ngspice_exit_status_fails(self):
+        self.assertFails(self.glitch("clean", status=1), "ngspice failed")
 
 
 if __name__ == "__main__":
