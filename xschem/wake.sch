@@ -17,9 +17,10 @@ T {out2 hold} 960 -360 0 0 0.3 0.3 {layer=4}
 T {one unit of the trim DAC,
 so the charge follows the
 bias as the correction does} -20 180 0 0 0.25 0.25 {layer=8}
-T {C W VDD/2 over the unit
-current sets the hold after
-the bias settles} 280 180 0 0 0.25 0.25 {layer=8}
+T {about 75 fF: the hold ends
+0.7 to 1.1 us after the unit
+passes 90 percent, with the
+bias at 98 percent or more} 280 140 0 0 0.25 0.25 {layer=8}
 T {long, so the reset leaks
 little into the replica
 while EN is high} 280 250 0 0 0.25 0.25 {layer=8}
@@ -56,7 +57,7 @@ N 120 0 500 0 {}
 C {devices/lab_wire.sym} 120 -150 0 0 {name=l1 sig_type=std_logic lab=ux}
 C {devices/lab_wire.sym} 240 0 0 0 {name=l2 sig_type=std_logic lab=ramp}
 
-C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CW w=6u l=6u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CW w=7u l=7u model=cap_cmim spiceprefix=X}
 N 300 0 300 70 {}
 N 300 130 300 300 {}
 
