@@ -17,12 +17,13 @@ T {pair gate bias, vg = VGS(M3) + IR*R - VSG(M1)} 860 450 0 0 0.3 0.3 {layer=4}
 T {decoupling} 1500 450 0 0 0.3 0.3 {layer=4}
 T {power-down switches} 140 500 0 0 0.3 0.3 {layer=4}
 T {pin held at VSS, so the
-bench sink draws from VSS
-(11 mV at 2 uA, ss 1.0 V)} -20 820 0 0 0.25 0.25 {layer=8}
-T {opens the diode path; both
+bench sink draws from VSS,
+3 to 6 mV below it} -20 820 0 0 0.25 0.25 {layer=8}
+T {opens the diode path, both
 halves because pbias sits at
-0.45 V at ss 1.0 V -40 C} 280 820 0 0 0.25 0.25 {layer=8}
-T {gates to their off rails;
+0.45 V at ss 1.0 V -40 C,
+under 25 mV in series} 280 820 0 0 0.25 0.25 {layer=8}
+T {gates to their off rails,
 0.5 um long to keep their
 leakage out of the mirrors} 760 820 0 0 0.25 0.25 {layer=8}
 
