@@ -84,7 +84,7 @@ set half = "$&half"
 alterparam trip = $trip_v
 reset
 save OUT
-tran 1n 6u
+tran 5n 6u
 meas tran off_peak max v(OUT) from=0 to=0.2u
 meas tran on_peak  max v(OUT) from=0.2u to=6u
 let enable_us = 5.8

@@ -139,8 +139,8 @@ end
 * --------------------------------------------------------------------------
 * EN rising with the input 10 mV below the trip
 * --------------------------------------------------------------------------
-* The window runs 5 us past the edge, the enable time allowed, and every
-* crossing of mid-rail in it counts as an edge.
+* The window runs 5 us past the edge, the enable time allowed. Every
+* crossing of mid-rail counts as an edge, and so does OUT high at the start.
 if $stage eq 4
   let below = $trip - 10m
   alter vinp dc = $&below
