@@ -8,13 +8,14 @@
 * ---------------------------------------------------------------------------
 * The bias and stage 2 schematics are included as bench fixtures, not
 * listed as cells, so the row judges the drawn preamp alone.
+* The bias is enabled, with en at VDD and enb at VSS.
 .include build/xschem/bias.spice
 .include build/xschem/stage2.spice
 
 vdd   VDD   0     {vdd}
 vss   VSS   0     0
 ibias IBIAS VSS   2u
-xbias VDD VSS IBIAS pbias pcasc nbias vg bias
+xbias VDD VSS IBIAS VDD VSS pbias pcasc nbias vg bias
 
 * 32 trim units into each gate resistor, about mid-scale
 xu1   u1    pbias VDD   VDD   sg13_lv_pmos w=16u   l=20u  ng=32

@@ -8,13 +8,14 @@
 * ---------------------------------------------------------------------------
 * The bias schematic is included as a bench fixture, not listed as a
 * cell, so the row judges the drawn DAC alone.
+* The bias is enabled, with en at VDD and enb at VSS.
 .include build/xschem/bias.spice
 
 vdd   VDD   0     {vdd}
 vss   VSS   0     0
 ibias IBIAS VSS   2u
 cib   IBIAS VSS   1p
-xbias VDD VSS IBIAS pbias pcasc nbias vg bias
+xbias VDD VSS IBIAS VDD VSS pbias pcasc nbias vg bias
 
 * ---------------------------------------------------------------------------
 * Gate resistors of the preamp, g1 through an ammeter

@@ -16,7 +16,7 @@ bg1      VDD      g1       i = 30n * v(code, VSS)
 bg2      VDD      g2       i = 30n * (63.5 - v(code, VSS))
 .ends
 
-.subckt bias VDD VSS IBIAS pbias pcasc nbias vg
+.subckt bias VDD VSS IBIAS en enb pbias pcasc nbias vg
 rbias    IBIAS    VSS      100k
 vpbias   VDD      pbias    0.5
 vpcasc   VDD      pcasc    0.7
