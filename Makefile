@@ -19,7 +19,7 @@ KIT_SYMBOLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr/,\
                  sg13_lv_nmos.sym sg13_lv_pmos.sym rppd.sym cap_cmim.sym)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics layout rules plots check test crossings clean $(BENCHES)
+.PHONY: all schematics layout rules plots check test crossings ramp clean $(BENCHES)
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) build/trim_controller.vvp layout
@@ -119,6 +119,16 @@ CROSSING_BENCHES := delay commonmode trimrange inputs ripple supply function sta
 
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+
+# ---------------------------------------------------------------------------
+# Full hysteresis ramps
+# ---------------------------------------------------------------------------
+# 1 mV/us up and down through both trips at each HYST setting, with the
+# ripple and the input noise, run off CI. The edge counts go in the design
+# notes.
+
+ramp: all
+	$(SIGNOFF) sim long/ramp.toml ramp --corner typ --at hyst=0,1,2,3 -j 4 --out build/ramp
 
 # ---------------------------------------------------------------------------
 # Sign-off

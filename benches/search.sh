@@ -66,8 +66,9 @@ echo "noise_uv = $noise_uv"
 # ---------------------------------------------------------------------------
 # One search
 # ---------------------------------------------------------------------------
-# run_search NAME VP VN RP RN NOISE prints the code found with INP driven
-# from VP through RP and INN from VN through RN. NOISE is the rms of a
+# run_search NAME VP VN RP RN NOISE HYST prints the code found with INP
+# driven from VP through RP and INN from VN through RN, and both HYST bits
+# at HYST. NOISE is the rms of a
 # seeded random voltage in series with the INP well, in volts. For a noisy
 # search the core is copied with that source between the test switch and
 # the well, because the switch isolates the pin in test mode. The source is
@@ -92,7 +93,8 @@ vnoise      wpn wp dc 0 trrandom(2 31n 0 {noise} 0)
     cat "$root/spice/wireloads.spice"
     sed -e "s|^\.param vp    = .*|.param vp    = $2|" -e "s|^\.param vn    = .*|.param vn    = $3|" \
         -e "s|^\.param rp    = .*|.param rp    = $4|" -e "s|^\.param rn    = .*|.param rn    = $5|" \
-        -e "s|^\.param noise = .*|.param noise = $6|" "$root/benches/search.sp"
+        -e "s|^\.param noise = .*|.param noise = $6|" -e "s|^\.param hyst  = .*|.param hyst  = $7|" \
+        "$root/benches/search.sp"
   } >"$dir/$name.sp" || fail "cannot write $name.sp"
   [ "$(grep -c "^xpreamp     VDD VSS $well wn " "$dir/$name.sp")" -eq 1 ] || fail "the preamp line of the core has changed"
   run_deck "$name"
@@ -110,8 +112,9 @@ vnoise      wpn wp dc 0 trrandom(2 31n 0 {noise} 0)
 # Searches
 # ---------------------------------------------------------------------------
 # Against the inputs at REF: INP and INN 100 mV either side of REF through
-# 10 kOhm, 100 kOhm and 1 MOhm, and INP on a 50 kOhm divider pulled to 0 V.
-# The seeded noise has the rms found above.
+# 10 kOhm, 100 kOhm and 1 MOhm, INP on a 50 kOhm divider pulled to 0 V, and
+# HYST at 11, which test mode must override, from OUT high and from OUT low
+# before TEST rises. The seeded noise has the rms found above.
 results=""
 search() {
   local lines
@@ -119,19 +122,21 @@ search() {
   printf '%s\n' "$lines"
   results="$results$lines"$'\n'
 }
-search at_ref      0.55 0.55 10k  10k  0
-search apart_10k   0.65 0.45 10k  10k  0
-search apart_100k  0.65 0.45 100k 100k 0
-search apart_1meg  0.65 0.45 1meg 1meg 0
-search divider     0    0.55 50k  50k  0
-search noisy       0.55 0.55 10k  10k  "${noise_uv}e-6"
+search at_ref      0.55 0.55 10k  10k  0                  0
+search apart_10k   0.65 0.45 10k  10k  0                  0
+search apart_100k  0.65 0.45 100k 100k 0                  0
+search apart_1meg  0.65 0.45 1meg 1meg 0                  0
+search divider     0    0.55 50k  50k  0                  0
+search hyst_high   0.65 0.45 10k  10k  0                  1
+search hyst_low    0.45 0.65 10k  10k  0                  1
+search noisy       0.55 0.55 10k  10k  "${noise_uv}e-6"   0
 
 code_of() {
   printf '%s' "$results" | awk -v name="$1_code" '$1 == name {print $3}'
 }
 reference="$(code_of at_ref)"
 worst=0
-for name in apart_10k apart_100k apart_1meg divider; do
+for name in apart_10k apart_100k apart_1meg divider hyst_high hyst_low; do
   shift=$(( $(code_of "$name") - reference ))
   shift=${shift#-}
   [ "$shift" -gt "$worst" ] && worst="$shift"

@@ -6,6 +6,7 @@
 .param rp    = 10k
 .param rn    = 10k
 .param noise = 0
+.param hyst  = 0
 .csparam vdd = {vdd}
 
 * ---------------------------------------------------------------------------
@@ -32,13 +33,14 @@ vtest TEST  0     pwl(0 0 2.1u 0 2.101u {vdd})
 vinp  inps  0     {vp}
 vinn  inns  0     {vn}
 vref  refs  0     {vcm}
+vhyst HYST  0     {hyst * vdd}
 rinp  inps  INP   {rp}
 rinn  inns  INN   {rn}
 rref  refs  REF   10k
 
 xdut  VDD VSS INP INN REF IBIAS OUT CLK RST_N TEST
 +     0 0 0 0 0 0
-+     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE 0 0 VDD riobulkcomp
++     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE HYST HYST VDD riobulkcomp
 
 .control
 set num_threads = 1

@@ -153,6 +153,27 @@ def ripple_overdrive(run, out, note):
     axes.legend(fontsize=7)
     finish(axes, out / "ripple_overdrive.png", note)
 
+# ---------------------------------------------------------------------------
+# Hysteresis trips against setting
+# ---------------------------------------------------------------------------
+
+def hysteresis_trips(run, out, note):
+    settings = ["00", "01", "10", "11"]
+    axes = plt.figure(figsize=SIZE).add_subplot()
+    for index, corner in enumerate(CORNERS):
+        values = figures(run, "hysteresis", corner)
+        where = f"hysteresis at {corner}"
+        rising = [need(values, f"trip_up_{name}_mv", where) for name in settings]
+        falling = [need(values, f"trip_down_{name}_mv", where) for name in settings]
+        colour = f"C{index}"
+        axes.plot(settings, rising, marker="^", markersize=4, color=colour, label=corner)
+        axes.plot(settings, falling, marker="v", markersize=4, color=colour, linestyle="--")
+    axes.set_xlabel("HYST[1:0]")
+    axes.set_ylabel("trip point, INP - INN (mV)")
+    axes.set_title("Rising (solid) and falling (dashed) trips, code 32", fontsize=10)
+    axes.legend(fontsize=7)
+    finish(axes, out / "hysteresis_trips.png", note)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves.")
@@ -168,6 +189,7 @@ def main(argv=None):
         trim_transfer(run, out, note)
         source_delay(run, out, note)
         ripple_overdrive(run, out, note)
+        hysteresis_trips(run, out, note)
     except LogError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

@@ -29,7 +29,8 @@ class PlotTest(unittest.TestCase):
     def test_typed_logs_give_every_curve(self):
         result = draw(RUN, self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        for name in ("overdrive_delay", "trim_transfer", "source_delay", "ripple_overdrive"):
+        for name in ("overdrive_delay", "trim_transfer", "source_delay", "ripple_overdrive",
+                     "hysteresis_trips"):
             picture = self.folder / f"{name}.png"
             self.assertTrue(picture.is_file(), name)
             self.assertEqual(picture.read_bytes()[:8], b"\x89PNG\r\n\x1a\n")
