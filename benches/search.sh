@@ -141,6 +141,13 @@ for name in apart_10k apart_100k apart_1meg divider hyst_high hyst_low; do
   shift=${shift#-}
   [ "$shift" -gt "$worst" ] && worst="$shift"
 done
+hyst_worst=0
+for name in hyst_high hyst_low; do
+  shift=$(( $(code_of "$name") - reference ))
+  shift=${shift#-}
+  [ "$shift" -gt "$hyst_worst" ] && hyst_worst="$shift"
+done
 noise_shift=$(( $(code_of noisy) - reference ))
 echo "code_shift_lsb = $worst"
+echo "hyst_shift_lsb = $hyst_worst"
 echo "noise_shift_lsb = ${noise_shift#-}"
