@@ -21,11 +21,24 @@ DRIVE_EDGES = (20.1e-9, 60.1e-9)
 # supply and temperature grid: name in the trips log, name in the model, value
 GRID_VDD = (("v1v0", "1v0", 1.0), ("v1v2", "1v2", 1.2), ("v1v32", "1v32", 1.32))
 GRID_TEMP = (("tm40", "m40c", -40.0), ("t27", "27c", 27.0), ("t105", "105c", 105.0))
-# nominal hysteresis widths by HYST setting, the trip span of trim bit 5 in
-# the model's typical weights, and the hold of OUT after EN rises
-HYST_WIDTHS_V = (("01", 5.0e-3), ("10", 10.0e-3), ("11", 20.0e-3))
-TYPICAL_SPAN_V = 69.77e-3
-ENABLE_WAKE_S = 3.0e-6
+# Hysteresis widths at HYST 00, 01, 10 and 11 and the time from EN rising
+# to a decision, by corner supply and temperature, from the schematic runs
+# of the hysteresis and enable benches (signoff sim signoff/riobulkcomp.toml
+# hysteresis enable, at the four corners). A transistor run of the
+# hysteresis bench takes 160 s a corner, too long to repeat in this bench.
+HYST_SETTINGS = ("01", "10", "11")
+HYST_WIDTHS_V = {
+    (1.2,  27.0):  (0.25e-3, 5.31e-3, 10.20e-3, 19.99e-3),
+    (1.0,  -40.0): (0.20e-3, 5.68e-3, 10.94e-3, 21.46e-3),
+    (1.0,  105.0): (0.40e-3, 5.26e-3, 9.92e-3,  19.25e-3),
+    (1.32, 105.0): (0.30e-3, 5.00e-3, 9.48e-3,  18.45e-3),
+}
+ENABLE_WAKE_S = {
+    (1.2,  27.0):  2.08e-6,
+    (1.0,  -40.0): 2.26e-6,
+    (1.0,  105.0): 2.16e-6,
+    (1.32, 105.0): 1.93e-6,
+}
 
 
 class BenchError(Exception):
@@ -273,13 +286,21 @@ def parameters(folder, corner_vdd, corner_temp):
             params[f"trip_shift_{name}_v"] = middle - reference_mid
             params[f"weight_scale_{name}"] = (trip(f"c0_{supply}_{celsius}") - middle) / reference_span
 
-    # The hysteresis units are of the trim DAC's kind, so each nominal width
-    # is scaled by this corner's trim step against the typical one until
-    # block runs measure the widths. The wake time is nominal until the
-    # enable bench measures it.
-    for setting, width in HYST_WIDTHS_V:
-        params[f"hyst_width_{setting}_v"] = width * abs(reference_span) / TYPICAL_SPAN_V
-    params["enable_wake_s"] = ENABLE_WAKE_S
+    # The model scales a width by the trim weight at its supply and
+    # temperature and adds its own buffer width, so the measured width is
+    # taken less the width at 00 and divided by the weight at this corner.
+    key = [(volts, degrees) for volts, degrees in HYST_WIDTHS_V
+           if abs(volts - corner_vdd) < 1e-6 and abs(degrees - corner_temp) < 1e-6]
+    if len(key) != 1 or key[0] not in ENABLE_WAKE_S:
+        raise BenchError(f"no hysteresis widths at ({corner_vdd} V, {corner_temp} C)")
+    grid = [f"{supply_name}_{celsius_name}" for _, supply_name, volts in GRID_VDD
+            for _, celsius_name, degrees in GRID_TEMP
+            if abs(volts - corner_vdd) < 1e-6 and abs(degrees - corner_temp) < 1e-6]
+    scale = params[f"weight_scale_{grid[0]}"]
+    widths = HYST_WIDTHS_V[key[0]]
+    for setting, width in zip(HYST_SETTINGS, widths[1:]):
+        params[f"hyst_width_{setting}_v"] = (width - widths[0]) / scale
+    params["enable_wake_s"] = ENABLE_WAKE_S[key[0]]
 
     corner = [f"{supply}_{celsius}" for supply, _, volts in GRID_VDD
               for celsius, _, degrees in GRID_TEMP
