@@ -15,8 +15,8 @@ load preamp
 # M8. Two fingers that share a drain make a unit, so each pattern holds
 # whole units and begins and ends on a source.
 
-set pair_w          10
-set pair_l          1
+set pair_w          4
+set pair_l          0.4
 set pair_nf         4
 set load_w          1
 set load_l          1
@@ -317,9 +317,9 @@ foreach {left width} [list $d1_left $dummy_well $a1_left $half_well $b1_left $ha
 }
 
 # drains, sources
-set d1_y 2.0
-set vs_y 5.0
-set d2_y 8.0
+set d1_y [expr {0.2 * $pair_w}]
+set vs_y [expr {0.5 * $pair_w}]
+set d2_y [expr {0.8 * $pair_w}]
 set bus_left  [expr {[strip $a1 0] - 0.3}]
 set bus_right [expr {[strip $a2 $pair_nf] + 0.3}]
 foreach y [list $d1_y $vs_y $d2_y] {
@@ -483,7 +483,7 @@ tie_dummies $pmirror
 # Cascoded tail
 # ---------------------------------------------------------------------------
 
-set tail_bottom 13.8
+set tail_bottom [expr {$pair_ring_top + 2.11}]
 set tail_source [mos tail_source pmos -18.68 [expr {$tail_bottom - 0.31}] 4 2 6]
 set tail_cascode [mos tail_cascode pmos -3.10 [expr {$tail_bottom - 0.31}] 4 0.5 6]
 set tail_tap_y [expr {$tail_bottom - 0.8}]

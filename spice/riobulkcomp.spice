@@ -12,11 +12,11 @@ xbuffer     VDD VSS out2 pbias nbias OUT buffer
 xtestswitch VDD VSS INP INN wp wn REF test_local testswitch
 
 * input wells to substrate, one diode for each drawn well of the preamp
-* (6.44 um by 11.61 um), because Magic does not extract the n-well junction
-xd1a        wp  VSS ddnwpsub w=6.44u l=11.61u
-xd1b        wp  VSS ddnwpsub w=6.44u l=11.61u
-xd2a        wn  VSS ddnwpsub w=6.44u l=11.61u
-xd2b        wn  VSS ddnwpsub w=6.44u l=11.61u
+* (4.04 um by 5.61 um), because Magic does not extract the n-well junction
+xd1a        wp  VSS ddnwpsub w=4.04u l=5.61u
+xd1b        wp  VSS ddnwpsub w=4.04u l=5.61u
+xd2a        wn  VSS ddnwpsub w=4.04u l=5.61u
+xd2b        wn  VSS ddnwpsub w=4.04u l=5.61u
 
 * estimated wire loads
 xwbias       VSS IBIAS pbias pcasc nbias vg wireloads_bias

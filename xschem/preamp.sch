@@ -17,8 +17,8 @@ T {PMOS mirror into outa} 740 -440 0 0 0.3 0.3 {layer=4}
 T {outa clamp to the mirror gate} 750 -180 0 0 0.3 0.3 {layer=4}
 
 T {6x the reference diode} 320 -395 0 0 0.25 0.25 {layer=8}
-T {weak inversion for gmb,
-80 um2 for offset} -330 -115 0 0 0.25 0.25 {layer=8}
+T {W/L of 80 as the vg replica,
+12.8 um2 for a light input} -330 -115 0 0 0.25 0.25 {layer=8}
 T {6.2 kOhm each at typ, 1 uA of
 DAC current per side} 30 20 0 0 0.25 0.25 {layer=8}
 T {moderate inversion, small
@@ -63,8 +63,8 @@ N -20 -200 -20 -170 {}
 N 480 -200 480 -170 {}
 C {devices/lab_wire.sym} 100 -200 0 0 {name=l4 sig_type=std_logic lab=vs}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 1 {name=M1 w=80u l=1u ng=8 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -140 0 0 {name=M2 w=80u l=1u ng=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 1 {name=M1 w=32u l=0.4u ng=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -140 0 0 {name=M2 w=32u l=0.4u ng=8 model=sg13_lv_pmos spiceprefix=X}
 N -400 -140 -20 -140 {}
 N 480 -140 540 -140 {}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l5 sig_type=std_logic lab=INN}
