@@ -349,10 +349,10 @@ foreach half [list $b1 $b2] {
 }
 
 # INP ties joined below the wells, INN ties joined across the centre gap
-# Extracted, INP carries 11.5 fF and INN 9.7 fF. Magic counts the gate area
-# over each well as poly overlap (7.0 fF of the 8.2 fF from g1 to INP), on
-# top of the model's own gate capacitance. The INP bus under the wells adds
-# 1.6 fF to VSS, where INN's short Metal1 adds 0.5 fF.
+# Extracted, INP carries 4.4 fF and INN 2.9 fF. Magic counts the gate area
+# over each well as poly overlap, which is most of the 1.7 fF from g1 to
+# INP, on top of the model's own gate capacitance. The INP bus under the
+# wells adds 1.0 fF to VSS, where INN's short Metal1 adds 0.4 fF.
 set inp_y -1.75
 foreach half [list $a1 $a2] {
     set x [strip $half [expr {$pair_nf / 2}]]
