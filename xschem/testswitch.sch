@@ -12,8 +12,8 @@ T {testswitch    series input switches and well short to REF} -300 -720 0 0 0.5 
 
 T {series gates, open in test mode} 400 -620 0 0 0.3 0.3 {layer=4}
 T {wells to REF in test mode} 400 -20 0 0 0.3 0.3 {layer=4}
-T {0.2 um long and narrow for a light
-input, 26 kOhm at 0.55 V at ss, 1.0 V
+T {0.25 um long and narrow for a light
+input, 22 kOhm at 0.55 V at ss, 1.0 V
 and -40 C and 3 kOhm at typ. The PMOS
 carries mid-range and is the wider.} 1400 -460 0 0 0.25 0.25 {layer=8}
 T {carry only well leakage,
@@ -45,8 +45,8 @@ N -60 100 -20 100 {}
 N 20 -70 20 70 {}
 N 20 0 120 0 {}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l1 sig_type=std_logic lab=TESTb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MSPN w=1u l=0.2u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -400 2 0 {name=MSPP w=4u l=0.2u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MSPN w=1u l=0.25u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -400 2 0 {name=MSPP w=4u l=0.25u ng=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 -430 420 -480 {}
 N 700 -430 700 -480 {}
 N 420 -480 700 -480 {}
@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 780 -400 0 1 {name=l6 sig_type=std_logic lab=TEST}
 N 700 -400 650 -400 {}
 C {devices/lab_pin.sym} 650 -400 0 0 {name=l7 sig_type=std_logic lab=VDD}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MSNN w=1u l=0.2u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -400 2 0 {name=MSNP w=4u l=0.2u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MSNN w=1u l=0.25u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -400 2 0 {name=MSNP w=4u l=0.25u ng=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 -430 1020 -480 {}
 N 1300 -430 1300 -480 {}
 N 1020 -480 1300 -480 {}
