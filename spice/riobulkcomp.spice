@@ -14,11 +14,11 @@ xhyst       VDD VSS pbias pcasc nbias vg g1 g2 OUT h0 h1 test_local hysteresis
 xwake       VDD VSS pbias pcasc enb_local out2 wake
 
 * input wells to substrate, one diode for each drawn well of the preamp
-* (6.44 um by 11.61 um), because Magic does not extract the n-well junction
-xd1a        wp  VSS ddnwpsub w=6.44u l=11.61u
-xd1b        wp  VSS ddnwpsub w=6.44u l=11.61u
-xd2a        wn  VSS ddnwpsub w=6.44u l=11.61u
-xd2b        wn  VSS ddnwpsub w=6.44u l=11.61u
+* (4.04 um by 5.61 um), because Magic does not extract the n-well junction
+xd1a        wp  VSS ddnwpsub w=4.04u l=5.61u
+xd1b        wp  VSS ddnwpsub w=4.04u l=5.61u
+xd2a        wn  VSS ddnwpsub w=4.04u l=5.61u
+xd2b        wn  VSS ddnwpsub w=4.04u l=5.61u
 
 * estimated wire loads
 xwbias       VSS IBIAS pbias pcasc nbias vg wireloads_bias
