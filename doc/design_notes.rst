@@ -771,3 +771,66 @@ the first step, and the ripple and ripple-overdrive benches step at
 0.5 ns. The model bench takes two sweeps a trip instead of three, solves
 with KLU, and runs shorter drive and supply windows, which cut it by
 about 30 % at every corner.
+
+8. Hysteresis, power-down and a lighter input
+=============================================
+
+Figures in this section are from ``signoff sim signoff/riobulkcomp.toml
+BENCH`` on the extracted preamp and trim DAC with the other blocks from
+their schematics, unless a line names another run.
+
+8.1 Hysteresis trips by DC sweep
+--------------------------------
+
+The hysteresis bench first found every trip by DC sweeps up and down in
+0.05 mV steps, as the supply bench does. At setting 11 the operating
+point at slow_cold did not converge from scratch, and the sweep points at
+the jumps needed far more than the default 50 iterations. A shunt of
+1 TOhm on each node and 500, then 3000, iterations a point let some
+corners through, but the falling jump at typ still failed, after which
+ngspice could solve no later operating point, and a run with 3000
+iterations took over ten minutes a corner. The jump is a fold of the loop
+through OUT and the steering logic, where Newton's steps swing between the
+two states. The trips of settings 01, 10 and 11 now come from one
+transient of ramps at 2 mV/us through 4 mV either side of each nominal
+trip, stepped at 5 ns, and only setting 00, which has no steered group,
+is swept. A ramp trip is late by the ramp times the decision lag, about
+0.1 mV at each trip, so the widths read about 0.2 mV wide. The full ramp
+at 1 mV/us under ripple and noise is ``make ramp``.
+
+8.2 Unit size
+-------------
+
+The first groups were 2.5 and 5 units of 0.625 um width, and the widths
+came out 11 % (typ), 18 % (slow_cold), 9 % (slow_hot) and 3 % (fast_hot)
+above 5 mV at setting 01. The trim step is larger than 2 mV a unit at
+every corner, and the buffer adds its own 0.2 mV to 0.4 mV. The units are
+now 0.57 um wide, about 9 % less current, and the worst error over the
+three settings is 6 % to 14 % at the four corners.
+
+8.3 Noise source of the edges bench
+-----------------------------------
+
+The edges bench first carried the input noise as a trrandom source in
+series with INP, as the noisy search does. At setting 01 the transient
+stopped with 'timestep too small' at 2.2 us, on an input step, because
+trrandom steps at every sample. The noise is now a PWL source of seeded
+Gaussian samples every 31 ns (ngspice's setseed and sgauss in the
+deck), joined by straight lines, with the rms of the bench's own .noise
+run.
+
+8.4 Hysteresis left on in test mode
+-----------------------------------
+
+With the decode of the hysteresis fed VSS in place of TEST (the planted
+fault), the search at HYST 11 finds code 32 where the bare part finds 31,
+from OUT high and from OUT low before TEST rises. During the settle
+clocks the code is 0, so OUT is low at the first trial whatever it was
+before, and the first residual (-1.8 mV at code 32) lies inside the
+20 mV window, so bit 5 is kept. Every later trial drops its bit, either
+because it lies far enough outside the window to decide right or because
+OUT stays high inside it, so the code ends at 32. The move is 1 LSB, which search_switch allows, so that row
+does not catch the fault on the nominal part. It stays as a listed miss.
+Test mode leaves every hysteresis unit on the same net at any setting,
+so the search at HYST 11 must find exactly the code at 00, and the row
+search_hyst, which allows no move, catches it.
