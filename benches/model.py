@@ -22,9 +22,10 @@ DRIVE_EDGES = (20.1e-9, 60.1e-9)
 GRID_VDD = (("v1v0", "1v0", 1.0), ("v1v2", "1v2", 1.2), ("v1v32", "1v32", 1.32))
 GRID_TEMP = (("tm40", "m40c", -40.0), ("t27", "27c", 27.0), ("t105", "105c", 105.0))
 # Hysteresis widths at HYST 00, 01, 10 and 11 and the time from EN rising
-# to a decision, by corner supply and temperature, from the schematic runs
-# of the hysteresis and enable benches (signoff sim signoff/riobulkcomp.toml
-# hysteresis enable, at the four corners). A transistor run of the
+# to a decision, by corner supply and temperature, from runs of the
+# hysteresis and enable benches at the four corners, with the preamp and
+# trim DAC extracted (signoff sim signoff/riobulkcomp.toml hysteresis
+# enable). A transistor run of the
 # hysteresis bench takes 160 s a corner, too long to repeat in this bench.
 HYST_SETTINGS = ("01", "10", "11")
 HYST_WIDTHS_V = {
