@@ -22,9 +22,9 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 * ---------------------------------------------------------------------------
 * Inputs through 10 kOhm, 1 ns edges
 * ---------------------------------------------------------------------------
-vinp  inps  0     dc {vcm} pwl(0 {vcm+trip-far} 1u {vcm+trip-far} 1.001u {vcm+trip+near}
-+                             4u {vcm+trip+near} 4.001u {vcm+trip+far}
-+                             6u {vcm+trip+far} 6.001u {vcm+trip-near})
+vinp  inps  0     dc {vcm} pwl(0 {vcm+trip-far} 0.5u {vcm+trip-far} 0.501u {vcm+trip+near}
++                             1.5u {vcm+trip+near} 1.501u {vcm+trip+far}
++                             2.5u {vcm+trip+far} 2.501u {vcm+trip-near})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   10k
@@ -90,24 +90,24 @@ set half = "$&half"
 * ---------------------------------------------------------------------------
 * An edge is measured only where OUT sat on the right side before its step
 * and crossed mid-rail after it. Otherwise the delay is printed as the whole
-* window after the step (3000 ns rising, 2000 ns falling), a lower bound.
+* window after the step (1000 ns), a lower bound.
 alterparam trip = $trip_v
 reset
 save OUT inps
-tran 0.2n 8u
-meas tran before_rise max v(OUT) from=0.5u to=0.99u
-meas tran after_rise  max v(OUT) from=1.001u to=4u
-meas tran before_fall min v(OUT) from=5.5u to=5.99u
-meas tran after_fall  min v(OUT) from=6.001u to=8u
-let rise_ns = 3000
-let fall_ns = 2000
+tran 0.2n 3.5u
+meas tran before_rise max v(OUT) from=0.3u to=0.49u
+meas tran after_rise  max v(OUT) from=0.501u to=1.5u
+meas tran before_fall min v(OUT) from=2.3u to=2.49u
+meas tran after_fall  min v(OUT) from=2.501u to=3.5u
+let rise_ns = 1000
+let fall_ns = 1000
 
 if (before_rise lt $half) and (after_rise gt $half)
-  meas tran rise_s trig v(inps) val=$edge td=0.9u cross=1 targ v(OUT) val=$half td=0.9u rise=1
+  meas tran rise_s trig v(inps) val=$edge td=0.45u cross=1 targ v(OUT) val=$half td=0.45u rise=1
   let rise_ns = 1e9 * rise_s
 end
 if (before_fall gt $half) and (after_fall lt $half)
-  meas tran fall_s trig v(inps) val=$edge td=5.9u cross=1 targ v(OUT) val=$half td=5.9u fall=1
+  meas tran fall_s trig v(inps) val=$edge td=2.45u cross=1 targ v(OUT) val=$half td=2.45u fall=1
   let fall_ns = 1e9 * fall_s
 end
 

@@ -834,3 +834,51 @@ does not catch the fault on the nominal part. It stays as a listed miss.
 Test mode leaves every hysteresis unit on the same net at any setting,
 so the search at HYST 11 must find exactly the code at 00, and the row
 search_hyst, which allows no move, catches it.
+
+8.5 Input pair size
+-------------------
+
+The plan put the pair near 25 um2 a device. The gate-to-well
+capacitance is about 2.16 fF/um2, and with about 26 fF of well junction,
+15 fF of estimated wire load and 10 fF to 25 fF of series switch, 25 um2
+gives 131 fF to 146 fF at typ against the 120 fF row, whatever the switch.
+At 20 um2 (40u/0.5u) the input is about 115 fF, but the 100 kOhm delay is
+62.7 ns at slow_cold and 64.5 ns at slow_hot, and at 15 um2 it is 58.6 ns
+to 60.8 ns at slow_hot (decks of the source bench at 100 kOhm on the old
+extracted preamp with the pair scaled). The pair is now 32u/0.4u, 12.8 um2,
+at the W/L of 80 that the vg replica assumes. The series gates are 1u
+(NMOS) and 4u (PMOS) at 0.25 um. At 0.2 um the ripple-overdrive run at
+fast_hot stopped with 'timestep too small' at the INP well junction in
+its 200 uV case, and at 0.25 um it runs. The input is 101 fF at typ.
+
+The smaller pair has less gate-to-well capacitance, which let g1 follow
+the well during a step, so the 10 kOhm delay at typ rose from 26.0 ns to
+32.0 ns, and the worst corner from 34.4 ns to 36.2 ns.
+
+8.6 Supply current at the trip
+------------------------------
+
+With the smaller pair, the hysteresis units and the power-down switches,
+the supply bench gave 60.32 uA at typ against the 60 uA limit, with
+58.66 uA at the rails. The extra 1.7 uA held for the 2 us transient at
+the worst point, with x in the buffer at 0.68 V and y low. x is fed by
+current sources (MAL, MAN and the keeper's limited legs), so it can rest
+anywhere over about 0.13 mV of input before the keeper flips, and where it
+rests near the trip of the y inverter (0.3u and 0.15u at 0.13 um) that
+inverter draws up to 4 uA (DC sweep of the inverter alone at typ). Moving
+the bench's 0.05 mV grid by 10 uV to 40 uV moved the figure by up to
+3.3 uA on the design before this issue as well, so the earlier margin was
+luck of the grid.
+
+A y inverter at 0.15u/2u drew at most 0.54 uA, but its gates put about
+5 fF on x and the delay at slow_hot rose from 36.2 ns to 44.5 ns, which
+took the 100 kOhm delay over 60 ns. Limiters at 0.15u/2u with their gates
+on the rails held the crowbar to 0.96 uA, but at ss and 1.0 V they are
+weak, and with the stage 2 replica halved to save supply the code-32 trip
+moved by 2.7 mV and the 100 kOhm delay was 63.5 ns at slow_hot. The y
+inverter now keeps its short input devices and takes its current through
+2u/2u limiters on pbias and nbias, about 1 uA at every corner, and the
+output inverter is halved to 1u and 0.5u to lighten y. A 0.15u/4u PMOS
+with its gate on VSS holds y high when EN stops the bias. The supply
+current is 59.2 uA at typ, the delay at slow_hot 37.1 ns and the 100 kOhm
+delay there 58.7 ns.

@@ -122,7 +122,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   localparam real PmosMismatchVum = 2.2e-3;
   localparam real NmosMismatchVum = 3.9e-3;
-  localparam real PairAreaUm2     = 80.0;   // M1, M2
+  localparam real PairAreaUm2     = 12.8;   // M1, M2
   localparam real LoadAreaUm2     = 4.0;    // M3, M4
   localparam real NmosMirrorUm2   = 8.0;    // M5, M6
   localparam real PmosMirrorUm2   = 8.0;    // M7, M8

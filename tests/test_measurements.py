@@ -142,16 +142,16 @@ class DelayDeckTest(DeckTestCase):
         self.assertNoErrors(log)
         self.assertNoFigure(log, "trip_mv")
         self.assertEqual(self.figure(log, "trip_found"), 0)
-        self.assertEqual(self.figure(log, "rise_ns"), 3000)
-        self.assertEqual(self.figure(log, "delay_ns"), 3000)
+        self.assertEqual(self.figure(log, "rise_ns"), 1000)
+        self.assertEqual(self.figure(log, "delay_ns"), 1000)
 
     def test_inverted_output_gets_the_whole_window(self):
         log = self.run_delay("inverted.spice")
         self.assertNoErrors(log)
         self.assertEqual(self.figure(log, "trip_found"), 0)
-        self.assertEqual(self.figure(log, "rise_ns"), 3000)
-        self.assertEqual(self.figure(log, "fall_ns"), 2000)
-        self.assertEqual(self.figure(log, "delay_ns"), 3000)
+        self.assertEqual(self.figure(log, "rise_ns"), 1000)
+        self.assertEqual(self.figure(log, "fall_ns"), 1000)
+        self.assertEqual(self.figure(log, "delay_ns"), 1000)
 
 # ---------------------------------------------------------------------------
 # commonmode.sp
@@ -503,8 +503,8 @@ NOISE = ["noise_gain = 7.59837", "noise_1meg_nv = 160.89", "noise_uv = 618.4"]
 
 
 def searches(codes):
-    names = ["at_ref", "apart_10k", "apart_100k", "apart_1meg", "divider", "noisy"]
-    pins = ["0", "200", "200", "199.999", "-549.99", "0"]
+    names = ["at_ref", "apart_10k", "apart_100k", "apart_1meg", "divider", "hyst_high", "hyst_low", "noisy"]
+    pins = ["0", "200", "200", "199.999", "-549.99", "200", "-200", "0"]
     lines = []
     for name, pin, code in zip(names, pins, codes):
         lines += [f"{name}_pins_mv = {pin}", f"{name}_code = {code}"]
@@ -517,16 +517,16 @@ class SearchScriptTest(ScriptTestCase):
         return self.run_script("search.sh", CASES / "search" / case, status)
 
     def test_worst_shift_down_and_noise_up(self):
-        self.assertPasses(self.search("shift_down"), NOISE + searches([33, 33, 32, 30, 31, 34]) + [
-            "code_shift_lsb = 3", "noise_shift_lsb = 1"])
+        self.assertPasses(self.search("shift_down"), NOISE + searches([33, 33, 32, 30, 31, 33, 34, 34]) + [
+            "code_shift_lsb = 3", "hyst_shift_lsb = 1", "noise_shift_lsb = 1"])
 
     def test_worst_shift_up_and_noise_down(self):
-        self.assertPasses(self.search("shift_up"), NOISE + searches([30, 31, 33, 30, 32, 29]) + [
-            "code_shift_lsb = 3", "noise_shift_lsb = 1"])
+        self.assertPasses(self.search("shift_up"), NOISE + searches([30, 31, 33, 30, 32, 30, 30, 29]) + [
+            "code_shift_lsb = 3", "hyst_shift_lsb = 0", "noise_shift_lsb = 1"])
 
     def test_divider_is_among_the_sources(self):
-        self.assertPasses(self.search("divider_worst"), NOISE + searches([32, 32, 32, 32, 37, 32]) + [
-            "code_shift_lsb = 5", "noise_shift_lsb = 0"])
+        self.assertPasses(self.search("divider_worst"), NOISE + searches([32, 32, 32, 32, 37, 32, 32, 32]) + [
+            "code_shift_lsb = 5", "hyst_shift_lsb = 0", "noise_shift_lsb = 0"])
 
     def test_noise_search_has_the_noise_source(self):
         result = self.search("shift_down")
@@ -538,6 +538,8 @@ class SearchScriptTest(ScriptTestCase):
         self.assertNotIn("vnoise", (run / "at_ref.sp").read_text())
         self.assertIn(".param vp    = 0", (run / "divider.sp").read_text())
         self.assertIn(".param rp    = 1meg", (run / "apart_1meg.sp").read_text())
+        self.assertIn(".param hyst  = 1", (run / "hyst_low.sp").read_text())
+        self.assertIn(".param hyst  = 0", (run / "at_ref.sp").read_text())
 
     def test_missing_code_fails(self):
         self.assertFails(self.search("missing_code"), "no single search_code line")

@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases" / "model"
 MODEL = ROOT / "model" / "riobulkcomp_model.sv"
 
 # mismatch of the model's devices, from the kit's coefficients and areas
-PAIR_SIGMA = 2.2e-3 / math.sqrt(80.0) * math.sqrt(2.0)
+PAIR_SIGMA = 2.2e-3 / math.sqrt(12.8) * math.sqrt(2.0)
 LOAD_MISMATCH = math.sqrt(2.0 * ((3.9e-3 / 2.0) ** 2 + (3.9e-3 / math.sqrt(8.0)) ** 2))
 
 

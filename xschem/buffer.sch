@@ -22,6 +22,12 @@ latches and out2 moves
 some 50 mV to flip it} 480 -250 0 0 0.25 0.25 {layer=8}
 T {drives the load
 inverter} 1060 -130 0 0 0.25 0.25 {layer=8}
+T {1 uA limits from the bias: x can
+rest near this stage's trip before
+the keeper flips, where the bare
+stage drew up to 3 uA, and a long
+input put 5 fF on x. MYPW holds y
+high, so OUT low, with EN low} 780 160 0 0 0.25 0.25 {layer=8}
 
 N -200 -300 1200 -300 {}
 N -200 300 1200 300 {}
@@ -81,9 +87,29 @@ C {devices/lab_pin.sym} 500 0 0 1 {name=l6 sig_type=std_logic lab=x}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -80 0 0 {name=MYP w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MYN w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-N 720 -300 720 -110 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MYPL w=2u l=2u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MYNL w=2u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 -300 720 -230 {}
+N 720 -170 720 -110 {}
 N 720 -50 720 50 {}
-N 720 110 720 300 {}
+N 720 110 720 170 {}
+N 720 230 720 300 {}
+N 680 -200 660 -200 {}
+C {devices/lab_pin.sym} 660 -200 0 0 {name=l20 sig_type=std_logic lab=pbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MYPW w=0.15u l=4u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 600 -300 600 -230 {}
+N 600 -170 600 -150 {}
+N 600 -150 720 -150 {}
+N 560 -200 540 -200 {}
+C {devices/lab_pin.sym} 540 -200 0 0 {name=l24 sig_type=std_logic lab=VSS}
+N 600 -200 620 -200 {}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l25 sig_type=std_logic lab=VDD}
+N 720 -200 740 -200 {}
+C {devices/lab_pin.sym} 740 -200 0 1 {name=l21 sig_type=std_logic lab=VDD}
+N 680 200 660 200 {}
+C {devices/lab_pin.sym} 660 200 0 0 {name=l22 sig_type=std_logic lab=nbias}
+N 720 200 740 200 {}
+C {devices/lab_pin.sym} 740 200 0 1 {name=l23 sig_type=std_logic lab=VSS}
 N 720 -80 760 -80 {}
 N 760 -80 760 -300 {}
 N 720 80 760 80 {}
@@ -96,8 +122,8 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=l7 sig_type=std_logic lab=x}
 N 720 0 800 0 {}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l8 sig_type=std_logic lab=y}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -80 0 0 {name=MBP w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=MBN w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -80 0 0 {name=MBP w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=MBN w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 -300 1020 -110 {}
 N 1020 -50 1020 50 {}
 N 1020 110 1020 300 {}
