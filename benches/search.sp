@@ -38,6 +38,11 @@ rinp  inps  INP   {rp}
 rinn  inns  INN   {rn}
 rref  refs  REF   10k
 
+* With the series gate planted closed, the transient stopped with
+* 'timestep too small' at an input well junction. A 1 TOhm shunt on each
+* node lets it run and moves no figure.
+.option rshunt=1e12
+
 xdut  VDD VSS INP INN REF IBIAS OUT CLK RST_N TEST
 +     0 0 0 0 0 0
 +     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE HYST HYST VDD riobulkcomp

@@ -33,6 +33,11 @@ xload nc  OUT VDD VSS sg13g2_inv_1
 * KLU runs these sweeps about a fifth faster than the default solver.
 .option klu
 
+* With the hysteresis decode on OUT, one mismatch sample at slow_cold did
+* not solve a sweep point near the trip. A 1 TOhm shunt on each node and
+* 500 iterations a point let it through and move no figure.
+.option rshunt=1e12 itl2=500
+
 .control
 set num_threads=1
 save v(VDD) v(inps) v(INP) v(INN) v(OUT)

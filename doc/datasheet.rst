@@ -11,10 +11,12 @@ drive the n-wells of a PMOS pair whose gates sit at a fixed bias, so the
 input range does not depend on the threshold at 1.0 V. NMOS mirror loads
 fold the pair into one clamped node (outa), which drives a PMOS
 common-source stage and a latching buffer. A 6-bit current DAC steers
-current into two resistors at the pair's gates to cancel the offset. Each
-input reaches its well through a series transmission gate. In test mode
-the gates open and the wells are shorted to REF behind them, and the trim
-controller finds the code by successive approximation.
+current into two resistors at the pair's gates to cancel the offset, and
+units of the same kind, steered by OUT, set a programmable hysteresis.
+Each input reaches its well through a series transmission gate. In test
+mode the gates open and the wells are shorted to REF behind them, and the
+trim controller finds the code by successive approximation. EN low stops
+every bias current and holds OUT low.
 
 2. Block diagram
 ================
@@ -25,9 +27,10 @@ schematics.
 
 .. code-block:: text
 
-    IBIAS --[bias]-- pbias, pcasc, nbias, vg
+    IBIAS, EN --[bias]-- pbias, pcasc, nbias, vg
                                          |
       TRIM[5:0] --[trimdac]--> g1, g2 --6.2k--6.2k-- vg
+      HYST[1:0], OUT, TEST --[hysteresis]--> g1, g2, vg
                                 |    |
       wp (well) ----------|M1 (g1)  M2 (g2)|--- wn (well)
                            d1            d2
@@ -36,11 +39,13 @@ schematics.
                                outa --[clamp to g78]
                                  |
                    [stage2, load from a replica at g78] -- out2 -- [buffer, latching] -- OUT
+                                                                  |
+                                         EN --[wake, holds out2 high until the bias settles]
 
     INP --[series gate]-- wp       wn --[series gate]-- INN
                  wp, wn --[shorted to REF while TEST is high]-- REF      (testswitch)
 
-    CLK RST_N TEST FUSE[5:0] --[trim_controller]-- TRIM[5:0], CODE[5:0], DONE
+    CLK RST_N TEST EN FUSE[5:0] --[trim_controller]-- TRIM[5:0], CODE[5:0], DONE
 
 3. Ports
 ========
@@ -60,6 +65,8 @@ The macro has the ports listed below.
    CLK          in         controller clock, 2 MHz
    RST_N        in         asynchronous reset of the controller, active low
    TEST         in         isolates the inputs, shorts the wells to REF and starts a search
+   HYST[1:0]    in         width between the trips (00 none, 01 5 mV, 10 10 mV, 11 20 mV), none while TEST is high
+   EN           in         high runs the comparator; low stops every bias current and holds OUT low
    FUSE[5:0]    in         burned trim code, used while TEST is low
    CODE[5:0]    out        code found by the last search
    DONE         out        CODE is valid
@@ -139,12 +146,111 @@ transistors and the model side by side at each corner.
    Distance of OUT from mid-rail under 100 mV, 25 MHz supply ripple,
    against the overdrive beyond the trip measured without ripple.
 
-5. Trim procedure
+5. Hysteresis
+=============
+
+HYST[1:0] sets the width between the rising and the falling trip. OUT
+steers groups of current units of the trim DAC's kind between the pair's
+gates, so that OUT low raises the rising trip and OUT high lowers the
+falling trip by half the width. The width therefore follows the trim step
+over process, supply and temperature, and the middle of the two trips is
+the trimmed trip. A group that is off sends half its current to each gate,
+so the current into vg and the trip at HYST 00 do not change with the
+setting. TEST high turns every group off, so the search sees the bare
+trip. The widths below are at code 32 (hysteresis bench, typ and the
+three other corners, extracted core).
+
+.. table:: Width between the trips (mV).
+
+   =======  ========  ==========  =========  =========  ==========
+   HYST     typ       slow_cold   slow_hot   fast_hot   Nominal
+   =======  ========  ==========  =========  =========  ==========
+   00       0.25     0.2       0.4      0.3      0 (1 max)
+   01       5.35     5.70       5.32      5.07      5
+   10       10.25     10.98       10.03      9.60      10
+   11       20.04     21.54       19.45      18.65      20
+   =======  ========  ==========  =========  =========  ==========
+
+The widths at 01, 10 and 11 come from ramps at 2 mV/us, which read each
+trip about 0.1 mV late, and the width at 00 is the buffer's own
+regeneration from DC sweeps. The worst error against the nominal widths
+is 14.0 % (limit 25 %), and the middle of the two trips stays within
+0.04 mV of the trip at 00 (limit 2 mV). The delay at 10 mV beyond each
+trip at HYST 11 is at most 36.5 ns. With HYST at 01, under 100 mV of
+25 MHz supply ripple and seeded input noise of the .noise rms, the input
+was stepped 2 mV beyond each trip and then held 0.5, 1 and 2 mV back
+inside the window. OUT made 2 extra edges at typ, 4 at slow_cold and none
+at slow_hot and fast_hot, so the row for extra edges, whose bound is 0,
+is not met. At typ both came at one crossing step, where OUT toggled
+three times before it settled high, and none in a hold. The edges at
+slow_cold were not broken down. At HYST 00 the same steps and holds gave
+39 extra edges at typ.
+
+.. figure:: hysteresis_trips.png
+
+   Rising and falling trips against the HYST setting at the four corners,
+   code 32.
+
+6. Power-down
+=============
+
+EN low stops every bias current. The IBIAS pin is tied to VSS through an
+NMOS on the pin side and the path to the bias diode is opened on the
+pbias side, so the external 2 uA sink stays on and draws its current from
+VSS, and the pin sits a few millivolts below VSS. pbias and pcasc go to
+VDD, nbias to VSS, and out2 is held high, so OUT is low. On EN rising, a
+replica unit of the DAC's kind charges a 75 fF capacitor, and OUT is held
+low until its charge crosses an inverter threshold. The release therefore
+waits for the charge that the rising bias delivers, so that the trim
+correction, which grows with the bias, has settled before the comparator
+decides.
+
+.. table:: Power-down figures, extracted core.
+
+   ===================================  ========  ==========  =========  =========  ==========
+   Parameter                            typ       slow_cold   slow_hot   fast_hot   Limit
+   ===================================  ========  ==========  =========  =========  ==========
+   Supply current, EN low (nA)          12.0   0.18     72.6    875    100 typ, 2000
+   EN rising to a decision (us)         2.09     2.37       2.26      2.02      5
+   OUT edges on EN rising               0         0           0          0          0
+   ===================================  ========  ==========  =========  =========  ==========
+
+The supply current with EN low is the worst over INP and INN from 0.3 V
+to 0.8 V with the sink on. The decision is at 10 mV overdrive at code 32.
+The edge count is taken with the input 10 mV below the trip, on the
+nominal part at each corner and on 30 mismatch samples at typ, each woken
+at its own trimmed code.
+
+The controller sees EN through its own synchroniser. EN low holds the
+search idle, a search starts again on EN rising while TEST is high, and
+DONE rises only after a search during which EN stayed high. The sequence
+for a trim is:
+
+1. Raise EN and release RST_N, with TEST low.
+2. Wait 5 us for the bias to settle.
+3. Raise TEST, and read CODE when DONE is high.
+
+Lowering EN during a search abandons it, and the search restarts when EN
+rises again.
+
+7. Input capacitance and source resistance
+==========================================
+
+Each input carries the series gate, the well of its pair device and the
+well's junction, 101 fF at 1 MHz at typ (limit 120 fF). The delay at
+10 mV overdrive with 100 kOhm in each input is at most 58.5 ns over the
+four corners (limit 60 ns), and the curve in section 4 gives the delay
+from 10 kOhm to 1 MOhm at typ. The pair is 32 um by 0.4 um a device, a
+sixth of the gate area of its first sizing. Its own share of the offset
+before trim rises, but the spread before trim stays far inside the trim
+range.
+
+8. Trim procedure
 =================
 
 The search is run at 27 C and 1.2 V with the 2 MHz clock running.
 
-1. Release RST_N.
+1. Hold EN high for 5 us and release RST_N.
 2. Raise TEST. The series gates isolate INP and INN, and the wells are
    shorted to REF behind them.
 3. Wait 44 clock periods (22 us) and read CODE when DONE is high.
@@ -167,7 +273,7 @@ estimated by an ngspice .noise analysis, since the transient runs are
 noiseless. A search with seeded Gaussian noise of that rms in series
 with the INP well finds the same code within 1 LSB.
 
-6. Chip-level model
+9. Chip-level model
 ===================
 
 ``model/riobulkcomp_model.sv`` is a real-number SystemVerilog model of the
@@ -199,6 +305,14 @@ the controller RTL against the model at 27 C and 1.2 V, and each trimmed
 part is judged by its worst trip over 1.0 V to 1.32 V and -40 C to
 105 C.
 
+The model takes HYST and EN as the macro does. Its hysteresis widths at
+each corner come from the hysteresis bench, less the buffer's own width,
+and follow the trim weight over supply and temperature. EN low holds OUT
+low, and after EN rises OUT stays low for the time that the enable bench
+measures at that corner (2.0 us to 2.4 us). The controller bench runs the
+RTL against the model with EN held low, dropped during a search and
+raised again.
+
 In test mode the model's wells see the pins' difference times the
 feedthrough that a block run measures with TEST high, and the buffer
 flips at the two out2 levels that another block run measures.
@@ -219,8 +333,8 @@ and the 30 transistor samples from the kit's own mismatch draw (the trim
 bench's untrimmed trips). The two agree within 7 %, which is inside the
 spread that 30 samples leave on a sigma (about 13 %).
 
-7. Area
-=======
+10. Area
+========
 
 The drawn blocks and the controller have the areas below. The block
 areas are from ``signoff run signoff/preamp.toml`` and ``signoff run

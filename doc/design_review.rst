@@ -70,8 +70,7 @@ Review of the drawn core
 The landed design was read again with the preamp and the trim DAC
 extracted (U1 to U5), and the plan for the modes and the whole drawn
 macro was read before any of it was built (V1 to V5). The findings that
-bear on the design as it stands are below. V1 to V3 belong to the
-hysteresis and power-down modes, which are not built yet.
+bear on the design as it stands are below.
 
 .. table:: Findings on the drawn core and their coverage.
 
@@ -100,6 +99,20 @@ hysteresis and power-down modes, which are not built yet.
    U5    medium    The transient benches are noiseless, but     Input-referred noise from .noise at the trip    search bench: rows input_noise
                    the search decides residuals of a fraction   (1 kHz to 16 MHz), and a search with seeded     (printed) and search_noise
                    of an LSB                                    noise of that rms in series with the INP well
+   V1    high      HYST at 11 at -40 C: 0.36 uA more into vg    Hysteresis units always flow, each group split  hysteresis bench, rows
+                   against a fixed 2.5 uA sink cuts the vg      evenly between the gates when off, so vg's      vg_follower (every corner,
+                   follower off and starves the tail at         current is the same in every HYST and TEST      HYST 11), hyst_centre,
+                   slow_cold; vg moves 90 mV between settings   state; a sink of 1.5u/2u on nbias takes their   hyst_off; search bench, row
+                                                                current with margin                             search_hyst
+   V2    high      EN low during a search: OUT held low, every  EN through the controller's own synchroniser,   controller bench (EN cases),
+                   trial bit kept and code 63 burned            idle while low, a new search on EN rising,      row controller_bench; fault
+                                                                DONE only after a search with EN high           controller_ignores_en
+   V3    high      EN low with the bias sink on drives the pin  NMOS from the pin to VSS and a gate opened on   standby bench, rows idd_off
+                   below VSS or leaks 2 uA; on EN rising a      the pbias side; OUT held low until a replica    and idd_off_corners; glitch
+                   trimmed part's trip sweeps by its offset     unit's charge crosses an inverter threshold     bench, rows enable_glitch (30
+                                                                                                                samples) and
+                                                                                                                enable_glitch_corners; fault
+                                                                                                                wake_hold_from_enable
    V4    high      A wide shunt switch cannot serve, and a      Series gate at 0.3 um, where the thresholds     rows delay, common_mode and
                    series gate at 0.13 um measured 62 kOhm at   are lower: 17.3 kOhm at 0.55 V at ss, 1.0 V     input_current with the switch
                    0.5 V at ss, 1.0 V and -40 C                 and -40 C. Its resistance and capacitance are   in place; crossings rerun
