@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CELLS    := bias preamp trimdac stage2 buffer testswitch wake
-BENCHES  := function delay commonmode supply inputs ripple rippleod source trimrange search trim model controllerreset controllerbench flow
+BENCHES  := function delay commonmode supply inputs ripple rippleod source trimrange hysteresis edges standby enable glitch search trim model controllerreset controllerbench flow
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

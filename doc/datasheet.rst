@@ -77,7 +77,7 @@ The macro has the ports listed below.
 
 The figures below are from one run of ``signoff run
 signoff/riobulkcomp.toml`` (the CI run of ``.ci/run`` on a clean clone of
-commit e99d80c), with the preamplifier and the trim DAC extracted from
+commit b141c9b), with the preamplifier and the trim DAC extracted from
 their drawn layouts and the other blocks from their schematics, with
 estimated loads on the routes that join the blocks. The corners are typ
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C), slow_hot (ss, 1.0 V,
@@ -89,16 +89,18 @@ estimated loads on the routes that join the blocks. The corners are typ
    ===================================  ========  ==========  =========  =========  ==========
    Parameter                            typ       slow_cold   slow_hot   fast_hot   Limit
    ===================================  ========  ==========  =========  =========  ==========
-   Delay at 10 mV overdrive (ns)        26.0      33.9        34.4       27.5       60
-   Trip at code 32 (mV)                 -1.75     -2.25       -2.45      -1.45
-   Trip at code 0 (mV)                  68.0      72.5        63.3       62.9
-   Trip at code 63 (mV)                 -67.3     -72.4       -64.1      -61.8
-   Trim range, each sign (mV)           65.6      70.1        61.7       60.4       40 min
+   Delay at 10 mV overdrive (ns)        33.7      32.9        37.0       35.0       60
+   Delay, 100 kOhm sources (ns)         55.0      53.0        58.5       57.9       60
+   Trip at code 32 (mV)                 -1.85     -2.35       -2.55      -1.45
+   Trip at code 0 (mV)                  69.1      73.6        65.0       64.6
+   Trip at code 63 (mV)                 -68.4     -73.7       -65.9      -63.4
+   Trim range, each sign (mV)           66.6      71.3        63.4       62.0       40 min
    Ripple margin at 5 mV (mV)           575       500         500        635        0 min
    Least overdrive under ripple (mV)    1         1           1          0.5
-   Code found by the search             31        31          31         31
-   Buffer width at the input (mV)       0.2       0.2         0.4        0.3        1
-   Supply current, peak (uA)            58.5      54.1        55.2       68.3
+   Code found by the search             31
+   Buffer width at the input (mV)       0.25      0.2         0.4        0.3        1
+   Supply current, peak (uA)            59.3      54.4        55.2       62.6
+   Input capacitance (fF)               101       96          104        103        120 typ
    ===================================  ========  ==========  =========  =========  ==========
 
 The supply current is the peak of a sweep of INP through the trip in
@@ -106,20 +108,20 @@ The supply current is the peak of a sweep of INP through the trip in
 worst point. It is specified at typ, where the limit is 60 uA. OUT never
 rests between 10 % and 90 % of VDD in that sweep, because the buffer
 latches, and the load inverter draws under 0.01 uA at the worst point.
-The input current at fast_hot is at most 2.38 nA (limit 200 nA). Every
+The input current at fast_hot is at most 1.02 nA (limit 200 nA). Every
 decision at 10 mV overdrive was right at 1.0 V and a common mode of
 0.3 V, 0.55 V and 0.8 V at every corner. Over 30 mismatch samples at
-typ, the offset after trim stays within 2.45 mV from 1.0 V to 1.32 V and
+typ, the offset after trim stays within 2.05 mV from 1.0 V to 1.32 V and
 from -40 C to 105 C (limit 6 mV). Over 30 samples at each of the slow
-and fast process corners it stays within 2.95 mV. The input capacitance
-of each input is 281 fF at 1 MHz, typ, with the series gate.
+and fast process corners it stays within 2.75 mV. The input capacitance
+of each input is 101 fF at 1 MHz, typ, with the series gate.
 
 The input-referred noise at the trip, estimated by an ngspice .noise
-analysis at typ, is 616 uV rms over 1 kHz to 16 MHz (outa's band). The
-density is 160 nV per root hertz at 1 MHz, and flicker noise raises it to
-236 nV at 100 kHz and 1.8 uV at 1 kHz (the search bench's noise deck of
-the same run, rerun once with those points printed). The transient runs
-are noiseless, so this figure is an estimate.
+analysis at typ, is 687 uV rms over 1 kHz to 16 MHz (outa's band),
+with a density of 174 nV per root hertz at 1 MHz (the search
+bench's noise deck of the same run). The transient runs are noiseless,
+so this figure is an estimate, and the edges and search benches carry
+seeded noise of this rms.
 
 The curves below are drawn by ``doc/plots.py`` from the logs of the same
 run. The delay against overdrive is from the model bench, which runs the
@@ -165,9 +167,9 @@ three other corners, extracted core).
    =======  ========  ==========  =========  =========  ==========
    HYST     typ       slow_cold   slow_hot   fast_hot   Nominal
    =======  ========  ==========  =========  =========  ==========
-   00       0.25     0.2       0.4      0.3      0 (1 max)
-   01       5.35     5.70       5.32      5.07      5
-   10       10.25     10.98       10.03      9.60      10
+   00       0.25      0.2         0.4        0.3        0 (1 max)
+   01       5.35      5.70        5.32       5.07       5
+   10       10.25     10.98       10.03      9.60       10
    11       20.04     21.54       19.45      18.65      20
    =======  ========  ==========  =========  =========  ==========
 
@@ -210,8 +212,8 @@ decides.
    ===================================  ========  ==========  =========  =========  ==========
    Parameter                            typ       slow_cold   slow_hot   fast_hot   Limit
    ===================================  ========  ==========  =========  =========  ==========
-   Supply current, EN low (nA)          12.0   0.18     72.6    875    100 typ, 2000
-   EN rising to a decision (us)         2.09     2.37       2.26      2.02      5
+   Supply current, EN low (nA)          12.0      0.18        72.6       875        100 typ, 2000
+   EN rising to a decision (us)         2.09      2.37        2.26       2.02       5
    OUT edges on EN rising               0         0           0          0          0
    ===================================  ========  ==========  =========  =========  ==========
 
@@ -291,7 +293,7 @@ delay with the transistors over 2 mV to 50 mV of overdrive, both edges.
    ==============================  ========  ==========  =========  =========  ==========
    Figure                          typ       slow_cold   slow_hot   fast_hot   Limit
    ==============================  ========  ==========  =========  =========  ==========
-   Worst delay error (%)           12.0      18.1        8.3        11.0       20
+   Worst delay error (%)           18.2      22.9        9.7        10.6       20
    ==============================  ========  ==========  =========  =========  ==========
 
 The model takes a part's offset as two shares. The pair's share follows
@@ -322,15 +324,15 @@ flips at the two out2 levels that another block run measures.
    ==============================================  ==========  ==================
    Figure                                          Value       Source
    ==============================================  ==========  ==================
-   Untrimmed sigma of 200 drawn offsets            13.8 mV     model
-   Untrimmed trips at code 32, sigma of 30 parts   12.9 mV     extracted core
+   Untrimmed sigma of 200 drawn offsets            15.4 mV     model
+   Untrimmed trips at code 32, sigma of 30 parts   14.1 mV     extracted core
    Parts within 6 mV after trim                    100 %       model, 200 parts
-   Same, with the DAC's top bits swapped           67.5 %      model
+   Same, with the DAC's top bits swapped           68 %        model
    ==============================================  ==========  ==================
 
 The model's sigma comes from the kit's coefficients and the device areas,
 and the 30 transistor samples from the kit's own mismatch draw (the trim
-bench's untrimmed trips). The two agree within 7 %, which is inside the
+bench's untrimmed trips). The two agree within 9 %, which is inside the
 spread that 30 samples leave on a sigma (about 13 %).
 
 10. Area
@@ -340,17 +342,17 @@ The drawn blocks and the controller have the areas below. The block
 areas are from ``signoff run signoff/preamp.toml`` and ``signoff run
 signoff/trimdac.toml``, where both pass the kit's DRC and LVS. The
 controller's is the standard-cell area of its run through the OpenROAD
-flow (the flow bench). The bias, stage 2, buffer and test switch are not
-drawn yet.
+flow (the flow bench). The bias, stage 2, buffer, test switch, hysteresis
+units and wake hold are not drawn yet.
 
 .. table:: Area.
 
    ===============  ==========  ==================================================
    Block            Area        Contents
    ===============  ==========  ==================================================
-   preamp           1608 um2    pair in four wells (ABBA), mirrors in ABBA rows with end dummies, clamp
+   preamp           1269 um2    pair in four wells (ABBA), mirrors in ABBA rows with end dummies, clamp
    trimdac          7966 um2    64 units in common centroid, 44 dummies, switches
-   trim_controller  2629 um2    152 cells, in a 111 um by 111 um die of its own
+   trim_controller  2796 um2    163 cells, in a 111 um by 111 um die of its own
    ===============  ==========  ==================================================
 
 .. figure:: preamp_layout.png

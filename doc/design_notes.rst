@@ -882,3 +882,85 @@ output inverter is halved to 1u and 0.5u to lighten y. A 0.15u/4u PMOS
 with its gate on VSS holds y high when EN stops the bias. The supply
 current is 59.2 uA at typ, the delay at slow_hot 37.1 ns and the 100 kOhm
 delay there 58.7 ns.
+
+8.7 Power-down and wake hold
+----------------------------
+
+The wake hold's capacitor was first 6 um by 6 um. Its timing was judged
+with a probe of 32 units of gate on pbias, which slowed the bias ramp and
+showed only 92.7 % of the bias current at release at ss_bcs_hot, so the
+capacitor was grown to 7 um by 7 um (about 75 fF). Measured again with a
+probe of one unit, the bias is at 98.5 % to 100 % of its final current at
+release at the four corners and the ss_bcs crossings. The 6 um capacitor
+was not measured again with the small probe. The glitch deck first
+stopped with 'vector half is not available', because vectors made with
+let are lost when destroy all removes their plot, so its levels are now
+kept as control variables. The preamp and trim DAC fixture benches and
+two test stand-ins still used the bias block's old pins and now tie EN
+high.
+
+With the output hold let go as EN rises (the planted fault), 2 of the 30
+samples at typ glitch, at codes 18 and 20, and the nominal parts do not.
+The catch is deterministic with the fixed seeds, but it rests on those
+two samples.
+
+8.8 Extra edges at a crossing
+-----------------------------
+
+The edges bench gives 2 extra OUT edges at typ and 4 at slow_cold with
+HYST at 01, against a bound of 0, and none at slow_hot and fast_hot (CI
+run). At typ both extra edges are at one crossing step, 2 mV beyond the
+rising trip, where OUT went high, low and high again (deck of the CI run
+rerun with every segment and phase printed). No hold inside the window
+gave an edge at typ. With the buffer of before this issue the counts are
+the same, 2 at typ and 4 at slow_cold (signoff sim edges on a copy with
+that buffer), so the limited second inverter is not the cause. The first
+run of the bench, with the larger pair, 631 uV of noise and a 0.2 ns
+step, gave none at typ. At 2 mV beyond the trip the decision takes about
+50 ns, and the ripple (about 1 mV at the input, from the ripple-overdrive
+bench) and the noise (687 uV rms) can take the input back across the
+trip within that time. The units move as soon as OUT switches, but their
+current reaches out2 only through the pair, outa and stage 2, which is
+about as slow as the decision, so a decision reversed in that time is
+counted as two more edges. A faster path for the feedback, or a larger
+crossing step in the bench, was not tried. The row stays open.
+
+8.9 Model delay at slow_cold
+----------------------------
+
+model_delay is 22.9 % at slow_cold against 20 % (CI run), 18.2 % at typ,
+9.7 % at slow_hot and 10.6 % at fast_hot. The worst point is the falling
+edge at 2 mV overdrive, where the model takes 67.3 ns against 54.8 ns on
+the transistors, while the rising edge agrees within 0.1 ns. With the
+buffer of before this issue the same bench gives 22.2 % at slow_cold, so
+the error comes with the smaller pair, whose gate no longer follows the
+well through 180 fF. The model's preamp dynamics have not been refitted
+to it, and the row is on the pending list.
+
+8.10 Convergence in the trim and search decks
+---------------------------------------------
+
+In the first CI run with the hysteresis decode on OUT, one trim sample at
+slow_cold failed a DC sweep point near the trip ('timestep too small' at
+the INP well junction), and the search with the series gate planted
+closed stopped its transient at the INN well junction, so that fault
+gave an error instead of a code. Both decks now shunt every node by
+1 TOhm, and the trim deck allows 500 iterations a sweep point. The six
+samples at slow_cold, sample 6 among them, then ran (signoff sim trim
+--corner slow_cold --samples 6), and in the next CI run every one of the
+90 trim runs gave its figures and the closed-gate fault moved the code by
+12 LSB. The trim bench then took 10941 s against 4262 s, so these options
+cost 2.6 times its time. Which of the two costs it was not measured. In
+that run sign-off also noted that one operating point of the hysteresis
+bench converged only by ngspice's transient fallback.
+
+8.11 Bench CPU time
+-------------------
+
+The first CI run with this issue built took 38 min 14 s. The trim bench
+doubled to 4262 s over its 90 runs, the source bench now runs at four
+corners for the 100 kOhm delay (1298 s), and the edges bench takes
+1083 s. The delay bench now holds each level 1 us instead of 2 us to
+3 us, which halved it. With the convergence options of section 8.10 the
+next run took 51 min 3 s, 10941 s of it in the trim bench. The CI time is
+on the pending list.

@@ -80,7 +80,7 @@ bear on the design as it stands are below.
    U1    high      INP swept through the trip at typ, code 32:  Regenerative buffer: an NMOS input against 1    supply bench, rows
                    the supply current peaked at 77.5 uA with    uA from pbias, a keeper of an eighth of that    supply_current (at its peak),
                    OUT at 0.55 V, and the supply bench saw      and two inverters. The sweep finds no point     output_rails and
-                   only the two rail states                     between the rails, the peak is 58.5 uA at       regeneration_width; the load's
+                   only the two rail states                     between the rails, the peak is 59.3 uA at       regeneration_width; the load's
                                                                 typ, and the width it adds is 0.2 mV to 0.4 mV  current is printed
                                                                 at the input
    U2    high      TEST high, 10 kOhm sources 100 mV either     Series transmission gate (2u/4u at 0.3 um)      search bench, row
@@ -141,16 +141,23 @@ yet. The second reading (S1 to S3) was checked by simulation as follows.
   between the inputs.
 
 U1 to U5, V4 and V5 were checked in the run of ``.ci/run`` on a clean
-clone of commit e99d80c, where every row named in their lines is met on
-the extracted core (the preamp and the trim DAC extracted, the other
-blocks from their schematics). U1: the supply current peaks at 58.5 uA
-at typ through the trip, no sweep point leaves OUT between 10 % and 90 %
-of VDD at any corner, and the buffer adds 0.2 mV to 0.4 mV at the input.
-U2 and V4: the search finds code 31 from every source case, the same as
-with both inputs at REF, and the fault series_switch_closed moves the
-code and is caught. U3: model_yield is 100 %, and 67.5 % with the top
-DAC bits swapped. U4: LVS and the preamp's gain row pass in the preamp's
-own configuration with the mirror rows redrawn. U5: 616 uV rms at the
-input, and the search with that noise finds the same code. V5: the whole
-CI took 23 minutes 27 seconds on 8 cores. The crossings were rerun with
-the series switch in place (design notes, section 5).
+clone of commit e99d80c, before the modes were built. U1 was checked
+again when the modes were in: the supply current through the trip then
+reached 60.32 uA at typ, because the buffer's second inverter drew up to
+4 uA where x rested near its trip. That inverter now takes its current
+through 1 uA limiters, and the peak is 59.3 uA (design notes, section
+8.6).
+
+V1 to V3 were checked in the run of ``.ci/run`` on a clean clone of
+commit b141c9b. V1: the vg follower carries 0.81 uA to 0.91 uA with
+every group on at the four corners, the middle of the two trips moves by
+at most 0.035 mV with the setting, and the search with HYST at 11 finds
+the code found at 00, from OUT high and from OUT low. V2: the controller
+bench passes its EN cases (EN low before TEST, EN dropped after clock 20
+and after clock 41, EN low with TEST low and FUSE walked), and a
+controller blind to EN fails it with 1339 failures. V3: the supply
+current with EN low and the sink on is 12.0 nA at typ and 875 nA at
+fast_hot, no sample of 30 at typ and no corner's nominal part makes an
+edge on EN rising 10 mV below its trip, and with the hold let go with EN
+2 of the 30 samples do. V5 is open again: that CI took 51 min 3 s on 8
+cores, against 30 minutes.
