@@ -879,9 +879,9 @@ moved by 2.7 mV and the 100 kOhm delay was 63.5 ns at slow_hot. The y
 inverter now keeps its short input devices and takes its current through
 2u/2u limiters on pbias and nbias, about 1 uA at every corner, and the
 output inverter is halved to 1u and 0.5u to lighten y. A 0.15u/4u PMOS
-with its gate on VSS holds y high when EN stops the bias. The supply
-current is 59.2 uA at typ, the delay at slow_hot 37.1 ns and the 100 kOhm
-delay there 58.7 ns.
+with its gate on VSS holds y high when EN stops the bias. In the CI run
+the supply current is 59.3 uA at typ, the delay at slow_hot 37.0 ns and
+the 100 kOhm delay there 58.5 ns.
 
 8.7 Power-down and wake hold
 ----------------------------
