@@ -2,10 +2,12 @@
 * hysteresis.spice    hysteresis units steered by the output
 * --------------------------------------------------------------------------
 
-* Each unit is one of the trim DAC's kind (0.5u/20u on pbias, cascoded on
-* pcasc, about 32 nA at typ), so the width follows the trim step over
-* process and temperature. A unit moved from g1 to g2 shifts the trip by
-* one LSB, so a group of 2.5 units gives a width of 5 mV.
+* The units are of the trim DAC's kind (20 um long on pbias, cascoded on
+* pcasc), so the width follows the trim step over process and
+* temperature. A DAC unit (0.5u, about 32 nA at typ) moved from g1 to g2
+* shifts the trip by one LSB, a little over 2 mV. A group of 2.5 units
+* would give about 5.5 mV, so the devices are 0.57u where 2.5 units would
+* be 0.625u, which centres the widths over the corners.
 *
 * Every group is split into two halves. A group that is off sends one half
 * to g1 and the other to g2, so it adds nothing between the gates and the
