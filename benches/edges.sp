@@ -5,14 +5,13 @@
 .param ripple = 0
 .param hyst   = 1
 .param centre = 0.55
-.param up     = 0.55
-.param down   = 0.55
 .param rate   = 2e3
 .param window = 4m
 .csparam vcm = {vcm}
 .csparam vripple = {vripple}
 .csparam noise_rms = {noise_rms}
 .csparam rate = {rate}
+.csparam window = {window}
 
 * ---------------------------------------------------------------------------
 * Supply with 25 MHz ripple
@@ -92,7 +91,7 @@ alterparam hyst = 1
 alterparam centre = $centre
 reset
 tran 5n 11u
-let slow = 2 * 4m / rate
+let slow = 2 * window / rate
 let rise_end = 1u + slow
 meas tran rise_at when v(OUT)=$half rise=1 from=1u to=$&rise_end
 meas tran fall_at when v(OUT)=$half fall=1 from=$&rise_end

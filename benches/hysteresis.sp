@@ -11,6 +11,7 @@
 .csparam vdd = {vdd}
 .csparam vcm = {vcm}
 .csparam rate = {rate}
+.csparam window = {window}
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and load
@@ -108,7 +109,7 @@ destroy all
 alterparam centre = $centre
 reset
 tran 5n 36u
-let slow = 2 * 4m / rate
+let slow = 2 * window / rate
 let up   = vector(4)
 let down = vector(4)
 let up[0]   = 1000 * ($up_00 - vcm)

@@ -135,18 +135,19 @@ code_of() {
   printf '%s' "$results" | awk -v name="$1_code" '$1 == name {print $3}'
 }
 reference="$(code_of at_ref)"
-worst=0
-for name in apart_10k apart_100k apart_1meg divider hyst_high hyst_low; do
-  shift=$(( $(code_of "$name") - reference ))
-  shift=${shift#-}
-  [ "$shift" -gt "$worst" ] && worst="$shift"
-done
-hyst_worst=0
-for name in hyst_high hyst_low; do
-  shift=$(( $(code_of "$name") - reference ))
-  shift=${shift#-}
-  [ "$shift" -gt "$hyst_worst" ] && hyst_worst="$shift"
-done
+
+# largest_shift NAME... prints the largest move of those codes from the reference
+largest_shift() {
+  local name shift largest=0
+  for name in "$@"; do
+    shift=$(( $(code_of "$name") - reference ))
+    shift=${shift#-}
+    [ "$shift" -gt "$largest" ] && largest="$shift"
+  done
+  echo "$largest"
+}
+worst="$(largest_shift apart_10k apart_100k apart_1meg divider hyst_high hyst_low)"
+hyst_worst="$(largest_shift hyst_high hyst_low)"
 noise_shift=$(( $(code_of noisy) - reference ))
 echo "code_shift_lsb = $worst"
 echo "hyst_shift_lsb = $hyst_worst"
