@@ -10,8 +10,12 @@ import sys
 
 NUMBER = r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 OVERDRIVES = (2, 5, 10, 20, 50)
-POINTS = 41   # outa - g78 from -0.5 V to 0.5 V
-LEVELS = 25   # out2 from 0 to vdd
+POINTS = 41          # outa - g78 from -0.5 V to 0.5 V
+LEVELS = 25          # out2 from 0 to vdd, and x from 0 to vdd
+BUFFER_LEVELS = 49   # out2 from 0 to vdd in the buffer table
+WELL_FIRST = -0.15   # input difference of the well time constants
+WELL_STEP = 0.025
+WELL_POINTS = 13
 SOURCE_OHM = 10.0e3
 # edge times of the fixture and the drive deck
 KICK_EDGES = (100e-9, 300e-9)
@@ -323,9 +327,15 @@ def parameters(folder, corner_vdd, corner_temp):
     centre = [row for row in steer if abs(row[0]) <= 2.5e-6]
     gate_gain = slope([row[2] for row in centre], [row[1] for row in centre])
     params["pair_gm_over_gmb"] = abs(gate_gain) / params["preamp_gain_s"]
-    tau = need(preamp, "well_tau_ns", folder / "model_preamp.log") * 1e-9
     params["source_resistance_ohm"] = SOURCE_OHM
-    params["well_capacitance_f"] = tau / SOURCE_OHM
+    params["well_table_first_v"] = WELL_FIRST
+    params["well_table_step_v"] = WELL_STEP
+    params["well_table_points"] = WELL_POINTS
+    for k in range(WELL_POINTS):
+        tau = need(preamp, f"well_tau_ns_{k}", folder / "model_preamp.log") * 1e-9
+        if tau <= 0.0:
+            raise BenchError(f"the well time constant {k} is not positive")
+        params[f"well_capacitance_f_{k}"] = tau / SOURCE_OHM
     zero, pole, lag = fit_preamp_dynamics(columns(folder / "model_step_current.txt", 2))
     params["preamp_zero_s"] = zero
     params["preamp_pole_s"] = pole
@@ -341,11 +351,14 @@ def parameters(folder, corner_vdd, corner_temp):
     for k, row in enumerate(outa):
         params[f"outa_current_a_{k}"] = row[1]
 
-    # capacitances
-    params["outa_capacitance_f"] = need(figures(folder / "model_outa.log"), "outa_ff",
-                                        folder / "model_outa.log") * 1e-15
+    # capacitances of outa and out2 against out2
     stage2 = figures(folder / "model_stage2.log")
-    params["miller_capacitance_f"] = need(stage2, "miller_ff", folder / "model_stage2.log") * 1e-15
+    for k in range(LEVELS):
+        for name in ("outa", "forward", "reverse", "out2"):
+            value = need(stage2, f"{name}_ff_{k}", folder / "model_stage2.log") * 1e-15
+            params[f"{name}_capacitance_f_{k}"] = value
+        if min(params[f"outa_capacitance_f_{k}"], params[f"out2_capacitance_f_{k}"]) <= 0.0:
+            raise BenchError(f"a node capacitance at out2 level {k} is not positive")
 
     # stage 2 table, u inner and out2 outer
     grid = columns(folder / "model_stage2_table.txt", 1)
@@ -361,48 +374,43 @@ def parameters(folder, corner_vdd, corner_temp):
         for k in range(POINTS):
             params[f"stage2_current_a_{level}_{k}"] = grid[level * POINTS + k][1]
 
-    def stage2_current(swing, out2):
-        a = (swing - params["stage2_table_first_v"]) / params["stage2_table_step_v"]
-        b = out2 / params["stage2_out_step_v"]
-        a = min(max(a, 0.0), POINTS - 1.001)
-        b = min(max(b, 0.0), LEVELS - 1.001)
-        i, j = int(a), int(b)
-        a, b = a - i, b - j
-        value = lambda jj, ii: params[f"stage2_current_a_{jj}_{ii}"]
-        return (value(j, i) * (1 - a) * (1 - b) + value(j, i + 1) * a * (1 - b)
-                + value(j + 1, i) * (1 - a) * b + value(j + 1, i + 1) * a * b)
-
-    # out2 charge and buffer delay, outa stepped
-    drive = columns(folder / "model_drive.txt", 3)
-    times = [row[0] for row in drive]
-    out2 = [row[1] for row in drive]
-    output = [row[2] for row in drive]
-    swing = [row[3] for row in drive]
-    half = corner_vdd / 2
+    # buffer thresholds, and the node x inside it
     thresholds = figures(folder / "model_buffer.log")
     params["buffer_up_v"] = need(thresholds, "buffer_up_v", folder / "model_buffer.log")
     params["buffer_down_v"] = need(thresholds, "buffer_down_v", folder / "model_buffer.log")
     if not 0.0 < params["buffer_down_v"] <= params["buffer_up_v"] < corner_vdd:
         raise BenchError("the buffer thresholds are out of order")
+    table = columns(folder / "model_buffer_table.txt", 1)
+    if len(table) != BUFFER_LEVELS * LEVELS:
+        raise BenchError(f"the buffer table has {len(table)} points, not {BUFFER_LEVELS * LEVELS}")
+    params["buffer_node_step_v"] = corner_vdd / (LEVELS - 1)
+    params["buffer_node_points"] = LEVELS
+    params["buffer_out2_step_v"] = corner_vdd / (BUFFER_LEVELS - 1)
+    params["buffer_out2_points"] = BUFFER_LEVELS
+    for level in range(LEVELS):
+        for k in range(BUFFER_LEVELS):
+            params[f"buffer_current_a_{level}_{k}"] = table[level * BUFFER_LEVELS + k][1]
 
-    # The first edge takes out2 down through buffer_down_v, the second up
-    # through buffer_up_v, and the buffer delay runs from there.
-    capacitances, buffer = [], []
-    for start, first, flip in zip(DRIVE_EDGES, (0.75, 0.25),
-                                  (params["buffer_down_v"], params["buffer_up_v"])):
-        begin = crossing(times, out2, first * corner_vdd, start)
-        middle = crossing(times, out2, half, start)
-        charge = 0.0
-        for k in range(1, len(times)):
-            if begin <= times[k] <= middle:
-                step = times[k] - max(times[k - 1], begin)
-                charge += stage2_current(swing[k], out2[k]) * step
-        capacitances.append(charge / (half - first * corner_vdd))
-        buffer.append(crossing(times, output, half, start) - crossing(times, out2, flip, start))
-    if min(capacitances) <= 0.0:
-        raise BenchError("out2 charge has the wrong sign")
-    params["out2_capacitance_f"] = sum(capacitances) / 2
-    params["buffer_delay_s"] = max(sum(buffer) / 2, 0.0)
+    # A node that the buffer does not have floats and carries no current, so
+    # the pull-up at x = 0 and the pull-down at x = vdd are checked.
+    if not (params["buffer_current_a_0_0"] > 0.0
+            and params[f"buffer_current_a_{LEVELS - 1}_{BUFFER_LEVELS - 1}"] < 0.0):
+        raise BenchError("the buffer table does not pull x towards its rest")
+    for k in range(LEVELS):
+        value = need(thresholds, f"node_ff_{k}", folder / "model_buffer.log") * 1e-15
+        if value <= 0.0:
+            raise BenchError(f"the capacitance of x at level {k} is not positive")
+        params[f"buffer_capacitance_f_{k}"] = value
+
+    # Delay from x through mid-rail to OUT through mid-rail. The first edge
+    # of the drive deck takes OUT up, the second down.
+    drive = columns(folder / "model_drive.txt", 4)
+    times = [row[0] for row in drive]
+    output = [row[2] for row in drive]
+    node = [row[4] for row in drive]
+    half = corner_vdd / 2
+    for start, name in zip(DRIVE_EDGES, ("buffer_rise_s", "buffer_fall_s")):
+        params[name] = max(crossing(times, output, half, start) - crossing(times, node, half, start), 0.0)
 
     # test mode
     params["test_feedthrough"] = need(figures(folder / "model_switch.log"), "switch_feedthrough",
@@ -478,15 +486,18 @@ def main(arguments):
             for name, value in report.items():
                 print(f"{name} = {value:.6g}")
             print(f"model_preamp_gain_us = {params['preamp_gain_s'] * 1e6:.6g}")
-            print(f"model_well_ff = {params['well_capacitance_f'] * 1e15:.6g}")
-            print(f"model_outa_ff = {params['outa_capacitance_f'] * 1e15:.6g}")
-            print(f"model_out2_ff = {params['out2_capacitance_f'] * 1e15:.6g}")
-            print(f"model_miller_ff = {params['miller_capacitance_f'] * 1e15:.6g}")
+            # at no input difference, and at out2 mid-rail
+            well = (WELL_POINTS - 1) // 2
+            level = (LEVELS - 1) // 2
+            print(f"model_well_ff = {params[f'well_capacitance_f_{well}'] * 1e15:.6g}")
+            for name in ("outa", "out2", "forward", "reverse"):
+                print(f"model_{name}_ff = {params[f'{name}_capacitance_f_{level}'] * 1e15:.6g}")
             print(f"model_gm_over_gmb = {params['pair_gm_over_gmb']:.6g}")
             print(f"model_zero_ns = {params['preamp_zero_s'] * 1e9:.6g}")
             print(f"model_pole_ns = {params['preamp_pole_s'] * 1e9:.6g}")
             print(f"model_lag_ns = {params['preamp_lag_s'] * 1e9:.6g}")
-            print(f"model_buffer_ns = {params['buffer_delay_s'] * 1e9:.6g}")
+            print(f"model_buffer_rise_ns = {params['buffer_rise_s'] * 1e9:.6g}")
+            print(f"model_buffer_fall_ns = {params['buffer_fall_s'] * 1e9:.6g}")
             print(f"model_buffer_up_v = {params['buffer_up_v']:.6g}")
             print(f"model_buffer_down_v = {params['buffer_down_v']:.6g}")
             print(f"model_test_feedthrough = {params['test_feedthrough']:.6g}")

@@ -24,7 +24,7 @@ for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/spice/riobulkcomp.spice"
             "$kit/libs.tech/ngspice/.spiceinit"; do
   [ -f "$file" ] || fail "missing $file"
 done
-for deck in fixture trips preamp stage2 outa drive supply buffer switch devices delay; do
+for deck in fixture trips preamp stage2 drive supply buffer switch devices delay; do
   [ -f "$root/benches/model_$deck.sp" ] || fail "missing benches/model_$deck.sp"
 done
 
@@ -92,7 +92,7 @@ trip_lines="$(grep -E "^trip_[A-Za-z0-9_.-]+ = $number\$" "$dir/model_trips.log"
 trip="$(printf '%s\n' "$trip_lines" | awk '$1 == "trip_bit5" {print $3}')"
 [ -n "$trip" ] || fail "no trip at code 32 (see $dir/model_trips.log)"
 
-for deck in preamp stage2 outa drive supply buffer switch; do
+for deck in preamp stage2 drive supply buffer switch; do
   {
     echo "* model $deck at $corner"
     cells

@@ -9,8 +9,8 @@ vdel  outa  xo    pwl(0 -0.25 20n -0.25 20.1n 0.25 60n 0.25 60.1n -0.25)
 
 .control
 set num_threads = 1
-save v(out2) v(OUT) v(outa) v(g78)
+save v(out2) v(OUT) v(outa) v(g78) v(xdut.xbuffer.x)
 tran 0.05n 100n
-wrdata model_drive.txt v(out2) v(OUT) v(outa)-v(g78)
+wrdata model_drive.txt v(out2) v(OUT) v(outa)-v(g78) v(xdut.xbuffer.x)
 .endc
 .end

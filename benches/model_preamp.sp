@@ -36,16 +36,28 @@ dc isteer -40u 40u 1u
 wrdata model_steer.txt i(vdel) v(g1)-v(g2)
 destroy all
 
-* well transfer, single-ended drive as in the benches. It is read at the
-* wells, behind the series test switches.
-save v(xdut.wp) v(xdut.wn)
+* Well time constant against the input difference, single-ended drive as in
+* the benches, read at the wells behind the series test switches. The switch
+* resistance moves with the input, strongly at the slow corner, so the
+* constant is taken from 150 mV below to 150 mV above INN.
 alter vinp ac = 1
-ac lin 1 10meg 10meg
-let transfer = 1 / (v(xdut.wp) - v(xdut.wn))
-let tau_ns = 1e9 * imag(transfer) / (2 * pi * 10e6)
-echo "well_tau_ns = $&tau_ns"
-destroy all
+set offsets = ( -0.15 -0.125 -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1 0.125 0.15 )
+set index = 0
+foreach offset $offsets
+  let level = vcm + $offset
+  alter vinp dc = $&level
+  save v(xdut.wp) v(xdut.wn)
+  ac lin 1 10meg 10meg
+  let transfer = 1 / (v(xdut.wp) - v(xdut.wn))
+  let tau_ns = 1e9 * imag(transfer) / (2 * pi * 10e6)
+  echo "well_tau_ns_$index = $&tau_ns"
+  let next = $index + 1
+  set index = "$&next"
+  destroy all
+end
+let input = vcm + trip
 alter vinp ac = 0
+alter vinp dc = $&input
 
 * current step response to 100 mV steps into the trip. The current takes
 * more than 100 ns to settle to its last percent after the step out of the

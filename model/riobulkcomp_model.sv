@@ -40,9 +40,15 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   localparam int TableSize = 64;
 
-  // input
+  // Input. The well charges through the source and the series switch. The
+  // switch resistance and the pair's bulk capacitance both move with the
+  // input, so the capacitance that gives the measured time constant with
+  // source_resistance_ohm is tabulated against the well difference.
   real source_resistance_ohm  = 10.0e3;
-  real well_capacitance_f     = 268.0e-15;
+  real well_table_first_v     = -0.15;
+  real well_table_step_v      = 0.025;
+  int  well_table_points      = 13;
+  real well_capacitance_f [TableSize];
 
   // preamp
   real preamp_gain_s          = 56.6e-6;
@@ -51,8 +57,6 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real preamp_zero_s          = 7.68e-9;
   real preamp_pole_s          = 3.28e-9;
   real preamp_lag_s           = 3.28e-9;
-  real outa_capacitance_f     = 75.3e-15;
-  real miller_capacitance_f   = 5.4e-15;
 
   // outa current against outa - g78, input at the trip
   real outa_table_first_v     = -0.5;
@@ -68,10 +72,27 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real stage2_out_step_v      = 0.05;
   int  stage2_out_points      = 25;
   real stage2_current_a [TableSize][TableSize];
-  real out2_capacitance_f     = 13.0e-15;
-  real buffer_delay_s         = 0.23e-9;
 
-  // out2 levels at which the regenerative buffer flips, rising and falling
+  // Capacitances of outa and out2 against out2, on the out2 grid of stage 2.
+  // M9 couples the two nodes unequally. Its drain charge follows outa
+  // (forward), but outa sees out2 only once M9 leaves saturation (reverse).
+  real outa_capacitance_f    [TableSize];
+  real forward_capacitance_f [TableSize];
+  real reverse_capacitance_f [TableSize];
+  real out2_capacitance_f    [TableSize];
+
+  // buffer input node x: current into x against x (outer) and out2 (inner),
+  // capacitance against x, and the delay from x through mid-rail to OUT
+  real buffer_node_step_v     = 0.05;
+  int  buffer_node_points     = 25;
+  real buffer_out2_step_v     = 0.025;
+  int  buffer_out2_points     = 49;
+  real buffer_current_a [TableSize][TableSize];
+  real buffer_capacitance_f [TableSize];
+  real buffer_rise_s          = 1.9e-9;
+  real buffer_fall_s          = 1.2e-9;
+
+  // out2 levels at which the buffer flips in a slow sweep, rising and falling
   real buffer_up_v            = 0.6;
   real buffer_down_v          = 0.6;
 
@@ -218,6 +239,17 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // Tables
   // -------------------------------------------------------------------------
 
+  // held beyond both ends
+  function real well_capacitance(input real difference);
+    real a;
+    int  k;
+    a = (difference - well_table_first_v) / well_table_step_v;
+    a = (a < 0.0) ? 0.0 : (a > well_table_points - 1.001) ? well_table_points - 1.001 : a;
+    k = $rtoi(a);
+    a = a - k;
+    return well_capacitance_f[k] * (1.0 - a) + well_capacitance_f[k + 1] * a;
+  endfunction
+
   // Linear between points and beyond both ends, where the clamps conduct.
   function real outa_current(input real swing);
     real position, share;
@@ -246,11 +278,67 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
          + stage2_current_a[j + 1][i + 1] * a * b;
   endfunction
 
+  // Capacitances on the out2 grid, held beyond both ends: outa (0), forward
+  // (1), reverse (2) and out2 (3).
+  localparam int OutaCap    = 0;
+  localparam int ForwardCap = 1;
+  localparam int ReverseCap = 2;
+  localparam int Out2Cap    = 3;
+
+  function real capacitance_entry(input int which, input int j);
+    case (which)
+      OutaCap:    return outa_capacitance_f[j];
+      ForwardCap: return forward_capacitance_f[j];
+      ReverseCap: return reverse_capacitance_f[j];
+      default:    return out2_capacitance_f[j];
+    endcase
+  endfunction
+
+  function real capacitance(input int which, input real level);
+    real b;
+    int  j;
+    b = (level - stage2_out_first_v) / stage2_out_step_v;
+    b = (b < 0.0) ? 0.0 : (b > stage2_out_points - 1.001) ? stage2_out_points - 1.001 : b;
+    j = $rtoi(b);
+    b = b - j;
+    return capacitance_entry(which, j) * (1.0 - b) + capacitance_entry(which, j + 1) * b;
+  endfunction
+
+  function real buffer_current(input real out2, input real x);
+    real a, b;
+    int  i, j;
+    a = out2 / buffer_out2_step_v;
+    b = x / buffer_node_step_v;
+    a = (a < 0.0) ? 0.0 : (a > buffer_out2_points - 1.001) ? buffer_out2_points - 1.001 : a;
+    b = (b < 0.0) ? 0.0 : (b > buffer_node_points - 1.001) ? buffer_node_points - 1.001 : b;
+    i = $rtoi(a);
+    j = $rtoi(b);
+    a = a - i;
+    b = b - j;
+    return buffer_current_a[j][i] * (1.0 - a) * (1.0 - b)
+         + buffer_current_a[j][i + 1] * a * (1.0 - b)
+         + buffer_current_a[j + 1][i] * (1.0 - a) * b
+         + buffer_current_a[j + 1][i + 1] * a * b;
+  endfunction
+
+  function real buffer_capacitance(input real x);
+    real b;
+    int  j;
+    b = x / buffer_node_step_v;
+    b = (b < 0.0) ? 0.0 : (b > buffer_node_points - 1.001) ? buffer_node_points - 1.001 : b;
+    j = $rtoi(b);
+    b = b - j;
+    return buffer_capacitance_f[j] * (1.0 - b) + buffer_capacitance_f[j + 1] * b;
+  endfunction
+
   // Typical tables for a run without a file: a 137 kOhm output resistance
-  // with NMOS clamps beyond 0.2 V, and stage 2 as a 32 uS device into a
-  // 3.5 uA sink with 1.1 uS of output conductance.
+  // with NMOS clamps beyond 0.2 V, stage 2 as a 32 uS device into a 3.5 uA
+  // sink with 1.1 uS of output conductance, and a buffer whose 1 uA pull-up
+  // on x meets a pull-down that doubles every 40 mV of out2 and is 1 uA at
+  // 0.6 V.
   task typical_tables();
-    real swing, level, drive;
+    real swing, level, drive, x;
+    for (int k = 0; k < well_table_points; k++) well_capacitance_f[k] = 127.0e-15;
     for (int k = 0; k < outa_table_points; k++) begin
       swing = outa_table_first_v + k * outa_table_step_v + 0.0106;
       outa_current_a[k] = -swing / 137.0e3
@@ -263,6 +351,19 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
         drive = 3.5e-6 * $exp(-swing / 0.11) * (1.0 - $exp(-(1.2 - level) / 0.05));
         stage2_current_a[j][k] = drive - 3.5e-6 * (1.0 - $exp(-level / 0.05))
                                - 1.1e-6 * (level - 0.6);
+      end
+      outa_capacitance_f[j]    = 79.0e-15;
+      forward_capacitance_f[j] = 5.4e-15;
+      reverse_capacitance_f[j] = 0.8e-15;
+      out2_capacitance_f[j]    = 14.0e-15;
+    end
+    for (int j = 0; j < buffer_node_points; j++) begin
+      x = j * buffer_node_step_v;
+      buffer_capacitance_f[j] = 4.0e-15;
+      for (int k = 0; k < buffer_out2_points; k++) begin
+        level = k * buffer_out2_step_v;
+        buffer_current_a[j][k] = 1.0e-6 * (1.0 - $exp(-(1.2 - x) / 0.05))
+                               - 1.0e-6 * $pow(2.0, (level - 0.6) / 0.04) * (1.0 - $exp(-x / 0.05));
       end
     end
   endtask
@@ -385,6 +486,28 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     second = digits[count - 1];
   endtask
 
+  task automatic table_entry(input string name, input real value, output bit hit);
+    int i, j;
+    table_index(name, "well_capacitance_f_", 1, hit, j, i);
+    if (hit) begin well_capacitance_f[i] = value; return; end
+    table_index(name, "outa_current_a_", 1, hit, j, i);
+    if (hit) begin outa_current_a[i] = value; return; end
+    table_index(name, "stage2_current_a_", 2, hit, j, i);
+    if (hit) begin stage2_current_a[j][i] = value; return; end
+    table_index(name, "outa_capacitance_f_", 1, hit, j, i);
+    if (hit) begin outa_capacitance_f[i] = value; return; end
+    table_index(name, "forward_capacitance_f_", 1, hit, j, i);
+    if (hit) begin forward_capacitance_f[i] = value; return; end
+    table_index(name, "reverse_capacitance_f_", 1, hit, j, i);
+    if (hit) begin reverse_capacitance_f[i] = value; return; end
+    table_index(name, "out2_capacitance_f_", 1, hit, j, i);
+    if (hit) begin out2_capacitance_f[i] = value; return; end
+    table_index(name, "buffer_current_a_", 2, hit, j, i);
+    if (hit) begin buffer_current_a[j][i] = value; return; end
+    table_index(name, "buffer_capacitance_f_", 1, hit, j, i);
+    if (hit) begin buffer_capacitance_f[i] = value; return; end
+  endtask
+
   task automatic read_parameters(input string path);
     int    file, count, found, i, j, line;
     bit    hit;
@@ -406,15 +529,15 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       found++;
 
       if (name == "source_resistance_ohm") source_resistance_ohm = value;
-      else if (name == "well_capacitance_f") well_capacitance_f = value;
+      else if (name == "well_table_first_v") well_table_first_v = value;
+      else if (name == "well_table_step_v") well_table_step_v = value;
+      else if (name == "well_table_points") well_table_points = $rtoi(value);
       else if (name == "preamp_gain_s") preamp_gain_s = value;
       else if (name == "preamp_source_limit_a") preamp_source_limit_a = value;
       else if (name == "preamp_sink_limit_a") preamp_sink_limit_a = value;
       else if (name == "preamp_zero_s") preamp_zero_s = value;
       else if (name == "preamp_pole_s") preamp_pole_s = value;
       else if (name == "preamp_lag_s") preamp_lag_s = value;
-      else if (name == "outa_capacitance_f") outa_capacitance_f = value;
-      else if (name == "miller_capacitance_f") miller_capacitance_f = value;
       else if (name == "outa_table_first_v") outa_table_first_v = value;
       else if (name == "outa_table_step_v") outa_table_step_v = value;
       else if (name == "outa_table_points") outa_table_points = $rtoi(value);
@@ -424,8 +547,12 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       else if (name == "stage2_out_first_v") stage2_out_first_v = value;
       else if (name == "stage2_out_step_v") stage2_out_step_v = value;
       else if (name == "stage2_out_points") stage2_out_points = $rtoi(value);
-      else if (name == "out2_capacitance_f") out2_capacitance_f = value;
-      else if (name == "buffer_delay_s") buffer_delay_s = value;
+      else if (name == "buffer_node_step_v") buffer_node_step_v = value;
+      else if (name == "buffer_node_points") buffer_node_points = $rtoi(value);
+      else if (name == "buffer_out2_step_v") buffer_out2_step_v = value;
+      else if (name == "buffer_out2_points") buffer_out2_points = $rtoi(value);
+      else if (name == "buffer_rise_s") buffer_rise_s = value;
+      else if (name == "buffer_fall_s") buffer_fall_s = value;
       else if (name == "buffer_up_v") buffer_up_v = value;
       else if (name == "buffer_down_v") buffer_down_v = value;
       else if (name == "test_feedthrough") test_feedthrough = value;
@@ -446,31 +573,27 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
       else if (name == "pair_gm_over_gmb") pair_gm_over_gmb = value;
       else if (name == "time_step_s") time_step_s = value;
       else begin
-        table_index(name, "outa_current_a_", 1, hit, j, i);
-        if (hit) begin
-          outa_current_a[i] = value;
-        end else begin
-          table_index(name, "stage2_current_a_", 2, hit, j, i);
-          if (hit) stage2_current_a[j][i] = value;
-          else begin
-            grid_entry(name, value, hit);
-            if (!hit) begin
-              $fatal(1, "riobulkcomp_model: %s line %0d has the unknown name %s", path, line, name);
-            end
-          end
+        table_entry(name, value, hit);
+        if (!hit) grid_entry(name, value, hit);
+        if (!hit) begin
+          $fatal(1, "riobulkcomp_model: %s line %0d has the unknown name %s", path, line, name);
         end
       end
     end
     $fclose(file);
 
-    // every scalar, both tables and the five grids
-    count = 40 + outa_table_points + stage2_table_points * stage2_out_points + 45;
+    // every scalar, the tables and the five grids
+    count = 44 + well_table_points + outa_table_points + stage2_table_points * stage2_out_points
+          + 4 * stage2_out_points + (buffer_out2_points + 1) * buffer_node_points + 45;
     if (found != count) begin
       $fatal(1, "riobulkcomp_model: %s holds %0d values, %0d expected", path, found, count);
     end
     if (outa_table_points < 2 || outa_table_points > TableSize
         || stage2_table_points < 2 || stage2_table_points > TableSize
-        || stage2_out_points < 2 || stage2_out_points > TableSize) begin
+        || stage2_out_points < 2 || stage2_out_points > TableSize
+        || buffer_node_points < 2 || buffer_node_points > TableSize
+        || buffer_out2_points < 2 || buffer_out2_points > TableSize
+        || well_table_points < 2 || well_table_points > TableSize) begin
       $fatal(1, "riobulkcomp_model: table size out of range in %s", path);
     end
   endtask
@@ -484,9 +607,10 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   real drive;       // preamp drive after its lag, V
   real swing;       // outa - g78, V
   real level;       // out2, V
+  real node;        // buffer input x, V
   real alignment = 0.0; // preamp drive that puts out2 on buffer_down_v, V
   real supply_lp;   // supply seen by the slow nodes, V
-  logic decision;   // buffer input side, 1 when out2 has fallen through the buffer
+  logic decision;   // buffer side, 1 when x is above mid-rail
   logic pending;
   real  pending_at;
 
@@ -496,11 +620,6 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
 
   function real source_difference();
     return test ? test_feedthrough * (inp - inn) : inp - inn;
-  endfunction
-
-  // The buffer latches, so out2 must pass the far threshold to flip it.
-  function logic buffer_side(input real out2, input logic present);
-    return present ? (out2 <= buffer_up_v) : (out2 < buffer_down_v);
   endfunction
 
   // The trip and the hysteresis are kept until the code, test, setting,
@@ -603,6 +722,34 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     alignment = 0.5 * (low + high);
   endtask
 
+  // Rest of x on one side of the latch. The table is walked from that
+  // side's rail to the first point where the current into x changes sign,
+  // and the root is bisected there. With no root on that side, x rests on
+  // the other.
+  function real node_at(input real out2, input logic side);
+    real low, high, middle, top, step_v;
+    int  k, points;
+    points = buffer_node_points;
+    step_v = buffer_node_step_v;
+    top    = (points - 1) * step_v;
+    for (int pass = 0; pass < 2; pass++) begin
+      for (k = 1; k < points; k++) begin
+        low  = side ? top - k * step_v : (k - 1) * step_v;
+        high = side ? top - (k - 1) * step_v : k * step_v;
+        if (side ? buffer_current(out2, low) >= 0.0 : buffer_current(out2, high) <= 0.0) begin
+          repeat (40) begin
+            middle = 0.5 * (low + high);
+            if (buffer_current(out2, middle) > 0.0) low = middle;
+            else high = middle;
+          end
+          return 0.5 * (low + high);
+        end
+      end
+      side = !side;
+    end
+    return side ? top : 0.0;
+  endfunction
+
   task settle_nodes();
     real error;
     well      = source_difference();
@@ -612,12 +759,15 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     drive     = error;
     swing     = swing_at(drive);
     level     = level_at(swing);
+    node      = node_at(level, decision);
   endtask
 
   task settle();
     enabled  = (en === 1'b1);
+    decision = 1'b0;
     settle_nodes();
     decision = level < 0.5 * (buffer_up_v + buffer_down_v);
+    node     = node_at(level, decision);
     pending  = decision;
     out      = shown();
   endtask
@@ -626,9 +776,9 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // 1 mV/ns, or the supply or the preamp drive is still settling.
   function bit step(input real dt);
     real tau, rate_well, rate_lead, error, target, current_a, current_2;
-    real c_a, c_2, c_m, det, rate_swing, rate_level;
+    real c_a, c_2, c_f, c_r, det, rate_swing, rate_level, rate_node;
 
-    tau       = source_resistance_ohm * well_capacitance_f;
+    tau       = source_resistance_ohm * well_capacitance((source_difference() > well) ? source_difference() : well);
     rate_well = (tau > 0.0) ? (source_difference() - well) / tau : 0.0;
     well      = (tau > 0.0) ? well + rate_well * dt : source_difference();
     supply_lp = supply_lp + (vdd - supply_lp) * dt / ripple_decay_s;
@@ -640,23 +790,34 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     lead      = lead + rate_lead * dt;
     drive     = drive + (target - drive) * dt / preamp_lag_s;
 
-    // outa and out2, coupled through the gate-drain capacitance of M9
+    // outa and out2 through M9:
+    //   c_a * d(outa) - c_r * d(out2) = current_a
+    //   c_2 * d(out2) - c_f * d(outa) = current_2
     current_a  = preamp_current(drive) + outa_current(swing);
     current_2  = stage2_current(swing, level);
-    c_a        = outa_capacitance_f;
-    c_2        = out2_capacitance_f;
-    c_m        = miller_capacitance_f;
-    det        = (c_a + c_m) * (c_2 + c_m) - c_m * c_m;
-    rate_swing = ((c_2 + c_m) * current_a + c_m * current_2) / det;
-    rate_level = (c_m * current_a + (c_a + c_m) * current_2) / det;
+    c_a        = capacitance(OutaCap, level);
+    c_f        = capacitance(ForwardCap, level);
+    c_r        = capacitance(ReverseCap, level);
+    c_2        = capacitance(Out2Cap, level);
+    det        = c_a * c_2 - c_r * c_f;
+    rate_swing = (c_2 * current_a + c_r * current_2) / det;
+    rate_level = (c_f * current_a + c_a * current_2) / det;
+
+    // buffer input
+    rate_node  = buffer_current(level, node) / buffer_capacitance(node);
+
     swing      = swing + rate_swing * dt;
     level      = level + rate_level * dt;
+    node       = node + rate_node * dt;
     if (level < 0.0) level = 0.0;
     if (level > vdd) level = vdd;
+    if (node < 0.0) node = 0.0;
+    if (node > vdd) node = vdd;
 
     return magnitude(rate_well) > 1.0e6 || magnitude(target - drive) > 1.0e-5
         || magnitude(rate_swing) > 1.0e6
         || (magnitude(rate_level) > 1.0e6 && level > 0.0 && level < vdd)
+        || (magnitude(rate_node) > 1.0e6 && node > 0.0 && node < vdd)
         || magnitude(vdd - supply_lp) > 1.0e-5;
   endfunction
 
@@ -685,10 +846,10 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
         moving = step(time_step_s);
         if (!moving) settle_nodes();
       end
-      decision = buffer_side(level, pending);
+      decision = node > 0.5 * vdd;
       if (decision != pending) begin
         pending    = decision;
-        pending_at = $realtime + buffer_delay_s * 1.0e9;
+        pending_at = $realtime + (decision ? buffer_rise_s : buffer_fall_s) * 1.0e9;
       end
       if (shown() != out && (held() || $realtime >= pending_at - 1.0e-6)) begin
         out    = shown();
