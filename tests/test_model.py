@@ -165,8 +165,8 @@ class ModelTest(unittest.TestCase):
 
     def test_bad_parameter_files_stop_the_model(self):
         for params, message in (("garbled_value.params", "does not parse"),
-                                ("missing_line.params", "93 values, 94 expected"),
-                                ("missing_grid.params", "93 values, 94 expected"),
+                                ("missing_line.params", "119 values, 120 expected"),
+                                ("missing_grid.params", "119 values, 120 expected"),
                                 ("garbled_grid.params", "unknown name nmos_gm_1v0_106c_s"),
                                 ("unknown_name.params", "unknown name outa_capacitance"),
                                 ("no_such.params", "cannot open")):
@@ -384,7 +384,7 @@ class GridTest(unittest.TestCase):
 TREE = ["benches/model.sh", "benches/model.py", "benches/model_tb.sv", "model/riobulkcomp_model.sv",
         "rtl/trim_controller.sv", "spice/riobulkcomp.spice", "spice/wireloads.spice"] + [
         f"benches/model_{deck}.sp" for deck in
-        ("fixture", "trips", "preamp", "stage2", "outa", "drive", "supply", "buffer", "switch",
+        ("fixture", "trips", "preamp", "stage2", "drive", "supply", "buffer", "switch",
          "devices", "delay")]
 
 
