@@ -776,9 +776,13 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // 1 mV/ns, or the supply or the preamp drive is still settling.
   function bit step(input real dt);
     real tau, rate_well, rate_lead, error, target, current_a, current_2;
-    real c_a, c_2, c_f, c_r, det, rate_swing, rate_level, rate_node;
+    real c_a, c_2, c_f, c_r, det, rate_swing, rate_level, rate_node, source;
 
-    tau       = source_resistance_ohm * well_capacitance((source_difference() > well) ? source_difference() : well);
+    // The PMOS of the series switch carries most of the current and its
+    // source is the higher end, so the constant is read at the higher of
+    // the pin and the well.
+    source    = source_difference();
+    tau       = source_resistance_ohm * well_capacitance((source > well) ? source : well);
     rate_well = (tau > 0.0) ? (source_difference() - well) / tau : 0.0;
     well      = (tau > 0.0) ? well + rate_well * dt : source_difference();
     supply_lp = supply_lp + (vdd - supply_lp) * dt / ripple_decay_s;
@@ -827,9 +831,9 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // The nodes are stepped while any of them moves or the buffer has an edge
   // pending, and the loop sleeps until an input changes otherwise. Once the
   // nodes move slowly they are set to their operating point, because the
-  // last part of the approach through outa and the Miller loop takes
-  // hundreds of steps and changes no decision. The buffer delay is
-  // inertial: an edge that reverses before it is due is dropped. An edge of
+  // last part of the approach through outa and out2 takes hundreds of steps
+  // and changes no decision. The delay from x to OUT is inertial, so an edge
+  // that reverses before it is due is dropped. An edge of
   // OUT moves the trip when there is hysteresis, so the nodes are stepped
   // again. EN low pulls OUT low at once, and the wake releases it to the
   // buffer's side. The first pass runs without waiting, so inputs set at
