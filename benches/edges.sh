@@ -55,14 +55,17 @@ noise_uv="$(one_figure "$dir/noise.log" noise_uv)" || exit 1
 echo "noise_uv = $noise_uv"
 
 # ---------------------------------------------------------------------------
-# Holds inside the window at settings 01 and 00
+# Holds inside the window at settings 01, 11 and 00
 # ---------------------------------------------------------------------------
 sed "s|^\.param noise_rms = 0\$|.param noise_rms = ${noise_uv}e-6|" "$root/benches/edges.sp" | deck edges
 grep -q "^\.param noise_rms = ${noise_uv}e-6\$" "$dir/edges.sp" || fail "the noise line of edges.sp has changed"
 
-for name in width_01_mv extra_edges missed_edges extra_edges_00 missed_edges_00; do
+for name in width_01_mv width_11_mv extra_edges missed_edges extra_edges_11 missed_edges_11 \
+            extra_edges_00 missed_edges_00; do
   value="$(one_figure "$dir/edges.log" "$name")" || exit 1
   echo "$name = $value"
 done
-missed="$(one_figure "$dir/edges.log" missed_edges)" || exit 1
-[ "$missed" = "0" ] || fail "$missed steps 2 mV beyond a trip of setting 01 gave no edge (see $dir/edges.log)"
+for setting in "" _11; do
+  missed="$(one_figure "$dir/edges.log" "missed_edges$setting")" || exit 1
+  [ "$missed" = "0" ] || fail "$missed steps 2 mV beyond a trip gave no edge at setting ${setting:-_01} (see $dir/edges.log)"
+done

@@ -3,7 +3,9 @@
 .param vcm    = 0.55
 .param noise_rms = 0
 .param ripple = 0
-.param hyst   = 1
+.param hyst0  = 1
+.param hyst1  = 0
+.param nominal = 2.5m
 .param centre = 0.55
 .param rate   = 2e3
 .param window = 4m
@@ -33,13 +35,13 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 * lines, once the trips are found. trrandom steps at each sample and stalls
 * the run with 'timestep too small' at the input steps.
 * Trip run: from 40 mV below the centre, a ramp at 2 mV/us through 4 mV
-* either side of the nominal rising trip of setting 01, then the same down
+* either side of the nominal rising trip of the setting, then the same down
 * through the falling trip. The DC sweeps of setting 00 use the DC value.
 .param slow = {2 * window / rate}
-vramp inps  inpn  dc {vcm} pwl(0 {centre-40m} 1u {centre-40m} 1.01u {centre+2.5m-window}
-+                             {1u+slow} {centre+2.5m+window} {1.01u+slow} {centre+40m}
-+                             {2u+slow} {centre+40m} {2.01u+slow} {centre-2.5m+window}
-+                             {2u+2*slow} {centre-2.5m-window} {2.01u+2*slow} {centre-40m})
+vramp inps  inpn  dc {vcm} pwl(0 {centre-40m} 1u {centre-40m} 1.01u {centre+nominal-window}
++                             {1u+slow} {centre+nominal+window} {1.01u+slow} {centre+40m}
++                             {2u+slow} {centre+40m} {2.01u+slow} {centre-nominal+window}
++                             {2u+2*slow} {centre-nominal-window} {2.01u+2*slow} {centre-40m})
 vnoise inpn 0     dc 0 pwl(0 0 1 0)
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
@@ -55,8 +57,8 @@ vt2   TRIM2 0     0
 vt3   TRIM3 0     0
 vt4   TRIM4 0     0
 vt5   TRIM5 0     {vripple}
-vh0   HYST0 0     {hyst * vripple}
-vh1   HYST1 0     0
+vh0   HYST0 0     {hyst0 * vripple}
+vh1   HYST1 0     {hyst1 * vripple}
 
 .option klu
 
@@ -71,9 +73,9 @@ save OUT inps
 * ---------------------------------------------------------------------------
 * Trips without ripple or noise
 * ---------------------------------------------------------------------------
-* Setting 00 by DC sweeps, setting 01 by the ramps, whose jumps a DC sweep
-* does not converge through. A ramp trip is late by about 0.1 mV.
-alterparam hyst = 0
+* Setting 00 by DC sweeps, settings 01 and 11 by the ramps, whose jumps a
+* DC sweep does not converge through. A ramp trip is late by about 0.1 mV.
+alterparam hyst0 = 0
 reset
 let lo = vcm - 0.02
 let hi = vcm + 0.02
@@ -87,21 +89,33 @@ let centre = ($up_00 + trip_down) / 2
 set centre = "$&centre"
 destroy all
 
-alterparam hyst = 1
 alterparam centre = $centre
-reset
-tran 5n 11u
-let slow = 2 * window / rate
-let rise_end = 1u + slow
-meas tran rise_at when v(OUT)=$half rise=1 from=1u to=$&rise_end
-meas tran fall_at when v(OUT)=$half fall=1 from=$&rise_end
-meas tran up_01 find v(inps) at=rise_at
-meas tran down_01 find v(inps) at=fall_at
-set up_01 = "$&up_01"
-set down_01 = "$&down_01"
-let width_mv = 1000 * (up_01 - down_01)
-echo "width_01_mv = $&width_mv"
-destroy all
+alterparam hyst0 = 1
+foreach setting 1 3
+  if $setting eq 3
+    alterparam hyst1 = 1
+    alterparam nominal = 10m
+  end
+  reset
+  tran 5n 11u
+  let slow = 2 * window / rate
+  let rise_end = 1u + slow
+  meas tran rise_at when v(OUT)=$half rise=1 from=1u to=$&rise_end
+  meas tran fall_at when v(OUT)=$half fall=1 from=$&rise_end
+  meas tran trip_rise find v(inps) at=rise_at
+  meas tran trip_fall find v(inps) at=fall_at
+  let width_mv = 1000 * (trip_rise - trip_fall)
+  if $setting eq 1
+    set up_01 = "$&trip_rise"
+    set down_01 = "$&trip_fall"
+    echo "width_01_mv = $&width_mv"
+  else
+    set up_11 = "$&trip_rise"
+    set down_11 = "$&trip_fall"
+    echo "width_11_mv = $&width_mv"
+  end
+  destroy all
+end
 
 * ---------------------------------------------------------------------------
 * Crossings, then holds inside the window
@@ -122,12 +136,22 @@ while index < samples
   let index = index + 1
 end
 alterparam ripple = 1
-foreach setting 1 0
-  alterparam hyst = $setting
+foreach setting 1 3 0
   if $setting eq 1
+    alterparam hyst0 = 1
+    alterparam hyst1 = 0
     set up = $up_01
     set down = $down_01
-  else
+  end
+  if $setting eq 3
+    alterparam hyst0 = 1
+    alterparam hyst1 = 1
+    set up = $up_11
+    set down = $down_11
+  end
+  if $setting eq 0
+    alterparam hyst0 = 0
+    alterparam hyst1 = 0
     set up = $up_00
     set down = $down_00
   end
@@ -216,7 +240,12 @@ foreach setting 1 0
   if $setting eq 1
     echo "extra_edges = $&extra"
     echo "missed_edges = $&missed"
-  else
+  end
+  if $setting eq 3
+    echo "extra_edges_11 = $&extra"
+    echo "missed_edges_11 = $&missed"
+  end
+  if $setting eq 0
     echo "extra_edges_00 = $&extra"
     echo "missed_edges_00 = $&missed"
   end

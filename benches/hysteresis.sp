@@ -35,7 +35,7 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 .func rising(k) {start(k) + 1u}
 .func falling(k) {start(k) + 2u + slow}
 .func half(k) {2.5m * pow(2, k)}
-vinp  inps  0     dc {vcm} pwl(
+vinp  inps  0     dc {centre-far} pwl(
 + {start(0)} {centre-far}
 + {rising(0)} {centre-far} {rising(0)+10n} {centre+half(0)-window}
 + {rising(0)+slow} {centre+half(0)+window} {rising(0)+slow+10n} {centre+far}
@@ -189,22 +189,23 @@ destroy all
 * vg follower with every group on
 * ---------------------------------------------------------------------------
 * The follower's current is read on either side of the trip, and the
-* smaller of the two is printed.
-alter vh0 dc = $&vdd
-alter vh1 dc = $&vdd
-save @n.xdut.xbias.xmf3.nsg13_lv_pmos[ids]
+* smaller of the two is printed. It is read in a short transient from below
+* the trip, because the operating point above the trip with every group on
+* converges only through the transient fallback, which can leave the
+* buffer's latch unsettled.
 let below = vcm - 0.03
 let above = vcm + 0.03
+alter vh0 dc = $&vdd
+alter vh1 dc = $&vdd
+alter @vh0[pwl] = [ 0 $&vdd 1 $&vdd ]
+alter @vh1[pwl] = [ 0 $&vdd 1 $&vdd ]
 alter vinp dc = $&below
-op
-let follower = 1e6 * abs(@n.xdut.xbias.xmf3.nsg13_lv_pmos[ids])
-set follower_low = "$&follower"
-alter vinp dc = $&above
-op
-let follower_ua = 1e6 * abs(@n.xdut.xbias.xmf3.nsg13_lv_pmos[ids])
-if $follower_low < follower_ua
-  let follower_ua = $follower_low
-end
+alter @vinp[pwl] = [ 0 $&below 1u $&below 1.01u $&above ]
+save @n.xdut.xbias.xmf3.nsg13_lv_pmos[ids]
+tran 5n 2u
+meas tran ids_below find @n.xdut.xbias.xmf3.nsg13_lv_pmos[ids] at=0.95u
+meas tran ids_above find @n.xdut.xbias.xmf3.nsg13_lv_pmos[ids] at=1.95u
+let follower_ua = 1e6 * min(abs(ids_below), abs(ids_above))
 set follower_ua = "$&follower_ua"
 destroy all
 
@@ -218,31 +219,48 @@ let low    = vcm - 0.1
 let high   = vcm + 0.1
 let beyond_up   = $up_11 + 0.01
 let beyond_down = $down_11 - 0.01
+alter vinp dc = $&low
 alter @vinp[pwl] = [ 0 $&low 1u $&low 1.001u $&beyond_up 2u $&beyond_up 2.001u $&high 3u $&high 3.001u $&beyond_down ]
 alter @vh0[pwl] = [ 0 $&vdd 1 $&vdd ]
 alter @vh1[pwl] = [ 0 $&vdd 1 $&vdd ]
-save OUT inps
+save OUT inps xdut.g1 xdut.g2
 tran 0.2n 4u
 meas tran after_rise max v(OUT) from=1.001u to=2u
 meas tran after_fall min v(OUT) from=3.001u to=4u
 let rise_ns = 1000
 let fall_ns = 1000
+let kick_mv = 0
+let split = v(xdut.g1) - v(xdut.g2)
 if after_rise gt $half
   meas tran rise_s trig v(inps) val=$up_11 td=0.9u cross=1 targ v(OUT) val=$half td=0.9u rise=1
   let rise_ns = 1e9 * rise_s
+  meas tran rise_edge when v(OUT)=$half rise=1 from=1.001u to=2u
+  meas tran rise_g1 find v(xdut.g1) at=rise_edge
+  meas tran rise_g2 find v(xdut.g2) at=rise_edge
+  let inside = (time ge rise_edge) and (time le rise_edge + 20n)
+  let lowest = vecmin(split + 10 * (inside eq 0))
+  let kick_mv = max(kick_mv, 1000 * (rise_g1 - rise_g2 - lowest))
 end
 if after_fall lt $half
   meas tran fall_s trig v(inps) val=$down_11 td=2.9u cross=1 targ v(OUT) val=$half td=2.9u fall=1
   let fall_ns = 1e9 * fall_s
+  meas tran fall_edge when v(OUT)=$half fall=1 from=3.001u to=4u
+  meas tran fall_g1 find v(xdut.g1) at=fall_edge
+  meas tran fall_g2 find v(xdut.g2) at=fall_edge
+  let inside = (time ge fall_edge) and (time le fall_edge + 20n)
+  let highest = vecmax(split - 10 * (inside eq 0))
+  let kick_mv = max(kick_mv, 1000 * (highest - fall_g1 + fall_g2))
 end
 let delay_ns = max(rise_ns, fall_ns)
 set rise_ns = "$&rise_ns"
 set fall_ns = "$&fall_ns"
 set delay_ns = "$&delay_ns"
+set kick_mv = "$&kick_mv"
 
 echo "follower_ua = $follower_ua"
 echo "rise_ns = $rise_ns"
 echo "fall_ns = $fall_ns"
 echo "delay_ns = $delay_ns"
+echo "kick_mv = $kick_mv"
 .endc
 .end

@@ -9,6 +9,12 @@
 * would give about 5.5 mV, so the devices are 0.57u where 2.5 units would
 * be 0.625u, which centres the widths over the corners.
 *
+* Each half unit has a cascode for each side, and its steering switches
+* sit between the unit and those cascodes. The cascodes' sources take the
+* switches' channel charge, so an OUT edge no longer kicks g1 and g2, which
+* only the 6.2 kOhm gate resistors hold. The switches are of minimum width
+* and pass 36 nA with a few millivolts across them.
+*
 * Every group is split into two halves. A group that is off sends one half
 * to g1 and the other to g2, so it adds nothing between the gates and the
 * current into vg is the same in every HYST and TEST state. A group that
@@ -55,38 +61,44 @@ xc2     c2     c2b          VDD VSS sg13g2_inv_1
 * ---------------------------------------------------------------------------
 * Group A, 2.5 units
 * ---------------------------------------------------------------------------
-XUA1 ua1 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u ng=1 m=1
-XKA1 ca1 pcasc ua1 VDD sg13_lv_pmos w=0.57u  l=1u  ng=1 m=1
-XSA1 g1  a1    ca1 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XTA1 g2  a1b   ca1 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XUA2 ua2 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u ng=1 m=1
-XKA2 ca2 pcasc ua2 VDD sg13_lv_pmos w=0.57u  l=1u  ng=1 m=1
-XSA2 g1  a2    ca2 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XTA2 g2  a2b   ca2 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
+XUA1 ua1 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u   ng=1 m=1
+XSA1 sa1 a1    ua1 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XTA1 ta1 a1b   ua1 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XKA1 g1  pcasc sa1 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
+XLA1 g2  pcasc ta1 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
+XUA2 ua2 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u   ng=1 m=1
+XSA2 sa2 a2    ua2 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XTA2 ta2 a2b   ua2 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XKA2 g1  pcasc sa2 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
+XLA2 g2  pcasc ta2 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Group B, 2.5 units
 * ---------------------------------------------------------------------------
-XUB1 ub1 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u ng=1 m=1
-XKB1 cb1 pcasc ub1 VDD sg13_lv_pmos w=0.57u  l=1u  ng=1 m=1
-XSB1 g1  b1    cb1 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XTB1 g2  b1b   cb1 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XUB2 ub2 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u ng=1 m=1
-XKB2 cb2 pcasc ub2 VDD sg13_lv_pmos w=0.57u  l=1u  ng=1 m=1
-XSB2 g1  b2    cb2 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XTB2 g2  b2b   cb2 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
+XUB1 ub1 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u   ng=1 m=1
+XSB1 sb1 b1    ub1 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XTB1 tb1 b1b   ub1 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XKB1 g1  pcasc sb1 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
+XLB1 g2  pcasc tb1 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
+XUB2 ub2 pbias VDD VDD sg13_lv_pmos w=0.57u  l=20u   ng=1 m=1
+XSB2 sb2 b2    ub2 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XTB2 tb2 b2b   ub2 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XKB2 g1  pcasc sb2 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
+XLB2 g2  pcasc tb2 VDD sg13_lv_pmos w=0.57u  l=1u    ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Group C, 5 units
 * ---------------------------------------------------------------------------
-XUC1 uc1 pbias VDD VDD sg13_lv_pmos w=1.14u  l=20u ng=2 m=1
-XKC1 cc1 pcasc uc1 VDD sg13_lv_pmos w=1.14u  l=1u  ng=2 m=1
-XSC1 g1  c1    cc1 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XTC1 g2  c1b   cc1 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XUC2 uc2 pbias VDD VDD sg13_lv_pmos w=1.14u  l=20u ng=2 m=1
-XKC2 cc2 pcasc uc2 VDD sg13_lv_pmos w=1.14u  l=1u  ng=2 m=1
-XSC2 g1  c2    cc2 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
-XTC2 g2  c2b   cc2 VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1 m=1
+XUC1 uc1 pbias VDD VDD sg13_lv_pmos w=1.14u  l=20u   ng=2 m=1
+XSC1 sc1 c1    uc1 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XTC1 tc1 c1b   uc1 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XKC1 g1  pcasc sc1 VDD sg13_lv_pmos w=1.14u  l=1u    ng=2 m=1
+XLC1 g2  pcasc tc1 VDD sg13_lv_pmos w=1.14u  l=1u    ng=2 m=1
+XUC2 uc2 pbias VDD VDD sg13_lv_pmos w=1.14u  l=20u   ng=2 m=1
+XSC2 sc2 c2    uc2 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XTC2 tc2 c2b   uc2 VDD sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
+XKC2 g1  pcasc sc2 VDD sg13_lv_pmos w=1.14u  l=1u    ng=2 m=1
+XLC2 g2  pcasc tc2 VDD sg13_lv_pmos w=1.14u  l=1u    ng=2 m=1
 
 * ---------------------------------------------------------------------------
 * vg sink
