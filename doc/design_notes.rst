@@ -917,13 +917,12 @@ the same, 2 at typ and 4 at slow_cold (signoff sim edges on a copy with
 that buffer), so the limited second inverter is not the cause. The first
 run of the bench, with the larger pair, 631 uV of noise and a 0.2 ns
 step, gave none at typ. At 2 mV beyond the trip the decision takes about
-50 ns, and the ripple (about 1 mV at the input, from the ripple-overdrive
-bench) and the noise (687 uV rms) can take the input back across the
-trip within that time. The units move as soon as OUT switches, but their
-current reaches out2 only through the pair, outa and stage 2, which is
-about as slow as the decision, so a decision reversed in that time is
-counted as two more edges. A faster path for the feedback, or a larger
-crossing step in the bench, was not tried. The row stays open.
+50 ns. The explanation first given here, that ripple and noise take the
+input back across the trip while the units' current is still on its way
+through the pair and stage 2, was wrong. The cause is the kick of the
+steering switches at each OUT edge, which reverses the hysteresis for
+about 9 ns (section 9.1). With the switches moved behind the cascodes the
+count is 0 at every corner.
 
 8.9 Model delay at slow_cold
 ----------------------------
@@ -935,7 +934,8 @@ the transistors, while the rising edge agrees within 0.1 ns. With the
 buffer of before this issue the same bench gives 22.2 % at slow_cold, so
 the error comes with the smaller pair, whose gate no longer follows the
 well through 180 fF. The model's preamp dynamics have not been refitted
-to it, and the row is on the pending list.
+to it, and the row is on the pending list. Section 9.4 gives the cause
+and the fix.
 
 8.10 Convergence in the trim and search decks
 ---------------------------------------------
@@ -964,3 +964,109 @@ corners for the 100 kOhm delay (1298 s), and the edges bench takes
 3 us, which halved it. With the convergence options of section 8.10 the
 next run took 51 min 3 s, 10941 s of it in the trim bench. The CI time is
 on the pending list.
+
+9. Clean edges
+==============
+
+Figures in this section are from ``signoff sim signoff/riobulkcomp.toml
+BENCH`` on the extracted preamp and trim DAC with the other blocks from
+their schematics, unless a line names another run.
+
+9.1 Kick of the steering switches
+---------------------------------
+
+Each half unit of the hysteresis first fed one cascode, whose drain went
+to g1 and g2 through two 0.5u/0.13u PMOS switches. At every OUT edge the
+switches moved about 2 fC of channel and overlap charge onto the gate
+nodes, which only the 6.2 kOhm gate resistors hold, against units of
+72 nA. The hysteresis bench prints this as kick_mv, the largest
+excursion of g1 - g2 against the direction of the hysteresis step in the
+20 ns after each OUT edge at HYST 11. With the old switches it is
+28.6 mV at typ (hysteresis bench on a copy with the planted fault
+hysteresis_switch_kick), against a step of about 1.6 mV. A slow crossing
+under ripple and noise then flipped OUT back, and the reversed edge
+kicked again, which gave the extra edges of section 8.8.
+
+The switches now sit between each unit and two cascodes of their own,
+one to g1 and one to g2, and are of minimum width (0.15u/0.13u). The
+cascodes' sources take the switches' charge, and their drains leave g1
+and g2 only a small overlap capacitance to the switched nodes. The kick
+is 1.31 mV at typ, 0.91 mV at slow_cold, 0.80 mV at slow_hot and
+1.60 mV at fast_hot, and 0.92 mV to 1.06 mV at the sf_cold_low and
+fs_cold_low crossings. The widths moved by less than 0.01 mV (20.04 mV at
+HYST 11, typ). The edges bench gives no extra edge at HYST 01 or 11 at
+any corner, and 39, 53, 47 and 29 extra edges at HYST 00 at typ,
+slow_cold, slow_hot and fast_hot. The planted fault gives 2 extra edges
+at typ at HYST 01 and none at HYST 11, where the window is four times
+wider than the kick. The cost is six more 1 um cascodes.
+
+9.2 Operating point of the hysteresis bench
+--------------------------------------------
+
+The vg follower's current with every group on was read from two
+operating points, 30 mV either side of the trip. Above the trip the
+operating point failed gmin and source stepping at every corner and
+converged only through ngspice's transient fallback, which can leave the
+buffer's latch unsettled. At the sf_cold_low and fs_cold_low crossings
+the fallback failed as well. At that input the buffer and the steering
+through OUT form a loop with two stable states, so the continuation
+methods walk the solution into a fold. The follower is now read in a
+2 us transient that starts below the trip, where the operating point
+converges directly, and steps the input above it. The figure is
+unchanged (0.8094 uA against 0.8097 uA at typ), and both crossings now
+run through (0.77 uA and 0.63 uA). The transient of the ramps also took
+its operating point at vcm, inside the window, and now takes it 40 mV
+below the centre, where its ramps start.
+
+9.3 Transients that stop in the input-well diode
+------------------------------------------------
+
+Transients of the macro stopped with 'timestep too small' naming the
+kit's n-well diode (xd1a, its inner diode douter). The diode is not the
+cause. With the four diode instances listed in the reverse order, the
+same deck stops at the same time step and names xd2b instead, so the
+name is that of the diode which last flagged non-convergence earlier in
+the run, and the device that fails is not named. The last step, 1.25e-21 s,
+is one eighth of the smallest step (1e-11 of the maximum step), so
+Newton's iteration fails down to the smallest step, and 50 iterations a
+step in place of 10 do not help.
+
+The two hysteresis runs that stopped (slow_cold at vcm 0.8 V, and fast_hot
+with narrowed switches) stopped at OUT edges while the old switches still
+kicked the gates. With the switches of section 9.1 both run through under
+the same options and give the widths above. Stalls remain possible
+without the kick. The edges deck with a 1 ns maximum step in place of
+0.5 ns stops at typ at 3.764 us, at a falling OUT edge at HYST 11. That
+deck was cut to the one transient and rerun with the noise drawn from six
+other seeds under four solver settings (KLU, KLU with a 1 TOhm shunt on
+every node, the sparse solver, the sparse solver with the shunt). It
+stopped once with KLU and the shunt and once with the sparse solver and
+the shunt, in 24 runs, and every stop was at a falling OUT edge at
+HYST 11, where the buffer regenerates while the decode swaps every group.
+No setting is free of it, so the solver is not the cause either. Which
+device stops the iteration was not found. The project's benches run
+through at their own settings at every corner, and the datasheet states
+those settings.
+
+9.4 Model delay
+---------------
+
+The model's falling delay at 2 mV overdrive at slow_cold was 67.3 ns
+against 54.8 ns on the transistors. Block runs showed three faults in
+the model, none of them in the preamp's input. The gate-drain coupling
+of stage 2's M9 was a plain capacitor between outa and out2, but with M9
+saturated out2 sees about 5.4 fF from outa while outa sees only about
+0.8 fF from out2, and the 5.4 fF was also counted twice in the nodes'
+own capacitance. The buffer was one 3.0 ns delay for both edges, where
+its input node x charges from its bias pull-up on one edge and its
+pull-down on the other (4.5 ns and 1.5 ns at typ). The well's time
+constant was one figure, where at slow_cold the series switch makes it
+1.3 ns to 3.8 ns over 150 mV either side. The model now solves outa and
+out2 with a measured unequal capacitance matrix, models x from a current
+table and a capacitance table with a delay from x to OUT for each edge,
+and reads the well's time constant from a table against the input.
+model_delay is 5.5 % at typ, 4.9 % at slow_cold, 11.2 % at slow_hot and
+5.3 % at fast_hot (signoff sim model at each corner, before the
+hysteresis switches of section 9.1). The model bench takes about 23 %
+more CPU time for the extra block runs.
+
