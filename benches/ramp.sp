@@ -1,5 +1,8 @@
 * ramp.sp    slow ramps through the trips under ripple and noise
 
+.include spice/riobulkcomp.spice
+.include spice/wireloads.spice
+
 .param vcm    = 0.55
 .param hyst   = 0
 .param noise  = 620u
@@ -10,6 +13,8 @@
 .csparam vripple = {vripple}
 .csparam rate = {rate}
 .csparam span = {span}
+.csparam noise = {noise}
+.csparam hyst = {hyst}
 
 * ---------------------------------------------------------------------------
 * Supply with 25 MHz ripple
@@ -30,7 +35,7 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 .param sweep = {2 * span / rate}
 vramp inps  inpn  dc {vcm} pwl(0 {centre-span} 0.5u {centre-span} {0.5u+sweep} {centre+span}
 +                             {1u+sweep} {centre+span} {1u+2*sweep} {centre-span})
-vnoise inpn 0     dc 0 trrandom(2 31n 0 {noise} 0)
+vnoise inpn 0     dc 0 pwl(0 0 1 0)
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   10k
@@ -58,21 +63,38 @@ let half = vripple / 2
 set half = "$&half"
 save OUT inps
 
-* centre from the DC trip at this setting's start state
+* centre from the DC trip at HYST 00
+set setting = "$&hyst"
+alterparam hyst = 0
+reset
 let lo = vcm - 0.03
 let hi = vcm + 0.03
 dc vramp $&lo $&hi 0.1m
 meas dc trip when v(OUT)=$half cross=1
-let centre = trip - 2.5m * ((hyst eq 1) + 2 * (hyst eq 2) + 4 * (hyst eq 3))
-set centre = "$&centre"
+set centre = "$&trip"
 destroy all
+alterparam hyst = $setting
 alterparam centre = $centre
 reset
 
+* Gaussian samples every 31 ns, drawn under the header's fixed seed and
+* joined by straight lines. trrandom steps at each sample and stalls the
+* run at the input steps.
 let sweep = 2 * span / rate
-let turn = 1u + sweep
 let finish = 1u + 2 * sweep
-tran 0.2n $&finish
+let samples = floor(finish / 31n) + 2
+let gauss = sgauss(vector(samples))
+let noise_pwl = vector(2 * samples)
+let index = 0
+while index < samples
+  let noise_pwl[2 * index] = 31n * index
+  let noise_pwl[2 * index + 1] = noise * gauss[index]
+  let index = index + 1
+end
+alter @vnoise[pwl] = noise_pwl
+
+let turn = 1u + sweep
+tran 0.5n $&finish
 let high = v(OUT) gt 0.5 * v(VDD)
 let count = length(high)
 let change = abs(high[1, count - 1] - high[0, count - 2])

@@ -1070,3 +1070,40 @@ model_delay is 5.5 % at typ, 4.9 % at slow_cold, 11.2 % at slow_hot and
 hysteresis switches of section 9.1). The model bench takes about 23 %
 more CPU time for the extra block runs.
 
+9.5 Full ramps
+--------------
+
+``make ramp`` had never run. Its deck lacked the include of the macro
+and drew its noise with trrandom, which stalls at the input steps (the
+reason the edges bench joins seeded samples by straight lines), and it
+found the centre from a DC sweep at the setting under test, which does
+not converge through the jumps (section 8.1). It now includes the macro,
+joins Gaussian samples drawn under the header's fixed seed every 31 ns,
+takes the centre from the DC trip at HYST 00 and steps at most 0.5 ns.
+At typ, with 620 uV rms of input noise and 100 mV of 25 MHz ripple, the
+ramps at 1 mV/us gave the results below (``make ramp``, one run of each
+setting).
+
+.. table:: OUT edges on each ramp at 1 mV/us, typ.
+
+   =======  ==========  ============  ================
+   HYST     Rising      Falling       First width (mV)
+   =======  ==========  ============  ================
+   00       53          67            -1.17
+   01       1           3             4.99
+   10       3           3             8.73
+   11       1 (stopped) not reached   none
+   =======  ==========  ============  ================
+
+Each ramp should give one edge. The run of HYST 11 stopped at 47.1 us
+with 'timestep too small', inside the window on the falling ramp, where
+OUT was steady, so section 9.3 applies to it as well. The extra edges at
+HYST 01 are one pulse of 3.3 ns, which starts at the falling edge with
+the input 2.5 mV below the centre and ends 23 ns later (the same deck
+rerun with every edge printed). A pulse that short comes from stage 2 and
+the buffer, not from the pair, since the pair's response takes tens of
+nanoseconds. At 1 mV/us out2 crosses the buffer's threshold slowly while
+the ripple moves that threshold, and the ramp's overdrive at the trip is
+far below the 2 mV of the edges bench. It belongs with the delay and
+buffer repairs of the next issue, and the ramps stay on the pending list.
+

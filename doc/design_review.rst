@@ -119,6 +119,23 @@ bear on the design as it stands are below.
                                                                 in every bench, since it is in the schematic
    V5    medium    CI took 35 min 44 s against an aim of 30     The longest benches are faster with every row,  README's CPU table; .ci/run
                    minutes                                      corner and sample kept                          on a clean clone
+   W1    high      HYST 01, input stepped just past the rising  Switches of minimum width between each unit    hysteresis bench (kick_mv at
+                   trip: g1 - g2 first falls by 9.3 mV at the   and two cascodes of its own, so the cascodes'  every corner); edges bench,
+                   OUT edge, the hysteresis step reversed for   sources take their charge                       rows ramp_edges and
+                   about 9 ns; 2 extra edges at typ and 4 at                                                     ramp_edges_11; fault
+                   slow_cold under ripple and noise                                                              hysteresis_switch_kick
+   W2    high      model_delay 22.9 % at slow_cold against 20   M9's coupling as an unequal capacitance         row model_delay at every
+                   %, falling edge at 2 mV                      matrix, the buffer's input node from tables,    corner
+                                                                the well's time constant against the input
+   W3    high      CI took 51 min 3 s; the trim bench 10941 of  W3_FIX                                          README's CPU table; .ci/run
+                   22067 CPU s                                                                                   on a clean clone
+   W5    high      Hysteresis bench stops at slow_cold, vcm     The diode's name is stale (instances            hysteresis bench at every
+                   0.8 V, with 'timestep too small' naming the  reordered, another is named at the same step).  corner and at vcm 0.8 V;
+                   well diode; operating point above the trip   The listed stops came with the W1 kick and run  crossings sf_cold_low and
+                   only by the transient fallback               through without it. The follower is read from   fs_cold_low (make crossings
+                                                                a transient. Rare stops at falling edges at     hysteresis); design notes,
+                                                                HYST 11 remain in perturbed decks, cause not    section 9.3
+                                                                found
    ====  ========  ===========================================  ==============================================  ===============================
 
 2. Status
