@@ -72,11 +72,6 @@ bt5   TRIM5 0     V = v(VDD) * v(bit5)
 xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT 0 0 VDD riobulkcomp_core
 xload nc  OUT VDD VSS sg13g2_inv_1
 
-* Every cold operating point starts from the buffer's low state, so a
-* point inside the buffer's hysteresis that has to be solved afresh lands
-* on the branch that a rising sweep is on, not on whichever is nearer.
-.nodeset v(xdut.xbuffer.x)=0 v(xdut.xbuffer.y)=1.0 v(OUT)=0
-
 * KLU runs these sweeps about a fifth faster than the default solver.
 .option klu
 
