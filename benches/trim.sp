@@ -102,9 +102,9 @@ let span  = 0
 * Search at 27 C and 1.2 V
 * --------------------------------------------------------------------------
 * Bits 5 to 0 as the controller takes them: the trial bit is kept when OUT
-* is low. TEST and the code are set with alter, because a reset costs as
-* much as an operating point. Old plots are destroyed before each analysis
-* so that a failed one leaves no stale OUT to read.
+* is low. TEST and the code are set with alter, because a reset costs
+* more than the operating point. Old plots are destroyed before each
+* analysis so that a failed one leaves no stale OUT to read.
 reset
 option temp = 27
 alter vmode dc = 1
@@ -131,18 +131,22 @@ echo "code = $code"
 * --------------------------------------------------------------------------
 * Trip points, untrimmed and at the found code
 * --------------------------------------------------------------------------
-* Every operating point that a DC sweep starts from costs as much as some
-* hundred points along it, so each temperature takes one sweep path through
-* all of its windows, first on a 1 mV grid and then at 0.02 mV. A window
+* Every operating point that a DC sweep starts from costs as much as about
+* a hundred points along it, so each temperature takes one sweep path through
+* all of its windows, first on a 1 mV grid and then at 0.1 mV. A window
 * is entered from 3 mV below its low end, so OUT has fallen back before it
 * rises through the trip again.
 *
 * Each trip is bracketed on a 1 mV grid in a 25 mV window around the
 * expected trip, and over +-150 mV only when that window holds no single
-* rising edge. The 0.02 mV sweep then spans the bracket, from 0.5 mV below
-* it, where the buffer has a single state, to 0.1 mV above, and the trip
-* is interpolated at mid-rail. More than one output
-* edge, or none, leaves the trip out, so no offset is printed.
+* rising edge. The 0.1 mV sweep then spans the bracket from 0.5 mV below
+* it to 0.1 mV above, and the trip is interpolated at mid-rail. It starts
+* below the buffer's hysteresis, which is up to 0.4 mV wide, because after
+* a large step into the hysteresis Newton once landed on the high state
+* 0.2 mV before the trip. A finer step lands the jump of OUT nearer the
+* buffer's fold, where Newton fails more often, and at 0.02 mV one fast_hot
+* sample then found no operating point at all. More than one output edge,
+* or none, leaves the trip out, so no offset is printed.
 *
 * The untrimmed trip is taken at code 32 at 27 C and 1.2 V. Its window is
 * centred where a DAC step of 2.2 mV from the found code puts it. The path
@@ -218,7 +222,7 @@ foreach celsius -40 27 105
       end
       if $stage eq 3
         set sweep = fine
-        let steps = 80
+        let steps = 16
       end
       let span = lead_points + steps
       let fraction = lead_points / span
