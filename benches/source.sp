@@ -8,6 +8,7 @@
 .param far = 0.1
 .param near = 0.01
 .param rsource = 10k
+.param hold = 2u
 .csparam vdd = {vdd}
 .csparam vcm = {vcm}
 
@@ -23,12 +24,14 @@ xload nc    OUT   VDD VSS sg13g2_inv_1
 * ---------------------------------------------------------------------------
 * Inputs through the source resistance, 1 ns edges
 * ---------------------------------------------------------------------------
-* Each level after the first is held at least 2 us, about seven time
-* constants of 1 MOhm into the well, so that the well settles before the
-* next step.
-vinp  inps  0     dc {vcm} ac 1 pwl(0 {vcm+trip-far} 1u {vcm+trip-far} 1.001u {vcm+trip+near}
-+                             4u {vcm+trip+near} 4.001u {vcm+trip+far}
-+                             6u {vcm+trip+far} 6.001u {vcm+trip-near})
+* Each level after the first is held at least 2 us at 1 MOhm, about seven
+* time constants of the source into the well, so that the well settles
+* before the next step. The holds shrink with the source resistance, but
+* never below 0.5 us, where OUT has long settled after a 10 mV step.
+vinp  inps  0     dc {vcm} ac 1 pwl(0 {vcm+trip-far} {0.5*hold} {vcm+trip-far}
++                             {0.5*hold+1n} {vcm+trip+near}
++                             {2*hold} {vcm+trip+near} {2*hold+1n} {vcm+trip+far}
++                             {3*hold} {vcm+trip+far} {3*hold+1n} {vcm+trip-near})
 vinn  inns  0     {vcm}
 vref  refs  0     {vcm}
 rinp  inps  INP   {rsource}
@@ -45,6 +48,10 @@ vt4   TRIM4 0     0
 vt5   TRIM5 0     {vdd}
 
 xdut  VDD VSS INP INN REF IBIAS TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT 0 0 VDD riobulkcomp_core
+
+* Dynamic gmin stepping by factors of 3 rather than 10 finds the cold
+* operating points in about a quarter of the iterations.
+.option gminfactor=3
 
 .control
 set num_threads = 1
@@ -82,11 +89,18 @@ set edge = "$&fine"
 alterparam trip = $trip_v
 save OUT inps
 foreach resistance 10k 30k 100k 300k 1meg
+  let hold = 2u * max(0.25, $resistance / 1meg)
+  let rise_from = 0.5 * hold - 0.1u
+  let fall_from = 3 * hold - 0.1u
+  let stop = 4 * hold
+  set rise_from = "$&rise_from"
+  set fall_from = "$&fall_from"
   alterparam rsource = $resistance
+  alterparam hold = $&hold
   reset
-  tran 0.5n 8u
-  meas tran rise_s trig v(inps) val=$edge td=0.9u cross=1 targ v(OUT) val=$half td=0.9u rise=1
-  meas tran fall_s trig v(inps) val=$edge td=5.9u cross=1 targ v(OUT) val=$half td=5.9u fall=1
+  tran 0.5n $&stop
+  meas tran rise_s trig v(inps) val=$edge td=$rise_from cross=1 targ v(OUT) val=$half td=$rise_from rise=1
+  meas tran fall_s trig v(inps) val=$edge td=$fall_from cross=1 targ v(OUT) val=$half td=$fall_from fall=1
   let delay_ns = 1e9 * max(rise_s, fall_s)
   echo "delay_{$resistance}_ns = $&delay_ns"
   destroy all
