@@ -152,6 +152,10 @@ echo "code = $code"
 * centred where a DAC step of 2.2 mV from the found code puts it. The path
 * starts at 1.2 V, because a cold operating point at 1.32 V and -40 C
 * failed to converge for one slow sample.
+*
+* Groups and stages are numbered, because if compares numbers only. Group 0
+* is the untrimmed trip and group 1 the trimmed ones. Stages 1, 2 and 3 are
+* the coarse, wide and fine sweeps, and stage 4 ends the group.
 alter vmode dc = 0
 set worst = 0
 foreach celsius -40 27 105
