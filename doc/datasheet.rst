@@ -178,15 +178,25 @@ trip about 0.1 mV late, and the width at 00 is the buffer's own
 regeneration from DC sweeps. The worst error against the nominal widths
 is 14.0 % (limit 25 %), and the middle of the two trips stays within
 0.04 mV of the trip at 00 (limit 2 mV). The delay at 10 mV beyond each
-trip at HYST 11 is at most 36.5 ns. With HYST at 01, under 100 mV of
-25 MHz supply ripple and seeded input noise of the .noise rms, the input
-was stepped 2 mV beyond each trip and then held 0.5, 1 and 2 mV back
-inside the window. OUT made 2 extra edges at typ, 4 at slow_cold and none
-at slow_hot and fast_hot, so the row for extra edges, whose bound is 0,
-is not met. At typ both came at one crossing step, where OUT toggled
-three times before it settled high, and none in a hold. The edges at
-slow_cold were not broken down. At HYST 00 the same steps and holds gave
-39 extra edges at typ.
+trip at HYST 11 is at most 36.5 ns.
+
+The steering switches sit behind cascodes, so an OUT edge disturbs the
+pair's gates little. The largest excursion of g1 - g2 against the
+hysteresis step in the 20 ns after an OUT edge at HYST 11 is 1.3 mV at
+typ, 0.9 mV at slow_cold, 0.8 mV at slow_hot and 1.6 mV at fast_hot,
+against a step of about 0.9 mV at HYST 01 and 3.6 mV at HYST 11.
+
+Under 100 mV of 25 MHz supply ripple and seeded input noise of the
+.noise rms, the input was stepped 2 mV beyond each trip and then held
+0.5, 1 and 2 mV back inside the window. At HYST 01 and at HYST 11 OUT
+made exactly one edge at each step and none in a hold, at every corner.
+At HYST 00 the same steps and holds gave 29 (fast_hot) to 53
+(slow_cold) extra edges, as expected without hysteresis.
+
+On slow ramps of 1 mV/us at typ, under the same ripple and 620 uV rms of
+noise, HYST 01 and 10 still give two extra edges on some ramps. At 01
+they are one pulse of 3.3 ns at the falling edge. The ramp at HYST 11
+could not be simulated to its end (design notes, section 9.5).
 
 .. figure:: hysteresis_trips.png
 
@@ -362,3 +372,35 @@ units and wake hold are not drawn yet.
 .. figure:: trimdac_layout.png
 
    Trim DAC layout.
+
+11. Simulation settings
+=======================
+
+Every figure in this datasheet comes from ngspice 45 with the PDK's
+models, under method=gear and reltol=1e-4 in every run. The benches that
+pass through the buffer's regeneration many times add the options in the
+table below, and under them each bench runs through at the four sign-off
+corners. The largest time step is the last figure of each transient.
+
+.. table:: Solver options of the benches that add any.
+
+   ==========  ==============================  ============================
+   Bench       Options                         Largest step
+   ==========  ==============================  ============================
+   hysteresis  KLU, 1 TOhm on every node       5 ns (ramps), 0.2 ns (steps)
+   edges       KLU                             5 ns (ramps), 0.5 ns (holds)
+   trim        KLU, 1 TOhm, 500 iterations a   DC sweeps
+               point, gmin steps of 3
+   search      1 TOhm on every node            2 ns
+   function    gmin steps of 3                 5 ns
+   source      gmin steps of 3                 0.5 ns
+   ramp        KLU, 1 TOhm on every node       0.5 ns
+   ==========  ==============================  ============================
+
+Note that a long transient at HYST 11 can still stop with 'timestep too
+small' at an OUT edge. A cut-down edges deck stopped in 3 of 25 runs
+with other noise seeds and solver options, and the full ramp at HYST 11
+(make ramp) did. ngspice then names one of the input-well diodes, but
+that name is stale and the diode is not the cause (design notes, section
+9.3). A run that stops gives no figure, and the bench fails.
+

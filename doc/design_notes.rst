@@ -983,7 +983,7 @@ nodes, which only the 6.2 kOhm gate resistors hold, against units of
 excursion of g1 - g2 against the direction of the hysteresis step in the
 20 ns after each OUT edge at HYST 11. With the old switches it is
 28.6 mV at typ (hysteresis bench on a copy with the planted fault
-hysteresis_switch_kick), against a step of about 1.6 mV. A slow crossing
+hysteresis_switch_kick), against a step of about 3.6 mV. A slow crossing
 under ripple and noise then flipped OUT back, and the reversed edge
 kicked again, which gave the extra edges of section 8.8.
 
@@ -1043,10 +1043,16 @@ every node, the sparse solver, the sparse solver with the shunt). It
 stopped once with KLU and the shunt and once with the sparse solver and
 the shunt, in 24 runs, and every stop was at a falling OUT edge at
 HYST 11, where the buffer regenerates while the decode swaps every group.
-No setting is free of it, so the solver is not the cause either. Which
-device stops the iteration was not found. The project's benches run
-through at their own settings at every corner, and the datasheet states
-those settings.
+No setting is free of it, so the solver is not the cause either. With
+ngspice's debug output on, the same deck reports Newton solutions that
+are not a number (every node, the first checked being ibias) during the
+gmin stepping of its operating point. A solution that is not a number
+fails the convergence test without naming a node or a device, which fits
+the stale name. ngspice prints only the first ten of those reports, and
+the operating point used them up, so whether the stall itself is such a
+solution was not shown, and the device that produces it was not found.
+The project's benches run through at their own settings at every corner,
+and the datasheet states those settings.
 
 9.4 Model delay
 ---------------
@@ -1106,4 +1112,38 @@ nanoseconds. At 1 mV/us out2 crosses the buffer's threshold slowly while
 the ripple moves that threshold, and the ramp's overdrive at the trip is
 far below the 2 mV of the edges bench. It belongs with the delay and
 buffer repairs of the next issue, and the ramps stay on the pending list.
+
+9.6 Trim bench time
+-------------------
+
+The trim bench took 10941 s of the 22067 s of the last CI run. Of its
+134 s for one sample at typ, about 100 s went to 41 operating points
+started cold, at about 1400 iterations each under the 1 TOhm shunt,
+against about 3 iterations for a sweep point that starts from its
+neighbour. Every dc command starts cold, as does each outer step of a
+nested sweep. gmin steps of 3 in place of 10 bring a cold operating point
+to about 300 iterations with the same solution, and one DC sweep of a
+path source now visits every window of a temperature (1.2, 1.0 and
+1.32 V through B-sources on VDD, the input and the pins), so each stage
+starts cold once. The search keeps one operating point a bit, and the
+fine sweeps keep 0.1 mV steps from 0.5 mV below the bracket, the grid of
+before. On the same samples (typ 1 to 5 and 7, slow_cold 2 and 6,
+fast_hot 1, 2 and 9) the code and every trip agree with the old deck
+within 1e-5 mV, and the 90 runs take 3358 s.
+
+Three cheaper ways failed. A nodeset on the buffer's low state stopped
+one cold operating point past the trip at -40 C. A first step of 1.5 mV
+into the buffer's own hysteresis landed Newton on the high state and read
+a trip 0.2 mV off, so each fine window now starts below the bracket. A
+0.02 mV step left one fast_hot sample with no operating point. The trips
+are therefore still found through the buffer's regeneration, and the
+saving is in the cold starts.
+
+The function bench now steps at most 5 ns between its edges and the
+source bench holds each level for a time that follows the source
+resistance (2 us at 1 MOhm as before, never under 0.5 us), both with gmin
+steps of 3. Their figures are unchanged, within 0.003 ns. A 2 ns step in
+the ripple-overdrive bench stopped at fast_hot, and a 2 ns step in the
+source bench read every delay 0.3 ns to 1.0 ns short, so neither was
+kept.
 
