@@ -127,14 +127,17 @@ bear on the design as it stands are below.
    W2    high      model_delay 22.9 % at slow_cold against 20   M9's coupling as an unequal capacitance         row model_delay at every
                    %, falling edge at 2 mV                      matrix, the buffer's input node from tables,    corner
                                                                 the well's time constant against the input
-   W3    high      CI took 51 min 3 s; the trim bench 10941 of  W3_FIX                                          README's CPU table; .ci/run
-                   22067 CPU s                                                                                   on a clean clone
+   W3    high      CI took 51 min 3 s; the trim bench 10941 of  One DC sweep a temperature visits every         README's CPU table; .ci/run
+                   22067 CPU s                                  window, and cold operating points take gmin     on a clean clone
+                                                                steps of 3, with the same trips within 1e-5
+                                                                mV; every sample, corner, supply and
+                                                                temperature kept
    W5    high      Hysteresis bench stops at slow_cold, vcm     The diode's name is stale (instances            hysteresis bench at every
                    0.8 V, with 'timestep too small' naming the  reordered, another is named at the same step).  corner and at vcm 0.8 V;
                    well diode; operating point above the trip   The listed stops came with the W1 kick and run  crossings sf_cold_low and
-                   only by the transient fallback               through without it. The follower is read from   fs_cold_low (make crossings
-                                                                a transient. Rare stops at falling edges at     hysteresis); design notes,
-                                                                HYST 11 remain in perturbed decks, cause not    section 9.3
+                   only by the transient fallback               through without it. The follower is read from   fs_cold_low (hysteresis bench
+                                                                a transient. Rare stops at falling edges at     of the crossings); design
+                                                                HYST 11 remain in perturbed decks, cause not    notes, section 9.3
                                                                 found
    ====  ========  ===========================================  ==============================================  ===============================
 
