@@ -195,7 +195,7 @@ At HYST 00 the same steps and holds gave 29 (fast_hot) to 53
 
 On slow ramps of 1 mV/us at typ, under the same ripple and 620 uV rms of
 noise, HYST 01 and 10 still give two extra edges on some ramps. At 01
-they are one pulse of 3.3 ns at the falling edge. The ramp at HYST 11
+they are one pulse of 23 ns that starts 3.3 ns after the falling edge. The ramp at HYST 11
 could not be simulated to its end (design notes, section 9.5).
 
 .. figure:: hysteresis_trips.png

@@ -1098,15 +1098,15 @@ setting).
    00       53          67            -1.17
    01       1           3             4.99
    10       3           3             8.73
-   11       1 (stopped) not reached   none
+   11       1           stopped       none
    =======  ==========  ============  ================
 
 Each ramp should give one edge. The run of HYST 11 stopped at 47.1 us
 with 'timestep too small', inside the window on the falling ramp, where
 OUT was steady, so section 9.3 applies to it as well. The extra edges at
-HYST 01 are one pulse of 3.3 ns, which starts at the falling edge with
-the input 2.5 mV below the centre and ends 23 ns later (the same deck
-rerun with every edge printed). A pulse that short comes from stage 2 and
+HYST 01 are one pulse. OUT fell with the input 2.5 mV below the centre,
+rose again 3.3 ns later and fell for good 23 ns after that (the same deck
+rerun with every edge printed). A return that fast comes from stage 2 and
 the buffer, not from the pair, since the pair's response takes tens of
 nanoseconds. At 1 mV/us out2 crosses the buffer's threshold slowly while
 the ripple moves that threshold, and the ramp's overdrive at the trip is

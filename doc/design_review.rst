@@ -119,11 +119,11 @@ bear on the design as it stands are below.
                                                                 in every bench, since it is in the schematic
    V5    medium    CI took 35 min 44 s against an aim of 30     The longest benches are faster with every row,  README's CPU table; .ci/run
                    minutes                                      corner and sample kept                          on a clean clone
-   W1    high      HYST 01, input stepped just past the rising  Switches of minimum width between each unit    hysteresis bench (kick_mv at
-                   trip: g1 - g2 first falls by 9.3 mV at the   and two cascodes of its own, so the cascodes'  every corner); edges bench,
+   W1    high      HYST 01, input stepped just past the rising  Switches of minimum width between each unit     hysteresis bench (kick_mv at
+                   trip: g1 - g2 first falls by 9.3 mV at the   and two cascodes of its own, so the cascodes'   every corner); edges bench,
                    OUT edge, the hysteresis step reversed for   sources take their charge                       rows ramp_edges and
-                   about 9 ns; 2 extra edges at typ and 4 at                                                     ramp_edges_11; fault
-                   slow_cold under ripple and noise                                                              hysteresis_switch_kick
+                   about 9 ns; 2 extra edges at typ and 4 at                                                    ramp_edges_11; fault
+                   slow_cold under ripple and noise                                                             hysteresis_switch_kick
    W2    high      model_delay 22.9 % at slow_cold against 20   M9's coupling as an unequal capacitance         row model_delay at every
                    %, falling edge at 2 mV                      matrix, the buffer's input node from tables,    corner
                                                                 the well's time constant against the input
