@@ -77,7 +77,7 @@ The macro has the ports listed below.
 
 The figures below are from one run of ``signoff run
 signoff/riobulkcomp.toml`` (the CI run of ``.ci/run`` on a clean clone of
-commit b141c9b), with the preamplifier and the trim DAC extracted from
+commit ff09e58), with the preamplifier and the trim DAC extracted from
 their drawn layouts and the other blocks from their schematics, with
 estimated loads on the routes that join the blocks. The corners are typ
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C), slow_hot (ss, 1.0 V,
@@ -90,7 +90,7 @@ estimated loads on the routes that join the blocks. The corners are typ
    Parameter                            typ       slow_cold   slow_hot   fast_hot   Limit
    ===================================  ========  ==========  =========  =========  ==========
    Delay at 10 mV overdrive (ns)        33.7      32.9        37.0       35.0       60
-   Delay, 100 kOhm sources (ns)         55.0      53.0        58.5       57.9       60
+   Delay, 100 kOhm sources (ns)         55.0      53.0        58.6       57.9       60
    Trip at code 32 (mV)                 -1.85     -2.35       -2.55      -1.45
    Trip at code 0 (mV)                  69.1      73.6        65.0       64.6
    Trip at code 63 (mV)                 -68.4     -73.7       -65.9      -63.4
@@ -168,9 +168,9 @@ three other corners, extracted core).
    HYST     typ       slow_cold   slow_hot   fast_hot   Nominal
    =======  ========  ==========  =========  =========  ==========
    00       0.25      0.2         0.4        0.3        0 (1 max)
-   01       5.35      5.70        5.32       5.07       5
-   10       10.25     10.98       10.03      9.60       10
-   11       20.04     21.54       19.45      18.65      20
+   01       5.35      5.70        5.31       5.06       5
+   10       10.25     10.98       10.02      9.58       10
+   11       20.04     21.54       19.43      18.63      20
    =======  ========  ==========  =========  =========  ==========
 
 The widths at 01, 10 and 11 come from ramps at 2 mV/us, which read each
@@ -250,7 +250,7 @@ rises again.
 
 Each input carries the series gate, the well of its pair device and the
 well's junction, 101 fF at 1 MHz at typ (limit 120 fF). The delay at
-10 mV overdrive with 100 kOhm in each input is at most 58.5 ns over the
+10 mV overdrive with 100 kOhm in each input is at most 58.6 ns over the
 four corners (limit 60 ns), and the curve in section 4 gives the delay
 from 10 kOhm to 1 MOhm at typ. The pair is 32 um by 0.4 um a device, a
 sixth of the gate area of its first sizing. Its own share of the offset
@@ -293,17 +293,21 @@ macro for chip-level simulation. INP, INN, REF, VDD and the temperature
 are real inputs, and TRIM, TEST and OUT are logic. Its parameters are
 written by the model bench from block simulations at the same corner:
 the preamplifier's transconductance and current limits, the capacitance
-at outa and out2, the clamp and stage 2 tables, the input capacitance,
-each DAC bit's weight, the trip's shift with supply and temperature, and
-the step that a supply edge causes. The model bench then compares its
-delay with the transistors over 2 mV to 50 mV of overdrive, both edges.
+matrix of outa and out2 (stage 2's coupling is not the same in both
+directions), the clamp and stage 2 tables, the buffer's input node as a
+current and a capacitance table with a delay for each edge, the input
+capacitance and the well's time constant against the input, each DAC
+bit's weight, the trip's shift with supply and temperature, and the step
+that a supply edge causes. The model bench then compares its delay with
+the transistors over 2 mV to 50 mV of overdrive, both edges. The figures
+below are from the CI run of section 4.
 
 .. table:: Model figures by corner.
 
    ==============================  ========  ==========  =========  =========  ==========
    Figure                          typ       slow_cold   slow_hot   fast_hot   Limit
    ==============================  ========  ==========  =========  =========  ==========
-   Worst delay error (%)           18.2      22.9        9.7        10.6       20
+   Worst delay error (%)           5.5       4.9         11.2       5.3        20
    ==============================  ========  ==========  =========  =========  ==========
 
 The model takes a part's offset as two shares. The pair's share follows

@@ -1147,3 +1147,17 @@ the ripple-overdrive bench stopped at fast_hot, and a 2 ns step in the
 source bench read every delay 0.3 ns to 1.0 ns short, so neither was
 kept.
 
+9.7 CI time
+-----------
+
+With the trim, function and source benches of section 9.6, the run of
+``.ci/run`` on a clean clone of commit ff09e58 took 47 min 25 s on 8
+cores, against 51 min 3 s before and an aim of 30 minutes. The benches'
+time fell from 22067 s to 16556 s (README, CPU table), but the edges
+bench now runs HYST 11 as well (1414 s over four corners), the model
+bench grew to 1228 s with its new tables, and the faults run after the
+rows. The rows took 1564 s of wall time. Within one fault the corners
+run one after another, so hysteresis_switch_kick, which reruns the edges
+bench at four corners, took 1207 s and set the faults' 1208 s. The CI
+time stays on the pending list.
+

@@ -181,3 +181,17 @@ fast_hot, no sample of 30 at typ and no corner's nominal part makes an
 edge on EN rising 10 mV below its trip, and with the hold let go with EN
 2 of the 30 samples do. V5 is open again: that CI took 51 min 3 s on 8
 cores, against 30 minutes.
+
+W1, W2, W3 and W5 were checked in the run of ``.ci/run`` on a clean clone
+of commit ff09e58. W1: the kick is 0.80 mV to 1.60 mV over the corners
+(28.6 mV at typ with the old switches), ramp_edges and ramp_edges_11 are
+0 at every corner, and the old switches, planted as a fault, give 4
+extra edges at slow_cold. W2: model_delay is at most 11.2 % (slow_hot).
+W3 is open: the trim bench fell from 10941 s to 3790 s, but the run took
+47 min 25 s, against 30 minutes, because the rows take 26 minutes and the
+fault of W1 reruns the edges bench at four corners one after another
+(1207 s). W5: the hysteresis bench runs through at every corner, at vcm
+0.8 V at slow_cold, and at the sf_cold_low and fs_cold_low crossings
+(hysteresis bench of the crossings, run separately). Its cause is only
+partly found (design notes, section 9.3).
+

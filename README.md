@@ -8,7 +8,7 @@ threshold. A 6-bit current DAC cancels the offset through two resistors at
 the pair's gates, so the correction holds over temperature. A SystemVerilog
 controller finds the trim code by successive approximation in test mode.
 HYST[1:0] sets a hysteresis of 5, 10 or 20 mV from units of the DAC's
-kind steered by the output, and EN low stops every bias current and
+kind steered by the output through switches behind their cascodes, and EN low stops every bias current and
 holds OUT low. It runs from 1.0 V to 1.32 V and from -40 C to 105 C on a
 2 uA reference.
 
@@ -72,7 +72,7 @@ PASS. The layout and schematic pictures are made by `make plots`
 
 The figures below come from one run of `signoff run signoff/riobulkcomp.toml`
 (the command that CI runs), in the run of `.ci/run` on a clean clone of
-commit b141c9b with an empty HOME. In that run the preamp and the trim
+commit ff09e58 with an empty HOME. In that run the preamp and the trim
 DAC are simulated from their extracted layouts, and the bias, stage 2,
 buffer, test switch, hysteresis units and wake hold from their netlists,
 with estimated loads on the routes that join the blocks
@@ -91,7 +91,7 @@ corners, supplies, common modes and mismatch samples that its row names.
 | ripple | 500 mV margin | at least 0 | slow_hot | extracted core | met |
 | trim_range | 62.0 mV | at least 40 mV | fast_hot | extracted core | met |
 | trim_offset | 2.05 mV | 6 mV (stretch 4 mV) | typ, 30 samples | extracted core | met, stretch met |
-| model_delay | 22.9 % | 20 % | slow_cold | model against extracted core | **missed**, on the pending list |
+| model_delay | 11.2 % | 20 % | slow_hot | model against extracted core | met |
 | controller_bench | 0 failures | 0 | Icarus, RTL and model | RTL | met |
 | controller_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
 | flow_setup_slack | 99.2 ns | at least 0 | slow corner, 5 % derate | routed controller | met |
@@ -107,18 +107,21 @@ corners, supplies, common modes and mismatch samples that its row names.
 | output_rails | 0 points | 0 | every corner | extracted core | met (project row) |
 | regeneration_width | 0.4 mV | 1 mV | slow_hot | extracted core | met (project row) |
 | cin | 101 fF | 120 fF | typ | extracted core | met (project row) |
-| delay_100k | 58.5 ns | 60 ns | slow_hot | extracted core | met (project row) |
+| delay_100k | 58.6 ns | 60 ns | slow_hot | extracted core | met (project row) |
 | ripple_overdrive | 1 mV | 5 mV | typ | extracted core | met (project row) |
 | model_yield | 100 % | at least 99 % | typ, 200 offsets | model | met (project row) |
-| hyst_width | 14.0 % | 25 % | slow_cold | extracted core | met (project row) |
+| hyst_width | 13.96 % | 25 % | slow_cold | extracted core | met (project row) |
 | hyst_off | 0.4 mV | 1 mV | slow_hot | extracted core | met (project row) |
-| hyst_centre | 0.035 mV | 2 mV | typ | extracted core | met (project row) |
+| hyst_centre | 0.034 mV | 2 mV | typ | extracted core | met (project row) |
 | hyst_delay | 36.5 ns | 60 ns | slow_hot | extracted core | met (project row) |
-| vg_follower | 0.81 uA | at least 0.3 uA | typ (0.83 uA at slow_cold) | extracted core | met (project row) |
-| ramp_edges | 4 edges | 0 | slow_cold (2 at typ) | extracted core | **missed**, on the pending list (project row) |
+| vg_follower | 0.81 uA | at least 0.3 uA | typ (0.82 uA at slow_cold) | extracted core | met (project row) |
+| hyst_kick | 1.60 mV | no bound | fast_hot, HYST 11 (1.31 mV at typ) | extracted core | printed (project row) |
+| ramp_edges | 0 edges | 0 | every corner, HYST 01 | extracted core | met (project row) |
+| ramp_edges_11 | 0 edges | 0 | every corner, HYST 11 | extracted core | met (project row) |
+| ramp_edges_off | 53 edges | no bound | slow_cold, HYST 00 (39 at typ) | extracted core | printed (project row) |
 | idd_off | 12.0 nA | 100 nA | typ | extracted core | met (project row) |
 | idd_off_corners | 875 nA | 2000 nA | fast_hot | extracted core | met (project row) |
-| enable_time | 2.37 us | 5 us | slow_cold | extracted core | met (project row) |
+| enable_time | 2.38 us | 5 us | slow_cold | extracted core | met (project row) |
 | enable_glitch | 0 edges | 0 | typ, 30 samples at their own codes | extracted core | met (project row) |
 | enable_glitch_corners | 0 edges | 0 | every corner | extracted core | met (project row) |
 
@@ -134,18 +137,21 @@ TEST is high) by search_hyst, and series_switch_closed (the INP series
 gate left closed in test mode) by search_switch (12 LSB). The same hysteresis patch
 is also run against search_switch, where the nominal part's code moves by
 1 LSB, which that row allows. It is a listed miss.
-input_wells_merged (the two input wells drawn as one) was caught by LVS
-in the preamp's own configuration.
+hysteresis_switch_kick (the steering switches of before, 0.5 um wide on
+g1 and g2 after one shared cascode) was caught by ramp_edges (4 extra
+edges at slow_cold, extra edges at two of the four corners). input_wells_merged (the two input wells drawn as one) was
+caught by LVS in the preamp's own configuration.
 
-The open items are in `signoff/pending`, which CI prints: the model's
-delay at slow_cold, the extra output edges at HYST 01, the listed miss,
-the full hysteresis ramps (not run), the CI time, and every block of the
-whole-macro layout, which is not drawn yet. The whole CI took 51 minutes 3 seconds on
-8 cores, against an aim of 30 minutes, and ended with SIGNOFF OPEN for
-riobulkcomp (every failure on the pending list, so not signed off) and
-SIGNOFF PASS for the preamp and the trim DAC. The trim bench alone took
-10941 s, 2.6 times its time before, since its deck shunts every node and
-allows 500 iterations a sweep point (design notes, section 8.10). The table
+The open items are in `signoff/pending`, which CI prints: the listed
+miss, the full hysteresis ramps (extra edges on slow ramps at HYST 01 and
+10, and the ramp at HYST 11 stopped), the CI time, and every block of the
+whole-macro layout, which is not drawn yet. The whole CI took 47 minutes
+25 seconds on 8 cores, against an aim of 30 minutes, and ended with
+SIGNOFF OPEN for riobulkcomp (the only failure is the listed miss, so not
+signed off) and SIGNOFF PASS for the preamp and the trim DAC. The rows
+took 1564 s of wall time and the faults 1208 s after them. The faults
+run one after another within each fault, so hysteresis_switch_kick, which
+reruns the edges bench at four corners, sets the faults' time. The table
 below gives the time of each bench in that run, summed over its runs.
 Each run is one ngspice or Icarus process on one thread, with at most
 eight at once on the eight cores, so its wall time, taken from the times
@@ -153,29 +159,29 @@ of the files in its folder, stands for its CPU time.
 
 | Bench or fault | Runs | CPU (s) |
 |---|---|---|
-| trim | 90 | 10941 |
-| rippleod | 4 | 1313 |
-| source | 4 | 1272 |
-| function | 4 | 1040 |
-| model | 4 | 845 |
-| edges | 4 | 806 |
-| search | 1 | 650 |
-| fault series_switch_closed | 1 | 563 |
-| fault hysteresis_in_test_mode_switch | 1 | 557 |
-| fault hysteresis_in_test_mode | 1 | 547 |
-| hysteresis | 4 | 480 |
-| glitch | 34 | 464 |
-| delay | 4 | 449 |
-| fault wake_hold_from_enable | 1 | 387 |
-| commonmode | 12 | 359 |
-| fault input_well_to_vdd | 1 | 255 |
-| fault dac_top_bits_swapped_yield | 1 | 220 |
-| ripple | 4 | 204 |
-| fault dac_top_bits_swapped | 1 | 195 |
-| trimrange | 4 | 159 |
-| trimdac (its own configuration) | 3 | 100 |
-| everything else | | 261 |
-| total | | 22067 |
+| trim | 90 | 3790 |
+| rippleod | 4 | 1521 |
+| edges | 4 | 1414 |
+| model | 4 | 1228 |
+| fault hysteresis_switch_kick | 1 | 1207 |
+| search | 1 | 631 |
+| hysteresis | 4 | 616 |
+| fault series_switch_closed | 1 | 615 |
+| source | 4 | 609 |
+| fault hysteresis_in_test_mode_switch | 1 | 608 |
+| fault hysteresis_in_test_mode | 1 | 605 |
+| glitch | 34 | 551 |
+| function | 4 | 447 |
+| fault wake_hold_from_enable | 1 | 437 |
+| delay | 4 | 358 |
+| fault dac_top_bits_swapped_yield | 1 | 319 |
+| commonmode | 12 | 312 |
+| fault input_well_to_vdd | 1 | 284 |
+| ripple | 4 | 262 |
+| trimrange | 4 | 201 |
+| trimdac (its own configuration) | 3 | 104 |
+| everything else | | 437 |
+| total | | 16556 |
 
 The crossings of process, passives and supply that the sign-off corners
 leave out are run off CI by `make crossings`. Their figures, on the
