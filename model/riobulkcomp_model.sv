@@ -239,12 +239,17 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
   // Tables
   // -------------------------------------------------------------------------
 
+  // grid index of a table lookup, held beyond both ends
+  function real held_index(input real index, input int points);
+    return (index < 0.0) ? 0.0 : (index > points - 1.001) ? points - 1.001 : index;
+  endfunction
+
   // held beyond both ends
   function real well_capacitance(input real difference);
     real a;
     int  k;
     a = (difference - well_table_first_v) / well_table_step_v;
-    a = (a < 0.0) ? 0.0 : (a > well_table_points - 1.001) ? well_table_points - 1.001 : a;
+    a = held_index(a, well_table_points);
     k = $rtoi(a);
     a = a - k;
     return well_capacitance_f[k] * (1.0 - a) + well_capacitance_f[k + 1] * a;
@@ -266,8 +271,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     int  i, j;
     a = (swing - stage2_table_first_v) / stage2_table_step_v;
     b = (level - stage2_out_first_v) / stage2_out_step_v;
-    a = (a < 0.0) ? 0.0 : (a > stage2_table_points - 1.001) ? stage2_table_points - 1.001 : a;
-    b = (b < 0.0) ? 0.0 : (b > stage2_out_points - 1.001) ? stage2_out_points - 1.001 : b;
+    a = held_index(a, stage2_table_points);
+    b = held_index(b, stage2_out_points);
     i = $rtoi(a);
     j = $rtoi(b);
     a = a - i;
@@ -298,7 +303,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     real b;
     int  j;
     b = (level - stage2_out_first_v) / stage2_out_step_v;
-    b = (b < 0.0) ? 0.0 : (b > stage2_out_points - 1.001) ? stage2_out_points - 1.001 : b;
+    b = held_index(b, stage2_out_points);
     j = $rtoi(b);
     b = b - j;
     return capacitance_entry(which, j) * (1.0 - b) + capacitance_entry(which, j + 1) * b;
@@ -309,8 +314,8 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     int  i, j;
     a = out2 / buffer_out2_step_v;
     b = x / buffer_node_step_v;
-    a = (a < 0.0) ? 0.0 : (a > buffer_out2_points - 1.001) ? buffer_out2_points - 1.001 : a;
-    b = (b < 0.0) ? 0.0 : (b > buffer_node_points - 1.001) ? buffer_node_points - 1.001 : b;
+    a = held_index(a, buffer_out2_points);
+    b = held_index(b, buffer_node_points);
     i = $rtoi(a);
     j = $rtoi(b);
     a = a - i;
@@ -325,7 +330,7 @@ module riobulkcomp_model #(parameter string PARAMS = "") (
     real b;
     int  j;
     b = x / buffer_node_step_v;
-    b = (b < 0.0) ? 0.0 : (b > buffer_node_points - 1.001) ? buffer_node_points - 1.001 : b;
+    b = held_index(b, buffer_node_points);
     j = $rtoi(b);
     b = b - j;
     return buffer_capacitance_f[j] * (1.0 - b) + buffer_capacitance_f[j + 1] * b;
