@@ -60,7 +60,7 @@ The macro has the ports listed below.
    VDD, VSS     supply     1.0 V to 1.32 V, ground
    INP, INN     in         n-wells of the input pair through series gates, 0.3 V to 0.8 V
    REF          in         reference for the search, 0.3 V to 0.8 V
-   IBIAS        in         2 uA sunk from the pin by an external source
+   IBIAS        in         2 uA sunk from the pin by an external source, with at most 1 pF on the pin
    OUT          out        high when INP is above INN plus the trimmed offset
    CLK          in         controller clock, 2 MHz
    RST_N        in         asynchronous reset of the controller, active low
@@ -82,7 +82,8 @@ their drawn layouts and the other blocks from their schematics, with
 estimated loads on the routes that join the blocks. The corners are typ
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -40 C), slow_hot (ss, 1.0 V,
 105 C) and fast_hot (ff, 1.32 V, 105 C). The inputs are driven through
-10 kOhm, and OUT drives an sg13g2_inv_1 input.
+10 kOhm, IBIAS carries 1 pF to VSS, and OUT drives an sg13g2_inv_1
+input.
 
 .. table:: Characteristics by corner, extracted core.
 
@@ -104,10 +105,12 @@ estimated loads on the routes that join the blocks. The corners are typ
    ===================================  ========  ==========  =========  =========  ==========
 
 The supply current is the peak of a sweep of INP through the trip in
-0.05 mV steps, both ways, at code 32, checked by a transient held at the
-worst point. It is specified at typ, where the limit is 60 uA. OUT never
-rests between 10 % and 90 % of VDD in that sweep, because the buffer
-latches, and the load inverter draws under 0.01 uA at the worst point.
+0.05 mV steps, both ways, at code 32 with CLK stopped, checked by a
+transient held at the worst point. The controller's current while CLK
+runs is not in the figure. It is specified at typ, where the limit is
+60 uA. OUT never rests between 10 % and 90 % of VDD in that sweep,
+because the buffer latches, and the load inverter draws under 0.01 uA at
+the worst point.
 The input current at fast_hot is at most 1.02 nA (limit 200 nA). Every
 decision at 10 mV overdrive was right at 1.0 V and a common mode of
 0.3 V, 0.55 V and 0.8 V at every corner. Over 30 mismatch samples at
@@ -212,10 +215,12 @@ pbias side, so the external 2 uA sink stays on and draws its current from
 VSS, and the pin sits a few millivolts below VSS. pbias and pcasc go to
 VDD, nbias to VSS, and out2 is held high, so OUT is low. On EN rising, a
 replica unit of the DAC's kind charges a 75 fF capacitor, and OUT is held
-low until its charge crosses an inverter threshold. The release therefore
-waits for the charge that the rising bias delivers, so that the trim
-correction, which grows with the bias, has settled before the comparator
-decides.
+low until its charge crosses an inverter threshold. With 1 pF on IBIAS,
+the release therefore waits for the charge that the rising bias delivers,
+so that the trim correction, which grows with the bias, has settled before
+the comparator decides. A larger capacitance on IBIAS makes the bias
+overshoot after EN rises and the hold release early, and a trimmed part
+far from code 32 was then seen to pulse OUT high after the release.
 
 .. table:: Power-down figures, extracted core.
 

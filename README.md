@@ -86,7 +86,7 @@ corners, supplies, common modes and mismatch samples that its row names.
 | function | 0 errors | 0 | every corner | extracted core | met |
 | delay | 37.0 ns | 60 ns (stretch 30 ns) | slow_hot | extracted core | met, stretch missed |
 | common_mode | 0 errors | 0 | 1.0 V, 0.3 to 0.8 V, every corner | extracted core | met |
-| supply_current | 59.3 uA | 60 uA | typ, code 32, peak through the trip | extracted core | met |
+| supply_current | 59.3 uA | 60 uA | typ, code 32, peak through the trip, CLK stopped | extracted core | met |
 | input_current | 1.02 nA | 200 nA | fast_hot, 1.0 V | extracted core | met |
 | ripple | 500 mV margin | at least 0 | slow_hot | extracted core | met |
 | trim_range | 62.0 mV | at least 40 mV | fast_hot | extracted core | met |
