@@ -139,10 +139,9 @@ bear on the design as it stands are below.
                                                                 a transient. Rare stops at falling edges at     of the crossings); design
                                                                 HYST 11 remain in perturbed decks, cause not    notes, section 9.3
                                                                 found
-   X1    low       Figures held under unnamed conditions: more  Datasheet and README name both                  datasheet sections 3, 4, 6;
-                   than 1 pF on IBIAS can pulse OUT after EN                                                    README results
-                   rises; a running CLK adds the controller's
-                   current
+   X1    low       Unnamed bench conditions: more than 1 pF on  Datasheet and README name both                  datasheet sections 3, 4, 6;
+                   IBIAS can pulse OUT after EN rises; a                                                        README; not simulated here
+                   running CLK adds the controller's current
    ====  ========  ===========================================  ==============================================  ===============================
 
 2. Status
